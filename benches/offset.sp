@@ -1,0 +1,25 @@
+* Ermhold offset: held output at zero input, one mismatch sample a run
+.include ../spice/ermhold.spice
+.include fixture.spice
+.param vdd=1.8
+.param mc_mm_switch=1
+
+vvdd vdd 0 {vdd}
+ven en 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+binp inp_src 0 v = v(vdd)/2
+binn inn_src 0 v = v(vdd)/2
+
+.option interp
+.control
+save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd)
+tran 1n 4.02u
+let outd = v(outp) - v(outn)
+let ind = v(inp_src) - v(inn_src)
+let phi1 = v(xdut.phi1)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata held.dat outd ind phi1 supply
+.endc
+.end

@@ -1,0 +1,57 @@
+* On-resistance of the signal switches against the common level
+
+xswitches in_p in_n x_p x_n a_p a_n b_p b_n c_p c_n out_p out_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
+
+* supply and clocks, every switch closed
+vdd vdd 0 {vdd}
+vphi1 phi1 0 {vdd}
+vphi1d phi1d 0 {vdd}
+vphi2 phi2 0 {vdd}
+vphi2d phi2d 0 {vdd}
+vphi1b phi1b 0 0
+vphi1db phi1db 0 0
+vphi2b phi2b 0 0
+vphi2db phi2db 0 0
+
+* swept level
+* Each switch sees 1 mV across it and the shared node (x or b) sits at the level, so every
+* source current below belongs to exactly one switch.
+vlevel level 0 0.3
+vx_p x_p level 0
+vx_n x_n level 0
+vin_p in_p level 1m
+vin_n in_n level 1m
+vout_p out_p level -1m
+vout_n out_n level -1m
+vb_p b_p level 0
+vb_n b_n level 0
+va_n a_n level 1m
+va_p a_p level 1m
+vc_n c_n level -1m
+vc_p c_p level -1m
+
+.control
+set width=160
+set nobreak
+dc vlevel 0.3 1.35 0.01
+
+* worse half of each pair
+let rin_p = 1m/abs(i(vin_p))
+let rin_n = 1m/abs(i(vin_n))
+let rfb_p = 1m/abs(i(vout_p))
+let rfb_n = 1m/abs(i(vout_n))
+let raz_p = 1m/abs(i(va_n))
+let raz_n = 1m/abs(i(va_p))
+let rcasc_p = 1m/abs(i(vc_n))
+let rcasc_n = 1m/abs(i(vc_p))
+let ron_in = (rin_p+rin_n+abs(rin_p-rin_n))/2
+let ron_fb = (rfb_p+rfb_n+abs(rfb_p-rfb_n))/2
+let ron_az = (raz_p+raz_n+abs(raz_p-raz_n))/2
+let ron_casc = (rcasc_p+rcasc_n+abs(rcasc_p-rcasc_n))/2
+
+* table in ohm, then the figures
+print v(level) ron_in ron_fb ron_az ron_casc
+meas dc ron_in_max_ohm max ron_in
+meas dc ron_fb_max_ohm max ron_fb
+.endc
+.end

@@ -1,0 +1,35 @@
+* Ermhold settle: 1.6 V steps in transfer phases twice as long as usual
+.include ../spice/ermhold.spice
+.include fixture.spice
+.param vdd=1.8
+
+vvdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* Clock
+* Two normal periods, then two with a 1 us transfer phase. The output at the
+* end of each long phase is the final value that its settling is judged by.
+vclk clk_src 0 pwl(0 0
++ 0.5u 0 0.501u {vdd} 1.0u {vdd} 1.001u 0
++ 1.5u 0 1.501u {vdd} 2.0u {vdd} 2.001u 0
++ 2.5u 0 2.501u {vdd} 3.0u {vdd} 3.001u 0
++ 4.0u 0 4.001u {vdd} 4.5u {vdd} 4.501u 0
++ 5.5u 0 5.501u {vdd})
+
+* Input alternating between +0.8 V and -0.8 V, stepped 10 ns after clk falls
+vdiff diff 0 pwl(0 0.8 1.010u 0.8 1.015u -0.8 2.010u -0.8 2.015u 0.8 3.010u 0.8 3.015u -0.8)
+binp inp_src 0 v = v(vdd)/2 + v(diff)/2
+binn inn_src 0 v = v(vdd)/2 - v(diff)/2
+
+.option interp
+.control
+save v(outp) v(outn) v(xdut.phi2) v(vdd)
+tran 0.5n 5.6u
+let outd = v(outp) - v(outn)
+let phi2 = v(xdut.phi2)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata held.dat outd phi2 supply
+.endc
+.end

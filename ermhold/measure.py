@@ -1,0 +1,194 @@
+"""Figures of the held output, read from the waveform file that a transient bench writes."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE = 1.6          # V, differential
+FIRST_DECISION = 40e-9    # s after phi1 rises, when the ADC takes its first bit
+SETTLE_TOLERANCE = 0.0005 * FULL_SCALE
+HOLD_TIME = 500e-9        # s of hold judged by the droop row
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Sample:
+    expected: float   # V, input difference when the sample was taken
+    start: float      # s, first ADC decision
+    end: float        # s, phi1 falls
+    worst: float      # V, error of largest magnitude in the window, signed
+    mean: float       # V, mean error in the window
+
+
+def read(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path} has no header line starting with 'time'")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} columns {names}")
+    data = np.array(rows).T
+    if np.any(np.diff(data[0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return dict(zip(names, data))
+
+
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level upwards (rising) or downwards, by linear interpolation."""
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level[index] if np.ndim(level) else level) - signal[index]
+    fraction = fraction / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phases(time, clock, supply):
+    """(rise, fall) of every complete high phase of a clock line, judged at half the supply."""
+    level = supply / 2
+    rises = crossings(time, clock, level, True)
+    falls = crossings(time, clock, level, False)
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            found.append((rise, later[0]))
+    return found
+
+
+def at(time, signal, moment):
+    return float(np.interp(moment, time, signal))
+
+
+def held_samples(time, output, source, clock, supply):
+    """One Sample for each sampling phase that follows another: the value taken
+    at the end of one phase is held at the output through the whole of the next."""
+    samples = []
+    intervals = phases(time, clock, supply)
+    for (_, taken), (rise, fall) in zip(intervals, intervals[1:]):
+        expected = at(time, source, taken)
+        window = (time >= rise + FIRST_DECISION) & (time <= fall)
+        if not window.any():
+            raise MeasureError(f"the hold phase from {rise * 1e9:.1f} ns has no point after the first decision")
+        error = output[window] - expected
+        worst = error[np.argmax(np.abs(error))]
+        samples.append(Sample(expected, rise + FIRST_DECISION, fall, float(worst), float(error.mean())))
+    return samples
+
+
+def error_pct(samples):
+    if not samples:
+        raise MeasureError("no held sample to judge")
+    return max(abs(sample.worst) for sample in samples) / FULL_SCALE * 100
+
+
+def settling_times(time, output, clock, supply, tolerance=SETTLE_TOLERANCE):
+    """Settling time of every transfer phase at least twice as long as the shortest."""
+    intervals = phases(time, clock, supply)
+    if not intervals:
+        raise MeasureError("no complete transfer phase")
+    shortest = min(fall - rise for rise, fall in intervals)
+    long = [interval for interval in intervals if interval[1] - interval[0] >= 1.8 * shortest]
+    if not long:
+        raise MeasureError("no transfer phase twice as long as the others, so there is no final value")
+    found = []
+    for rise, fall in long:
+        final = at(time, output, fall)
+        inside = (time >= rise) & (time <= fall)
+        outside = np.nonzero(inside & (np.abs(output - final) > tolerance))[0]
+        found.append(float(time[outside[-1]] - rise) if len(outside) else 0.0)
+    return found
+
+
+def droops(time, output, clock, supply, hold=HOLD_TIME):
+    """Change of the output over `hold` from the first decision, in every hold phase long enough."""
+    found = []
+    for rise, fall in phases(time, clock, supply):
+        start = rise + FIRST_DECISION
+        if start + hold <= fall:
+            found.append(abs(at(time, output, start + hold) - at(time, output, start)))
+    if not found:
+        raise MeasureError(f"no hold phase is {(FIRST_DECISION + hold) * 1e9:.0f} ns long")
+    return found
+
+
+def startup_time(time, supply, samples, limit=0.001 * FULL_SCALE):
+    """From the supply at 90% of its final value to the first held sample that is,
+    with every sample after it, within the limit."""
+    target = supply[-1]
+    risen = np.nonzero(supply >= 0.9 * target)[0]
+    if not len(risen):
+        raise MeasureError("the supply never reaches 90% of its final value")
+    t90 = time[risen[0]]
+    good = [abs(sample.worst) <= limit for sample in samples]
+    if not good or not good[-1]:
+        raise MeasureError("the last held sample is not within 0.1% of full scale, so the circuit never started")
+    first = len(good) - 1
+    while first > 0 and good[first - 1]:
+        first -= 1
+    return samples[first].start - t90
+
+
+def print_samples(samples, skip):
+    print("  sample   input V    error mV (worst)   error mV (mean)")
+    for number, sample in enumerate(samples):
+        mark = " warm-up" if number < skip else ""
+        print(f"  {number:6d}  {sample.expected:+8.4f}  {sample.worst * 1e3:+12.4f}   {sample.mean * 1e3:+12.4f}{mark}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figure", choices=["held", "dc", "offset", "settle", "droop", "startup"])
+    parser.add_argument("--skip", type=int, default=0, help="held samples of warm-up, not judged")
+    parser.add_argument("--file", default=None, help="waveform file (default: held.dat in $SIGNOFF_DIR)")
+    options = parser.parse_args(argv)
+    path = options.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "held.dat"
+    try:
+        data = read(path)
+        time, supply = data["time"], data["supply"]
+        if options.figure == "settle":
+            times = settling_times(time, data["outd"], data["phi2"], supply)
+            print(f"time_ns = {max(times) * 1e9:.2f}")
+            return 0
+        if options.figure == "droop":
+            print(f"droop_uv = {max(droops(time, data['outd'], data['phi1'], supply)) * 1e6:.3f}")
+            return 0
+        samples = held_samples(time, data["outd"], data["ind"], data["phi1"], supply)
+        print_samples(samples, options.skip)
+        if options.figure == "startup":
+            print(f"time_us = {startup_time(time, supply, samples) * 1e6:.3f}")
+            return 0
+        judged = samples[options.skip:]
+        if options.figure == "dc":
+            # only samples whose input equals the one before, so no step is in them
+            judged = [now for before, now in zip(samples[options.skip:], samples[options.skip + 1:])
+                      if abs(now.expected - before.expected) < 1e-6]
+        if options.figure == "offset":
+            if not judged:
+                raise MeasureError("no held sample to judge")
+            print(f"offset_mv = {np.mean([sample.mean for sample in judged]) * 1e3:.4f}")
+            return 0
+        print(f"error_pct = {error_pct(judged):.5f}")
+        return 0
+    except (MeasureError, KeyError) as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+* Ermhold sample-and-hold, top level
+.include ermhold_bias.spice
+.include ermhold_clkgen.spice
+.include ermhold_switches.spice
+.include ermhold_caps.spice
+.include ermhold_ota1.spice
+.include ermhold_ota2.spice
+.include ermhold_cmfb.spice
+
+.subckt ermhold inp inn outp outn vcm ibias clk en vdd vss
+
+* Bias and clocks
+* The sequencer's run output will drive these two en pins; until then the pin en does.
+xbias ibias en vbp vbpc vbn vbnc vcm1 vbcm1 vbcm2 vdd vss ermhold_bias
+xclk clk en phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss ermhold_clkgen
+
+* Signal path
+xsw inp inn x_p x_n a_p a_n b_p b_n c_p c_n outp outn
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss ermhold_switches
+xcaps a_p x_p a_n x_n c_n outp c_p outn vss ermhold_caps
+xota1 a_p a_n b_p b_n cmfb1 vbp vbpc vbn vbnc vdd vss ermhold_ota1
+xota2 c_p c_n outp outn cmfb2 vbp vbpc vbn vbnc vdd vss ermhold_ota2
+
+* Common-mode feedback
+* init stays low until the sequencer exists, so both loops start by themselves.
+xcmfb1 b_p b_n vcm1 vbcm1 cmfb1 phi1 phi1b phi2 phi2b vss vdd vss ermhold_cmfb
+xcmfb2 outp outn vcm vbcm2 cmfb2 phi1 phi1b phi2 phi2b vss vdd vss ermhold_cmfb
+
+* Estimated wire loads
+* MIM bottom plates: four 16 um units on metal3 over substrate, area and fringe, plus the strap.
+cw_xp x_p vss 40f
+cw_xn x_n vss 40f
+cw_outp outp vss 60f
+cw_outn outn vss 60f
+* MIM top plates and the short nets to OTA and switch terminals.
+cw_ap a_p vss 15f
+cw_an a_n vss 15f
+cw_bp b_p vss 25f
+cw_bn b_n vss 25f
+cw_cp c_p vss 15f
+cw_cn c_n vss 15f
+* Input pins to the S_in switches.
+cw_inp inp vss 20f
+cw_inn inn vss 20f
+* Clock lines across the switch array and both CMFBs.
+cw_phi1 phi1 vss 30f
+cw_phi1b phi1b vss 30f
+cw_phi1d phi1d vss 25f
+cw_phi1db phi1db vss 25f
+cw_phi2 phi2 vss 30f
+cw_phi2b phi2b vss 30f
+cw_phi2d phi2d vss 25f
+cw_phi2db phi2db vss 25f
+* Bias lines shared by both OTAs.
+cw_vbp vbp vss 30f
+cw_vbpc vbpc vss 30f
+cw_vbn vbn vss 30f
+cw_vbnc vbnc vss 30f
+cw_vcm1 vcm1 vss 20f
+cw_vbcm1 vbcm1 vss 15f
+cw_vbcm2 vbcm2 vss 15f
+cw_vcm vcm vss 15f
+cw_cmfb1 cmfb1 vss 10f
+cw_cmfb2 cmfb2 vss 10f
+.ends ermhold

@@ -1,0 +1,24 @@
+* ermhold signal switches
+.subckt ermhold_switches in_p in_n x_p x_n a_p a_n b_p b_n c_p c_n out_p out_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
+
+* S_in, input to sampling capacitor bottom plate
+xin_np in_p phi1d x_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10/0.15: with the pfet, under 1.2 kOhm over 0.3 to 1.35 V at ss_cold
+xin_pp in_p phi1db x_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 20/0.35: twice the nfet, covers the upper half of the range
+xin_nn in_n phi1d x_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xin_np
+xin_pn in_n phi1db x_n vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xin_pp
+
+* S_az, autozero feedback of OTA1 (crossed)
+xaz_p b_p phi1 a_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10/0.15: 3.3 kOhm at 1.0 V with 1.8 V on the gate (tt), the tightest corner
+xaz_n b_n phi1 a_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xaz_p
+
+* S_fb, output back to the sampling capacitor in transfer
+xfb_np out_p phi2d x_p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ W/L 60/0.15: with the pfet, 255 Ohm worst at ss_cold, so the pole with Cs stays above 300 MHz
+xfb_pp out_p phi2db x_p vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ W/L 90/0.35: carries the crossover near 0.88 V where the nfet is off
+xfb_nn out_n phi2d x_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches xfb_np
+xfb_pn out_n phi2db x_n vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ matches xfb_pp
+
+* S_casc, OTA1 output to the hold node (crossed)
+xcasc_p b_p phi2 c_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10/0.15: same as S_az, a few kOhm in series with Ch at every corner
+xcasc_n b_n phi2 c_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xcasc_p
+
+.ends ermhold_switches

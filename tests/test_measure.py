@@ -1,0 +1,142 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ermhold import measure
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+STEP = 1e-9
+
+
+def clock(time, period=1e-6, start=0.5e-6, high=0.48e-6):
+    phase = (time - start) % period
+    return np.where((time >= start) & (phase < high), VDD, 0.0)
+
+
+def held_record(levels, errors, spike=None):
+    """A clean sample-and-hold: each phi1 holds the level taken at the end of
+    the phi1 before, off by the given error."""
+    time = np.arange(0, 0.5e-6 + len(levels) * 1e-6 + 0.02e-6, STEP)
+    phi1 = clock(time)
+    source = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for number, level in enumerate(levels):
+        source[time >= number * 1e-6] = level
+    for number in range(1, len(levels)):
+        hold = (time >= 0.5e-6 + number * 1e-6) & (time < 1.0e-6 + number * 1e-6)
+        output[hold] = levels[number - 1] + errors[number - 1]
+    if spike:
+        moment, size = spike
+        output[np.argmin(np.abs(time - moment))] += size
+    return time, output, source, phi1, np.full_like(time, VDD)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.array([columns[name] for name in names]).T
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+def test_error_of_known_samples():
+    time, output, source, phi1, supply = held_record([0.8, -0.8, 0.3, 0.5], [0.4e-3, -1.2e-3, 0.1e-3, 0.0])
+    samples = measure.held_samples(time, output, source, phi1, supply)
+    assert [round(sample.expected, 6) for sample in samples] == [0.8, -0.8, 0.3]
+    assert [round(sample.worst * 1e3, 6) for sample in samples] == [0.4, -1.2, 0.1]
+    assert measure.error_pct(samples) == pytest.approx(1.2e-3 / 1.6 * 100)
+
+
+@pytest.mark.parametrize("errors", [[0.2e-3, -0.9e-3], [-0.9e-3, 0.2e-3]])
+def test_worst_sample_in_either_order(errors):
+    time, output, source, phi1, supply = held_record([0.8, -0.8, 0.0], errors)
+    samples = measure.held_samples(time, output, source, phi1, supply)
+    assert measure.error_pct(samples) == pytest.approx(0.9e-3 / 1.6 * 100)
+
+
+def test_window_starts_at_first_decision():
+    # A 5 mV glitch 20 ns after phi1 rises comes before the first decision;
+    # the same glitch 60 ns after it is read by the ADC.
+    early = held_record([0.8, -0.8, 0.0], [0.0, 0.0], spike=(1.52e-6, 5e-3))
+    late = held_record([0.8, -0.8, 0.0], [0.0, 0.0], spike=(1.56e-6, 5e-3))
+    assert measure.error_pct(measure.held_samples(*early)) < 1e-9
+    assert measure.error_pct(measure.held_samples(*late)) == pytest.approx(5e-3 / 1.6 * 100)
+
+
+def test_settling_of_known_exponential():
+    tau = 30e-9
+    time = np.arange(0, 3.2e-6, 0.5e-9)
+    phi2 = np.where((time >= 0.5e-6) & (time < 1.0e-6), VDD, 0.0)
+    phi2 = np.where((time >= 1.5e-6) & (time < 2.5e-6), VDD, phi2)
+    output = np.where(time >= 1.5e-6, 0.8 - 1.6 * np.exp(-(time - 1.5e-6) / tau), -0.8)
+    found = measure.settling_times(time, output, phi2, np.full_like(time, VDD))
+    assert found == [pytest.approx(tau * np.log(1.6 / measure.SETTLE_TOLERANCE), abs=1e-9)]
+
+
+def test_settling_needs_a_long_phase():
+    time = np.arange(0, 3e-6, 1e-9)
+    phi2 = clock(time)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_times(time, np.zeros_like(time), phi2, np.full_like(time, VDD))
+
+
+@pytest.mark.parametrize("slopes", [(200.0, -600.0), (-600.0, 200.0)])
+def test_droop_picks_the_larger_hold(slopes):
+    time = np.arange(0, 4.2e-6, 1e-9)
+    phi1 = np.where(((time >= 0.5e-6) & (time < 1.5e-6)) | ((time >= 2.5e-6) & (time < 3.5e-6)), VDD, 0.0)
+    output = np.where(time < 2e-6, slopes[0] * (time - 0.5e-6), slopes[1] * (time - 2.5e-6))
+    found = measure.droops(time, output, phi1, np.full_like(time, VDD))
+    assert max(found) == pytest.approx(600.0 * measure.HOLD_TIME, rel=1e-3)
+
+
+def test_startup_counts_from_supply_at_ninety_percent():
+    levels = [0.8, -0.8] * 6
+    errors = [50e-3, 20e-3, 3e-3, 0.5e-3, -0.2e-3, 2e-3, 0.3e-3, 0.1e-3, 0.1e-3, 0.1e-3, 0.1e-3]
+    time, output, source, phi1, _ = held_record(levels, errors)
+    supply = np.clip(time / 4e-6, 0, 1) * VDD
+    samples = measure.held_samples(time, output, source, phi1, np.full_like(time, VDD))
+    # sample 5 (2 mV) is the last bad one, so sample 6 counts; its window opens at 7.54 us
+    assert measure.startup_time(time, supply, samples) == pytest.approx(7.54e-6 - 3.6e-6, abs=2e-9)
+
+
+def test_startup_that_never_settles_fails():
+    time, output, source, phi1, supply = held_record([0.8, -0.8, 0.8], [0.0, 5e-3])
+    samples = measure.held_samples(time, output, source, phi1, supply)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_time(time, supply, samples)
+
+
+def test_command_prints_error(tmp_path, capsys):
+    time, output, source, phi1, supply = held_record([0.0, 0.8, -0.8, 0.8], [0.0, 0.16e-3, -0.32e-3])
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply})
+    assert measure.main(["held", "--skip", "1", "--file", str(tmp_path / "held.dat")]) == 0
+    assert "error_pct = 0.02000" in capsys.readouterr().out
+
+
+def test_offset_is_signed_mean(tmp_path, capsys):
+    time, output, source, phi1, supply = held_record([0.0] * 4, [-0.7e-3] * 3)
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply})
+    assert measure.main(["offset", "--file", str(tmp_path / "held.dat")]) == 0
+    assert "offset_mv = -0.7000" in capsys.readouterr().out
+
+
+def test_dc_judges_only_repeated_inputs(tmp_path, capsys):
+    # the 3 mV error follows a step, so the dc figure leaves it out
+    time, output, source, phi1, supply = held_record([0.8, 0.8, -0.8, -0.8, 0.0], [0.1e-3, 0.2e-3, 3e-3, -0.4e-3])
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply})
+    assert measure.main(["dc", "--file", str(tmp_path / "held.dat")]) == 0
+    assert "error_pct = 0.02500" in capsys.readouterr().out
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["held", "--file", str(tmp_path / "absent.dat")]) == 1
+
+
+def test_garbled_file_fails():
+    assert measure.main(["held", "--file", str(CASES / "garbled.dat")]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    time, output, source, phi1, supply = held_record([0.0, 0.8], [0.0])
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "phi1": phi1, "supply": supply})
+    assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 1
