@@ -1,4 +1,8 @@
 * ermhold_clkgen testbench
+.include ../spice/ermhold_clkgen.spice
+.include ../spice/ermhold_switches.spice
+.param vdd=1.8
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -10,99 +14,146 @@ ven en 0 pwl(0 0 1300n 0 1301n {vdd} 7300n {vdd} 7301n 0)
 
 xdut clk en phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss ermhold_clkgen
 
-* switch and wire loads
-cphi1 phi1 0 80f
-cphi1b phi1b 0 60f
-cphi1d phi1d 0 120f
-cphi1db phi1db 0 120f
-cphi2 phi2 0 80f
-cphi2b phi2b 0 60f
-cphi2d phi2d 0 120f
-cphi2db phi2db 0 120f
+* switch load
+* The signal switches load the clock lines with their own gates. Their body supply is separate,
+* so the supply figure holds the clock generator alone.
+vbody body 0 {vdd}
+vlevel level 0 {vdd/2}
+xswitches level level level level level level level level level level level level
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db body vss ermhold_switches
 
-* edges of the cycle from 4 us
-.meas tran phi1_fall when v(phi1)={vdd/2} fall=1 td=4000n
-.meas tran phi1b_rise when v(phi1b)={vdd/2} rise=1 td=4000n
-.meas tran phi1d_fall when v(phi1d)={vdd/2} fall=1 td=4000n
-.meas tran phi1db_rise when v(phi1db)={vdd/2} rise=1 td=4000n
-.meas tran phi2_rise when v(phi2)={vdd/2} rise=1 td=4000n
-.meas tran phi2b_fall when v(phi2b)={vdd/2} fall=1 td=4000n
-.meas tran phi2d_rise when v(phi2d)={vdd/2} rise=1 td=4000n
-.meas tran phi2db_fall when v(phi2db)={vdd/2} fall=1 td=4000n
-.meas tran phi2_fall when v(phi2)={vdd/2} fall=1 td=4000n
-.meas tran phi2b_rise when v(phi2b)={vdd/2} rise=1 td=4000n
-.meas tran phi2d_fall when v(phi2d)={vdd/2} fall=1 td=4000n
-.meas tran phi2db_rise when v(phi2db)={vdd/2} rise=1 td=4000n
-.meas tran phi1_rise when v(phi1)={vdd/2} rise=1 td=5000n
-.meas tran phi1b_fall when v(phi1b)={vdd/2} fall=1 td=5000n
-.meas tran phi1d_rise when v(phi1d)={vdd/2} rise=1 td=5000n
-.meas tran phi1db_fall when v(phi1db)={vdd/2} fall=1 td=5000n
+* wire loads, as in the top level
+cw_phi1 phi1 0 30f
+cw_phi1b phi1b 0 30f
+cw_phi1d phi1d 0 25f
+cw_phi1db phi1db 0 25f
+cw_phi2 phi2 0 30f
+cw_phi2b phi2b 0 30f
+cw_phi2d phi2d 0 25f
+cw_phi2db phi2db 0 25f
 
-* edge rates of the heaviest line
-.meas tran phi1d_rise_time trig v(phi1d) val={0.1*vdd} rise=1 td=5000n targ v(phi1d) val={0.9*vdd} rise=1 td=5000n
-.meas tran phi1d_fall_time trig v(phi1d) val={0.9*vdd} fall=1 td=4000n targ v(phi1d) val={0.1*vdd} fall=1 td=4000n
-
-* first phase after enable
-.meas tran first_phi2_rise when v(phi2)={vdd/2} rise=1 td=1300n
-.meas tran first_phi2_fall when v(phi2)={vdd/2} fall=1 td=1300n
-.meas tran first_phi1_rise when v(phi1)={vdd/2} rise=1 td=1300n
-
-* levels while disabled
-.meas tran phi1_off max v(phi1) from=100n to=1300n
-.meas tran phi1d_off max v(phi1d) from=100n to=1300n
-.meas tran phi2_off max v(phi2) from=100n to=1300n
-.meas tran phi2d_off max v(phi2d) from=100n to=1300n
-.meas tran phi1b_off min v(phi1b) from=100n to=1300n
-.meas tran phi1db_off min v(phi1db) from=100n to=1300n
-.meas tran phi2b_off min v(phi2b) from=100n to=1300n
-.meas tran phi2db_off min v(phi2db) from=100n to=1300n
-.meas tran phi1_after_disable max v(phi1) from=7330n to=8000n
-.meas tran phi2_after_disable max v(phi2) from=7330n to=8000n
-
-* supply
-.meas tran supply_average avg i(vdd) from=4000n to=6000n
+* both CMFBs, estimated
+ccmfb_phi1 phi1 0 30f
+ccmfb_phi1b phi1b 0 30f
+ccmfb_phi2 phi2 0 30f
+ccmfb_phi2b phi2b 0 30f
 
 .control
-save v(phi1) v(phi1b) v(phi1d) v(phi1db) v(phi2) v(phi2b) v(phi2d) v(phi2db) v(clk) v(en) i(vdd)
+save v(phi1) v(phi1b) v(phi1d) v(phi1db) v(phi2) v(phi2b) v(phi2d) v(phi2db) v(clk) v(en) v(vdd) i(vdd)
 tran 0.1n 8u
+let half_level = v(vdd)[0]/2
+let low_level = v(vdd)[0]/10
+let high_level = v(vdd)[0]*0.9
+set half = "$&half_level"
+set low = "$&low_level"
+set high = "$&high_level"
+
+* end of phi2 and start of phi1, clk rising at 4003 ns
+meas tran phi2_fall when v(phi2)=$half fall=1 td=4000n
+meas tran phi2b_rise when v(phi2b)=$half rise=1 td=4000n
+meas tran phi2d_fall when v(phi2d)=$half fall=1 td=4000n
+meas tran phi2db_rise when v(phi2db)=$half rise=1 td=4000n
+meas tran phi1_rise when v(phi1)=$half rise=1 td=4000n
+meas tran phi1b_fall when v(phi1b)=$half fall=1 td=4000n
+meas tran phi1d_rise when v(phi1d)=$half rise=1 td=4000n
+meas tran phi1db_fall when v(phi1db)=$half fall=1 td=4000n
+
+* end of phi1 and start of phi2, clk falling at 4503 ns
+meas tran phi1_fall when v(phi1)=$half fall=1 td=4000n
+meas tran phi1b_rise when v(phi1b)=$half rise=1 td=4000n
+meas tran phi1d_fall when v(phi1d)=$half fall=1 td=4000n
+meas tran phi1db_rise when v(phi1db)=$half rise=1 td=4000n
+meas tran phi2_rise when v(phi2)=$half rise=1 td=4000n
+meas tran phi2b_fall when v(phi2b)=$half fall=1 td=4000n
+meas tran phi2d_rise when v(phi2d)=$half rise=1 td=4000n
+meas tran phi2db_fall when v(phi2db)=$half fall=1 td=4000n
+meas tran phi2_end when v(phi2)=$half fall=2 td=4000n
+
+* edge rates of the heaviest line
+meas tran phi2db_rise_time trig v(phi2db) val=$low rise=1 td=4000n targ v(phi2db) val=$high rise=1 td=4000n
+meas tran phi2db_fall_time trig v(phi2db) val=$high fall=1 td=4000n targ v(phi2db) val=$low fall=1 td=4000n
+
+* first phase after enable
+meas tran first_phi2_rise when v(phi2)=$half rise=1 td=1300n
+meas tran first_phi2_fall when v(phi2)=$half fall=1 td=1300n
+
+* levels while disabled
+meas tran phi1_off max v(phi1) from=100n to=1300n
+meas tran phi1d_off max v(phi1d) from=100n to=1300n
+meas tran phi2_off max v(phi2) from=100n to=1300n
+meas tran phi2d_off max v(phi2d) from=100n to=1300n
+meas tran phi1b_off min v(phi1b) from=100n to=1300n
+meas tran phi1db_off min v(phi1db) from=100n to=1300n
+meas tran phi2b_off min v(phi2b) from=100n to=1300n
+meas tran phi2db_off min v(phi2db) from=100n to=1300n
+meas tran phi1_after_disable max v(phi1) from=7330n to=8000n
+meas tran phi2_after_disable max v(phi2) from=7330n to=8000n
+
+* supply over two whole periods
+meas tran supply_average avg i(vdd) from=4000n to=6000n
+
+* figures in ns, V and uA
 let gap_phi1_phi1d = (phi1d_fall - phi1_fall)*1e9
 let gap_phi1d_phi2 = (phi2_rise - phi1d_fall)*1e9
 let gap_phi1d_phi2d = (phi2d_rise - phi1d_fall)*1e9
 let gap_phi2_phi2d = (phi2d_fall - phi2_fall)*1e9
 let gap_phi2d_phi1 = (phi1_rise - phi2d_fall)*1e9
 let gap_phi2d_phi1d = (phi1d_rise - phi2d_fall)*1e9
-let skew_phi1 = 1e9*max(abs(phi1b_rise - phi1_fall), abs(phi1b_fall - phi1_rise))
-let skew_phi1d = 1e9*max(abs(phi1db_rise - phi1d_fall), abs(phi1db_fall - phi1d_rise))
-let skew_phi2 = 1e9*max(abs(phi2b_fall - phi2_rise), abs(phi2b_rise - phi2_fall))
-let skew_phi2d = 1e9*max(abs(phi2db_fall - phi2d_rise), abs(phi2db_rise - phi2d_fall))
-let phi2_width = (phi2_fall - phi2_rise)*1e9
+let gap_a = (gap_phi1_phi1d + gap_phi2_phi2d - abs(gap_phi1_phi1d - gap_phi2_phi2d))/2
+let gap_b = (gap_phi1d_phi2 + gap_phi1d_phi2d - abs(gap_phi1d_phi2 - gap_phi1d_phi2d))/2
+let gap_c = (gap_phi2d_phi1 + gap_phi2d_phi1d - abs(gap_phi2d_phi1 - gap_phi2d_phi1d))/2
+let gap_ab = (gap_a + gap_b - abs(gap_a - gap_b))/2
+let gap_min = (gap_ab + gap_c - abs(gap_ab - gap_c))/2
+let skew_phi1_rise = abs(phi1b_fall - phi1_rise)*1e9
+let skew_phi1_fall = abs(phi1b_rise - phi1_fall)*1e9
+let skew_phi1d_rise = abs(phi1db_fall - phi1d_rise)*1e9
+let skew_phi1d_fall = abs(phi1db_rise - phi1d_fall)*1e9
+let skew_phi2_rise = abs(phi2b_fall - phi2_rise)*1e9
+let skew_phi2_fall = abs(phi2b_rise - phi2_fall)*1e9
+let skew_phi2d_rise = abs(phi2db_fall - phi2d_rise)*1e9
+let skew_phi2d_fall = abs(phi2db_rise - phi2d_fall)*1e9
+let skew_phi1 = (skew_phi1_rise + skew_phi1_fall + abs(skew_phi1_rise - skew_phi1_fall))/2
+let skew_phi1d = (skew_phi1d_rise + skew_phi1d_fall + abs(skew_phi1d_rise - skew_phi1d_fall))/2
+let skew_phi2 = (skew_phi2_rise + skew_phi2_fall + abs(skew_phi2_rise - skew_phi2_fall))/2
+let skew_phi2d = (skew_phi2d_rise + skew_phi2d_fall + abs(skew_phi2d_rise - skew_phi2d_fall))/2
+let skew_1 = (skew_phi1 + skew_phi1d + abs(skew_phi1 - skew_phi1d))/2
+let skew_2 = (skew_phi2 + skew_phi2d + abs(skew_phi2 - skew_phi2d))/2
+let skew_max = (skew_1 + skew_2 + abs(skew_1 - skew_2))/2
+let phi1_width = (phi1_fall - phi1_rise)*1e9
+let phi2_width = (phi2_end - phi2_rise)*1e9
 let first_phi2_width = (first_phi2_fall - first_phi2_rise)*1e9
-let first_phi2_delay = (first_phi2_rise - 1501.5e-9)*1e9
-let phase_off_max = max(max(phi1_off, phi1d_off), max(phi2_off, phi2d_off))
-let complement_off_min = min(min(phi1b_off, phi1db_off), min(phi2b_off, phi2db_off))
-let disabled_max = max(phi1_after_disable, phi2_after_disable)
-let rise_time_phi1d = phi1d_rise_time*1e9
-let fall_time_phi1d = phi1d_fall_time*1e9
+let rise_time_phi2db = phi2db_rise_time*1e9
+let fall_time_phi2db = phi2db_fall_time*1e9
+let phase_off_max = (phi1_off + phi1d_off + abs(phi1_off - phi1d_off))/2
+let phase_off_max = (phase_off_max + phi2_off + abs(phase_off_max - phi2_off))/2
+let phase_off_max = (phase_off_max + phi2d_off + abs(phase_off_max - phi2d_off))/2
+let complement_off_min = (phi1b_off + phi1db_off - abs(phi1b_off - phi1db_off))/2
+let complement_off_min = (complement_off_min + phi2b_off - abs(complement_off_min - phi2b_off))/2
+let complement_off_min = (complement_off_min + phi2db_off - abs(complement_off_min - phi2db_off))/2
+let disabled_max = (phi1_after_disable + phi2_after_disable + abs(phi1_after_disable - phi2_after_disable))/2
 let supply_ua = -supply_average*1e6
-echo "gap_phi1_phi1d = $&gap_phi1_phi1d"
-echo "gap_phi1d_phi2 = $&gap_phi1d_phi2"
-echo "gap_phi1d_phi2d = $&gap_phi1d_phi2d"
-echo "gap_phi2_phi2d = $&gap_phi2_phi2d"
-echo "gap_phi2d_phi1 = $&gap_phi2d_phi1"
-echo "gap_phi2d_phi1d = $&gap_phi2d_phi1d"
-echo "skew_phi1 = $&skew_phi1"
-echo "skew_phi1d = $&skew_phi1d"
-echo "skew_phi2 = $&skew_phi2"
-echo "skew_phi2d = $&skew_phi2d"
-echo "phi2_width = $&phi2_width"
-echo "first_phi2_width = $&first_phi2_width"
-echo "first_phi2_delay = $&first_phi2_delay"
-echo "rise_time_phi1d = $&rise_time_phi1d"
-echo "fall_time_phi1d = $&fall_time_phi1d"
-echo "phase_off_max = $&phase_off_max"
-echo "complement_off_min = $&complement_off_min"
-echo "disabled_max = $&disabled_max"
-echo "supply_ua = $&supply_ua"
+
+print gap_phi1_phi1d
+print gap_phi1d_phi2
+print gap_phi1d_phi2d
+print gap_phi2_phi2d
+print gap_phi2d_phi1
+print gap_phi2d_phi1d
+print gap_min
+print skew_phi1
+print skew_phi1d
+print skew_phi2
+print skew_phi2d
+print skew_max
+print phi1_width
+print phi2_width
+print first_phi2_width
+print rise_time_phi2db
+print fall_time_phi2db
+print phase_off_max
+print complement_off_min
+print disabled_max
+print supply_ua
 .endc
 
 .end

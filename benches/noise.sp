@@ -1,0 +1,121 @@
+* Ermhold noise: output noise estimate from .noise of each phase plus kT/C of Cs
+.include loops.spice
+.param vdd=1.8
+
+.control
+set nobreak
+let op_check_mv = 0
+let transfer_uvrms = 0
+let sampled_uvrms = 0
+let hold_uvrms = 0
+let ktc_uvrms = 0
+let cs_pf = 0
+
+* Transient with the ties open, clock running, input at 0 V
+alter vdiff dc = 0
+alter @vclk[dc] = 0
+foreach tie csp csn chp chn c1p c1n c2p c2n
+  alter rtie_{$tie} = 1e18
+  alter vtie_{$tie} dc = 0
+end
+save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
+tran 1n 4.96u
+set tranplot = $curplot
+delete all
+
+* Phase 2 (transfer) ends at 4.45 us, phase 1 (hold) at 4.95 us
+foreach phase 2 1
+  setplot $tranplot
+  if $phase = 2
+    let tend = 4.45u
+  else
+    let tend = 4.95u
+  end
+  meas tran ap find v(a_p) at=tend
+  meas tran an find v(a_n) at=tend
+  meas tran xp find v(x_p) at=tend
+  meas tran xn find v(x_n) at=tend
+  meas tran bp find v(b_p) at=tend
+  meas tran bn find v(b_n) at=tend
+  meas tran cp find v(c_p) at=tend
+  meas tran cn find v(c_n) at=tend
+  meas tran op find v(outp) at=tend
+  meas tran on find v(outn) at=tend
+  meas tran m1 find v(cmfb1) at=tend
+  meas tran m2 find v(cmfb2) at=tend
+
+  * Ties at the stored voltages, clock static in this phase
+  alter vtie_csp dc = ap - xp
+  alter vtie_csn dc = an - xn
+  alter vtie_chp dc = cn - op
+  alter vtie_chn dc = cp - on
+  alter vtie_c1p dc = m1 - bp
+  alter vtie_c1n dc = m1 - bn
+  alter vtie_c2p dc = m2 - op
+  alter vtie_c2n dc = m2 - on
+  foreach tie csp csn chp chn c1p c1n c2p c2n
+    alter rtie_{$tie} = 1
+  end
+  if $phase = 2
+    alter @vclk[dc] = 0
+  else
+    alter @vclk[dc] = 1
+  end
+
+  * Operating point against the transient, every tied node and the outputs
+  op
+  let devs = vector(12)
+  let devs[0] = abs(v(a_p) - {$tranplot}.ap)
+  let devs[1] = abs(v(a_n) - {$tranplot}.an)
+  let devs[2] = abs(v(x_p) - {$tranplot}.xp)
+  let devs[3] = abs(v(x_n) - {$tranplot}.xn)
+  let devs[4] = abs(v(b_p) - {$tranplot}.bp)
+  let devs[5] = abs(v(b_n) - {$tranplot}.bn)
+  let devs[6] = abs(v(c_p) - {$tranplot}.cp)
+  let devs[7] = abs(v(c_n) - {$tranplot}.cn)
+  let devs[8] = abs(v(outp) - {$tranplot}.op)
+  let devs[9] = abs(v(outn) - {$tranplot}.on)
+  let devs[10] = abs(v(cmfb1) - {$tranplot}.m1)
+  let devs[11] = abs(v(cmfb2) - {$tranplot}.m2)
+  let dev_mv = vecmax(devs) * 1000
+  echo "op check in phase $phase: $&dev_mv mV"
+  if dev_mv > op_check_mv
+    let op_check_mv = dev_mv
+  end
+
+  * Noise of this phase, 1 kHz to 10 GHz
+  if $phase = 2
+    noise v(outp, outn) vdiff dec 20 1k 10g
+    let transfer_uvrms = onoise_total * 1e6
+  else
+    noise v(store) vdiff dec 20 1k 10g
+    let sampled_uvrms = onoise_total * 1e6
+    noise v(outp, outn) vdiff dec 20 1k 10g
+    let hold_uvrms = onoise_total * 1e6
+  end
+end
+
+* kT/C of the two sampling capacitors, at this corner's capacitance and temperature
+op
+let kelvin = v(die_temp) + 273.15
+set opplot = $curplot
+alter @vcsref[acmag] = 1
+ac lin 1 1meg 1meg
+let cs = mag(i(vcsref)) / (2 * pi * 1e6)
+let ktc_uvrms = sqrt(2 * 1.380649e-23 * {$opplot}.kelvin / cs) * 1e6
+let cs_pf = cs * 1e12
+alter @vcsref[acmag] = 0
+
+* Sum of the four terms
+echo "noise estimate from .noise of each phase plus kT/C, not a periodic noise analysis"
+echo "the .noise terms already hold the switches' thermal noise, so the kT/C term makes the sum err high"
+print cs_pf ktc_uvrms sampled_uvrms transfer_uvrms hold_uvrms
+print op_check_mv
+if op_check_mv > 5
+  echo "operating point differs from the transient by more than 5 mV, so no noise figure is printed"
+else
+  let total_uvrms = sqrt(ktc_uvrms^2 + sampled_uvrms^2 + transfer_uvrms^2 + hold_uvrms^2)
+  print total_uvrms
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+"""The small-signal fixture must carry the top level's blocks and wire loads."""
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def lines(path):
+    text = path.read_text().replace("\n+", " ")
+    return [line.split("$")[0].split() for line in text.splitlines()
+            if line.strip() and not line.startswith("*") and not line.startswith(".")]
+
+
+def test_same_instances_and_loads():
+    top = {words[0]: words for words in lines(ROOT / "spice/ermhold.spice")}
+    fixture = {words[0]: words for words in lines(ROOT / "benches/loops.spice")}
+    for name, words in top.items():
+        assert name in fixture, f"{name} of the top level is missing from the fixture"
+        theirs = fixture[name]
+        assert words[-1] == theirs[-1], f"{name}: {words[-1]} against {theirs[-1]}"
+        assert len(words) == len(theirs), f"{name} has other pins in the fixture"
+        if name.startswith("cw_"):
+            assert words[1] == theirs[1] and words[3] == theirs[3], f"{name} differs"
+
+
+def test_block_files_match():
+    top = re.findall(r"^\.include (\S+)", (ROOT / "spice/ermhold.spice").read_text(), re.M)
+    fixture = re.findall(r"^\.include \.\./spice/(\S+)", (ROOT / "benches/loops.spice").read_text(), re.M)
+    assert sorted(top) == sorted(fixture)
