@@ -1,8 +1,9 @@
-* ermhold_cmfb testbench: two loops around a behavioural OTA, started with both outputs at vss
+* ermhold_cmfb testbench, two loops around a behavioural OTA
 .include ../spice/ermhold_cmfb.spice
 .param vdd=1.8
 
 * Loop conditions
+* Both loops start with every node at 0 V and init low.
 .param ref_low=0.7 vbias_low=0.5
 .param ref_high=0.9 vbias_high=0.85
 .param vdiff=0.8
@@ -71,33 +72,62 @@ bcm_high cm_high 0 v=(v(outp_high) + v(outn_high))/2 - v(ref_high_source)
 bdiff_low diff_low 0 v=v(outp_low) - v(outn_low) - v(outp_ideal) + v(outn_ideal)
 bdiff_high diff_high 0 v=v(outp_high) - v(outn_high) - v(outp_ideal) + v(outn_ideal)
 
-* Settled values at the ends of the last phi1 and phi2
-.meas tran cm_low_phi1 find v(cm_low) at=19489n
-.meas tran cm_low_phi2 find v(cm_low) at=19989n
-.meas tran cm_high_phi1 find v(cm_high) at=19489n
-.meas tran cm_high_phi2 find v(cm_high) at=19989n
-.meas tran diff_low_phi1 find v(diff_low) at=19489n
-.meas tran diff_low_phi2 find v(diff_low) at=19989n
-.meas tran diff_high_phi1 find v(diff_high) at=19489n
-.meas tran diff_high_phi2 find v(diff_high) at=19989n
-
-* Ripple over whole phases, each window from the rise of its phase to the rise of the next
-.meas tran ripple_low_phi1 pp v(cm_low) from=19010n to=19510n
-.meas tran ripple_low_phi2 pp v(cm_low) from=19510n to=20000n
-.meas tran ripple_high_phi1 pp v(cm_high) from=19010n to=19510n
-.meas tran ripple_high_phi2 pp v(cm_high) from=19510n to=20000n
+* End-of-phase samples
+* Ideal bench switches copy each error over the last 8 ns of every phase, so start-up is judged
+* on settled values and never on the spike at a phase start.
+.model sample_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+vsample sample 0 pulse(0 1 481n 0.1n 0.1n 8n 500n)
+ssample_low cm_low cm_low_held sample 0 sample_switch
+chold_low cm_low_held 0 1p
+ssample_high cm_high cm_high_held sample 0 sample_switch
+chold_high cm_high_held 0 1p
 
 .control
+* The floating cmfb node integrates every charge error of the solver, so this bench tightens the
+* tolerances. At reltol=1e-4 the settled error reads about 1 mV high.
+option reltol=1e-5 vntol=1e-8 abstol=1e-14
 save v(outp_low) v(outn_low) v(outp_high) v(outn_high) v(outp_ideal) v(outn_ideal) v(cmfb_low) v(cmfb_high)
-+ v(cm_low) v(cm_high) v(diff_low) v(diff_high) v(phi1) v(phi2)
++ v(cm_low) v(cm_high) v(diff_low) v(diff_high) v(cm_low_held) v(cm_high_held) v(phi1) v(phi2)
 tran 1n 20u uic
-write cmfb.raw
 
-let cm_error_low_mv = 1e3*max(abs(cm_low_phi1), abs(cm_low_phi2))
-let cm_error_high_mv = 1e3*max(abs(cm_high_phi1), abs(cm_high_phi2))
-let ripple_mv = 1e3*max(max(ripple_low_phi1, ripple_low_phi2), max(ripple_high_phi1, ripple_high_phi2))
-let diff_error_uv = 1e6*max(max(abs(diff_low_phi1), abs(diff_low_phi2)), max(abs(diff_high_phi1), abs(diff_high_phi2)))
-print cm_error_low_mv cm_error_high_mv ripple_mv diff_error_uv
+* settled values at the ends of the last phi1 and phi2
+meas tran cm_low_phi1 find v(cm_low) at=19489n
+meas tran cm_low_phi2 find v(cm_low) at=19989n
+meas tran cm_high_phi1 find v(cm_high) at=19489n
+meas tran cm_high_phi2 find v(cm_high) at=19989n
+meas tran diff_low_phi1 find v(diff_low) at=19489n
+meas tran diff_low_phi2 find v(diff_low) at=19989n
+meas tran diff_high_phi1 find v(diff_high) at=19489n
+meas tran diff_high_phi2 find v(diff_high) at=19989n
+
+* ripple over whole phases, from the rise of a phase to the rise of the next, and from 50 ns in
+meas tran ripple_low_phi1 pp v(cm_low) from=19010n to=19510n
+meas tran ripple_low_phi2 pp v(cm_low) from=19510n to=20000n
+meas tran ripple_high_phi1 pp v(cm_high) from=19010n to=19510n
+meas tran ripple_high_phi2 pp v(cm_high) from=19510n to=20000n
+meas tran settled_low_phi1 pp v(cm_low) from=19060n to=19490n
+meas tran settled_low_phi2 pp v(cm_low) from=19560n to=19990n
+meas tran settled_high_phi1 pp v(cm_high) from=19060n to=19490n
+meas tran settled_high_phi2 pp v(cm_high) from=19560n to=19990n
+meas tran kick_low pp v(diff_low) from=19010n to=20000n
+meas tran kick_high pp v(diff_high) from=19010n to=20000n
+
+* start-up, the last phase end more than 1 mV from the settled value
+let start_low = abs(v(cm_low_held) - cm_low_phi2)
+let start_high = abs(v(cm_high_held) - cm_high_phi2)
+meas tran start_low_time when start_low=1m fall=last
+meas tran start_high_time when start_high=1m fall=last
+
+* figures
+define larger(x, y) (x + y + abs(x - y))/2
+let cm_error_low_mv = 1e3*larger(abs(cm_low_phi1), abs(cm_low_phi2))
+let cm_error_high_mv = 1e3*larger(abs(cm_high_phi1), abs(cm_high_phi2))
+let ripple_mv = 1e3*larger(larger(ripple_low_phi1, ripple_low_phi2), larger(ripple_high_phi1, ripple_high_phi2))
+let ripple_settled_mv = 1e3*larger(larger(settled_low_phi1, settled_low_phi2), larger(settled_high_phi1, settled_high_phi2))
+let diff_error_uv = 1e6*larger(larger(abs(diff_low_phi1), abs(diff_low_phi2)), larger(abs(diff_high_phi1), abs(diff_high_phi2)))
+let diff_kick_mv = 1e3*larger(kick_low, kick_high)
+let startup_us = 1e6*larger(start_low_time, start_high_time)
+print cm_error_low_mv cm_error_high_mv ripple_mv ripple_settled_mv diff_error_uv diff_kick_mv startup_us
 .endc
 
 .end

@@ -1,11 +1,11 @@
 * Off leakage of the hold-node switches S_az and S_casc
-
+.include ../spice/ermhold_switches.spice
+.param vdd=1.8
 .param vcm1=0.8
 
-xswitches in_p in_n x_p x_n a_p a_n b_p b_n c_p c_n out_p out_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
-
-* supply and clocks, every switch open
 vdd vdd 0 {vdd}
+
+* every switch open
 vphi1 phi1 0 0
 vphi1d phi1d 0 0
 vphi2 phi2 0 0
@@ -16,51 +16,62 @@ vphi2b phi2b 0 {vdd}
 vphi2db phi2db 0 {vdd}
 
 * levels
-* The held nodes sit at vcm1. The kicked node moves: b_p for S_casc (out of c_n) and a_p for
-* S_az (a holds the sample in phi2). c_p faces b_n at the same level, so it carries the
-* junction leakage alone and c_n - c_p is the differential leakage at c.
+* The swept level drives one side and its mirror about vcm1 the other, as a differential kick
+* arrives. Each metered node faces one switch alone, so its current is that switch plus the
+* node's own junction.
 vhold hold 0 {vcm1}
-vmove move hold -0.3
-vc_n c_n hold 0
-vc_p c_p hold 0
-vb_n b_n hold 0
-va_n a_n hold 0
-vb_p b_p move 0
-va_p a_p move 0
-vin_p in_p hold 0
-vin_n in_n hold 0
-vx_p x_p hold 0
-vx_n x_n hold 0
-vout_p out_p hold 0
-vout_n out_n hold 0
+vmove move 0 {vcm1}
+emirror mirror hold hold move 1
+
+* S_casc in phi1, b moves and c holds
+xcasc hold hold hold hold hold hold move mirror casc_c_p casc_c_n hold hold
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
+vcasc_n casc_c_n hold 0
+vcasc_p casc_c_p hold 0
+
+* S_az in phi2, a holds and takes the kick itself
+xaz hold hold hold hold az_a_p az_a_n hold hold hold hold hold hold
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
+vaz_p move az_a_p 0
+vaz_n mirror az_a_n 0
 
 .control
-* kick down by 0.3 V
-op
-let leak_casc_low_na = abs(i(vc_n))*1e9
-let leak_az_low_na = abs(i(va_p))*1e9
-let leak_c_diff_low_na = abs(i(vc_n)-i(vc_p))*1e9
-print leak_casc_low_na leak_az_low_na leak_c_diff_low_na
+dc vmove -0.3 1.0 0.01
 
-* step up by 0.5 V
-alter vmove dc=0.5
-op
-let leak_casc_high_na = abs(i(vc_n))*1e9
-let leak_az_high_na = abs(i(va_p))*1e9
-let leak_c_diff_high_na = abs(i(vc_n)-i(vc_p))*1e9
-print leak_casc_high_na leak_az_high_na leak_c_diff_high_na
+* currents in pA
+let casc_one = abs(i(vcasc_n))*1e12
+let casc_diff = abs(i(vcasc_n) - i(vcasc_p))*1e12
+let az_one = abs(i(vaz_p))*1e12
+let az_diff = abs(i(vaz_p) - i(vaz_n))*1e12
 
-* worst phase-change kick, 0.86 V down
-alter vmove dc=-0.86
-op
-let leak_casc_kick_na = abs(i(vc_n))*1e9
-let leak_az_kick_na = abs(i(va_p))*1e9
-print leak_casc_kick_na leak_az_kick_na
+* hold, b or a anywhere in 0.6 V to 1.0 V
+meas dc leak_c_one_pa max casc_one from=0.6 to=1.0
+meas dc leak_c_diff_pa max casc_diff from=0.6 to=1.0
+meas dc leak_c_junction_pa find casc_one at=0.8
+meas dc leak_a_one_pa max az_one from=0.6 to=1.0
+meas dc leak_a_diff_pa max az_diff from=0.6 to=1.0
 
-* both sides at vcm1, junctions only
-alter vmove dc=0
-op
-let leak_junction_na = abs(i(vc_p))*1e9
-print leak_junction_na
+* kicks held for 50 ns, charge in fC and error on 2 pF in uV (500 uV a fC)
+meas dc kick_c_0v2_pa find casc_diff at=-0.2
+meas dc kick_c_0v3_pa find casc_diff at=-0.3
+meas dc kick_a_0v2_pa find az_diff at=-0.2
+meas dc kick_a_0v3_pa find az_diff at=-0.3
+* lowest kick that costs under 300 uV in 50 ns (12 nA)
+meas dc kick_c_limit_v when casc_diff=12e3
+meas dc kick_a_limit_v when az_diff=12e3
+let kick_c_0v2_fc = kick_c_0v2_pa*50e-9*1e3
+let kick_c_0v3_fc = kick_c_0v3_pa*50e-9*1e3
+let kick_a_0v2_fc = kick_a_0v2_pa*50e-9*1e3
+let kick_a_0v3_fc = kick_a_0v3_pa*50e-9*1e3
+let kick_c_0v2_uv = kick_c_0v2_fc*500
+let kick_c_0v3_uv = kick_c_0v3_fc*500
+let kick_a_0v2_uv = kick_a_0v2_fc*500
+let kick_a_0v3_uv = kick_a_0v3_fc*500
+
+print leak_c_one_pa leak_c_diff_pa leak_c_junction_pa leak_a_one_pa leak_a_diff_pa
+print kick_c_0v2_pa kick_c_0v3_pa kick_a_0v2_pa kick_a_0v3_pa
+print kick_c_0v2_fc kick_c_0v3_fc kick_a_0v2_fc kick_a_0v3_fc
+print kick_c_0v2_uv kick_c_0v3_uv kick_a_0v2_uv kick_a_0v3_uv
+print kick_c_limit_v kick_a_limit_v
 .endc
 .end

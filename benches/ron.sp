@@ -1,4 +1,6 @@
 * On-resistance of the signal switches against the common level
+.include ../spice/ermhold_switches.spice
+.param vdd=1.8
 
 xswitches in_p in_n x_p x_n a_p a_n b_p b_n c_p c_n out_p out_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
 
@@ -51,7 +53,15 @@ let ron_casc = (rcasc_p+rcasc_n+abs(rcasc_p-rcasc_n))/2
 
 * table in ohm, then the figures
 print v(level) ron_in ron_fb ron_az ron_casc
-meas dc ron_in_max_ohm max ron_in
-meas dc ron_fb_max_ohm max ron_fb
+meas dc ron_in_worst_ohm max ron_in
+meas dc ron_in_worst_at_v max_at ron_in
+meas dc ron_fb_worst_ohm max ron_fb
+meas dc ron_fb_worst_at_v max_at ron_fb
+meas dc ron_az_0v6_ohm find ron_az at=0.6
+meas dc ron_az_0v8_ohm find ron_az at=0.8
+meas dc ron_casc_0v6_ohm find ron_casc at=0.6
+meas dc ron_casc_0v8_ohm find ron_casc at=0.8
+print ron_in_worst_ohm ron_in_worst_at_v ron_fb_worst_ohm ron_fb_worst_at_v
+print ron_az_0v6_ohm ron_az_0v8_ohm ron_casc_0v6_ohm ron_casc_0v8_ohm
 .endc
 .end

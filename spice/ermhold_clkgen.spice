@@ -52,13 +52,13 @@ xnor2_pc phase2 run_b nor2_y vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0
 * phase 1 late copy
 xlate1_an late1_a phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 xlate1_ap late1_a phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorter than the nfet to balance rise and fall
-xlate1_acn vss late1_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high
+xlate1_acn vss late1_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high, small enough for 474 ns of phi2 at ss_cold
 xlate1_acp vdd late1_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when low
 xlate1_bn late1_b late1_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge
 xlate1_bp late1_b late1_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge
 xlate1_cn late1_c late1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 xlate1_cp late1_c late1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorter than the nfet to balance rise and fall
-xlate1_ccn vss late1_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high
+xlate1_ccn vss late1_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high, small enough for 474 ns of phi2 at ss_cold
 xlate1_ccp vdd late1_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when low
 xlate1_dn phase1_late late1_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge
 xlate1_dp phase1_late late1_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge
@@ -66,13 +66,13 @@ xlate1_dp phase1_late late1_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 * phase 2 late copy
 xlate2_an late2_a phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 xlate2_ap late2_a phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorter than the nfet to balance rise and fall
-xlate2_acn vss late2_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high
+xlate2_acn vss late2_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high, small enough for 474 ns of phi2 at ss_cold
 xlate2_acp vdd late2_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when low
 xlate2_bn late2_b late2_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge
 xlate2_bp late2_b late2_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge
 xlate2_cn late2_c late2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 xlate2_cp late2_c late2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorter than the nfet to balance rise and fall
-xlate2_ccn vss late2_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high
+xlate2_ccn vss late2_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high, small enough for 474 ns of phi2 at ss_cold
 xlate2_ccp vdd late2_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when low
 xlate2_dn phase2_late late2_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge
 xlate2_dp phase2_late late2_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge
@@ -92,13 +92,13 @@ xnor2d_pb phase2d_b phase2_late nor2d_x vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 a
 * phi1d sensed at the pin and delayed, holds off phase 2
 xhold1_an hold1_a phi1d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 xhold1_ap hold1_a phi1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorter than the nfet to balance rise and fall
-xhold1_acn vss hold1_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high
+xhold1_acn vss hold1_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high, small enough for 474 ns of phi2 at ss_cold
 xhold1_acp vdd hold1_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when low
 xhold1_bn hold1_b hold1_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge
 xhold1_bp hold1_b hold1_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge
 xhold1_cn hold1_c hold1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 xhold1_cp hold1_c hold1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorter than the nfet to balance rise and fall
-xhold1_ccn vss hold1_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high
+xhold1_ccn vss hold1_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high, small enough for 474 ns of phi2 at ss_cold
 xhold1_ccp vdd hold1_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when low
 xhold1_dn hold1 hold1_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge
 xhold1_dp hold1 hold1_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge
@@ -106,13 +106,13 @@ xhold1_dp hold1 hold1_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * phi2d sensed at the pin and delayed, holds off phase 1
 xhold2_an hold2_a phi2d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 xhold2_ap hold2_a phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorter than the nfet to balance rise and fall
-xhold2_acn vss hold2_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high
+xhold2_acn vss hold2_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high, small enough for 474 ns of phi2 at ss_cold
 xhold2_acp vdd hold2_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when low
 xhold2_bn hold2_b hold2_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge
 xhold2_bp hold2_b hold2_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge
 xhold2_cn hold2_c hold2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 xhold2_cp hold2_c hold2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorter than the nfet to balance rise and fall
-xhold2_ccn vss hold2_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high
+xhold2_ccn vss hold2_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when high, small enough for 474 ns of phi2 at ss_cold
 xhold2_ccp vdd hold2_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay load, on when low
 xhold2_dn hold2 hold2_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge
 xhold2_dp hold2 hold2_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge

@@ -3,9 +3,9 @@
 
 * S_in, input to sampling capacitor bottom plate
 xin_np in_p phi1d x_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10/0.15: with the pfet, under 1.2 kOhm over 0.3 to 1.35 V at ss_cold
-xin_pp in_p phi1db x_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 20/0.35: twice the nfet, covers the upper half of the range
+xin_pp in_p phi1db x_p vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W/L 24/0.35: carries the crossover near 0.86 V, where 20 um left 1.24 kOhm at ss_cold
 xin_nn in_n phi1d x_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xin_np
-xin_pn in_n phi1db x_n vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xin_pp
+xin_pn in_n phi1db x_n vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xin_pp
 
 * S_az, autozero feedback of OTA1 (crossed)
 xaz_p b_p phi1 a_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10/0.15: 3.3 kOhm at 1.0 V with 1.8 V on the gate (tt), the tightest corner

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and a second reading of the
+plan added four cases. Each row gives the failing case, its severity, the fix
+and the test or run that covers it. Rows 6 and 7 concern the sequencer, so
+their tests come with it and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_cold and 1.62 V a pfet_01v8 pair needs 1.12 V of gate drive, so
+       with the inputs near 0.55 V both tails fall into triode and every row
+       fails.
+     - critical
+     - Both input pairs are pfet_01v8_lvt. ermhold_bias makes vcm1 from a
+       replica of the pair, so it tracks process, supply and temperature.
+     - ``benches/bias.sp`` prints the saturation margin of each pair and tail
+       at every corner; every row at ss_cold.
+   * - 2
+     - A transmission gate with a pfet_01v8 half measures 500 kOhm at 1.0 V to
+       1.1 V at ss_cold, so S_in can't charge Cs and S_fb adds a pole in the
+       transfer loop.
+     - critical
+     - The PMOS halves of S_in and S_fb are pfet_01v8_lvt.
+     - ``make ron`` (sweep of 0.3 V to 1.35 V at ss_cold, recorded in
+       ``doc/switches.rst``), stab at -0.8 V, 0 V and +0.8 V, func at ss_cold.
+   * - 3
+     - At a full-scale reversal with the common mode moving, a phase change
+       kicks one side of ``a`` or ``b`` near vcm1 - 0.86 V, and at 125 C the
+       off S_az or S_casc conducts and leaves an error that depends on the
+       previous sample.
+     - high
+     - vcm1 keeps the kicked nodes above -0.2 V at 125 C. The bodies of S_az
+       and S_casc stay at vss (case 4 of the second reading).
+     - func at every corner, whose sequence has these reversals;
+       ``benches/leak.sp`` at 125 C.
+   * - 4
+     - With static clocks ``a``, ``c`` and the CMFB control nodes are held
+       only by capacitors, so .op puts them anywhere and the margins come
+       from a saturated circuit.
+     - high
+     - Each charge-held capacitor gets a DC-only tie at the voltage a
+       transient leaves on it (see case 2 of the second reading).
+     - stab and noise print their operating-point check and print no figure
+       when it misses 5 mV.
+   * - 5
+     - With input pairs at a gm/ID of 6.5 and current sources at five times
+       the pair's gm, the noise terms add to about 270 uVrms at ff_hot.
+     - high
+     - Input pairs in weak inversion, current sources at the largest
+       saturation voltage the headroom allows, gamma(1 + alpha) at most 1.5.
+     - noise at every corner; ``benches/bias.sp`` prints alpha of each OTA.
+   * - 6
+     - The sequencer drove a power-down output into pins named ``en``, so
+       normal operation would turn bias and clocks off.
+     - medium
+     - The sequencer's output is ``run``, active high, into both ``en`` pins.
+     - Not built yet: the reset test will check ``run`` is low in reset.
+   * - 7
+     - Transient benches could read samples during the CMFB precharge,
+       before the circuit is valid.
+     - medium
+     - Once the sequencer exists, transient benches count their warm-up from
+       the first rising edge of ``valid`` and fail if it has not risen by the
+       start-up limit.
+     - Not built yet: until then a fixed warm-up of three samples, longer
+       than the measured start-up, serves.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``valid`` is raised after a fixed count of cycles, which nothing ties
+       to the analog start-up, so samples flagged valid can be wrong.
+     - high
+     - The init count must come from the slowest measured start-up, and
+       startup must fail when any sample flagged valid is off by more than
+       0.1% after a supply ramp or an en cycle.
+     - Not built yet (sequencer). Listed in ``signoff/pending``.
+   * - 2
+     - Tying ``a`` or ``c`` to a fixed source for .ac opens the loops at DC,
+       so the output rails and the margins come from a saturated circuit.
+     - high
+     - The tie sits across each Cs, Ch and CMFB sense capacitor, at the
+       capacitor's stored voltage, so every loop stays closed at DC. The
+       check covers ``out`` as well as the tied nodes.
+     - stab and noise (``benches/loops.spice``).
+   * - 3
+     - Benches read the held value late in phi1, while the ADC decides its
+       first bits early in phi1.
+     - high
+     - The ADC's first decision may fall 40 ns after phi1 rises. func and dc
+       judge the largest error from that instant to the end of phi1.
+     - ``tests/test_measure.py`` (an early spike must be caught), func, dc.
+   * - 4
+     - A p-well of S_casc or S_az tied to the charge-holding node is forward
+       biased by a kick and drains the held sample.
+     - high
+     - The option is dropped. S_az and S_casc keep their bodies at vss.
+     - ``spice/ermhold_switches.spice``; func at every corner.
