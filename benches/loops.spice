@@ -92,6 +92,14 @@ ltie_c2n cmfb2 tie_c2n 1e9
 vtie_c2n tie_c2n tie_c2n_r dc 0
 rtie_c2n tie_c2n_r outn 1e18
 
+* The clock generator's enable latch holds its state by feedback, so .op gets it running
+ltie_master xclk.master tie_master 1e9
+vtie_master tie_master tie_master_r dc 0
+rtie_master tie_master_r vdd 1e18
+ltie_run xclk.run tie_run 1e9
+vtie_run tie_run tie_run_r dc 0
+rtie_run tie_run_r vdd 1e18
+
 * Estimated wire loads, as in the top level
 cw_xp x_p 0 40f
 cw_xn x_n 0 40f

@@ -14,7 +14,7 @@ let cs_pf = 0
 * Transient with the ties open, clock running, input at 0 V
 alter vdiff dc = 0
 alter @vclk[dc] = 0
-foreach tie csp csn chp chn c1p c1n c2p c2n
+foreach tie csp csn chp chn c1p c1n c2p c2n master run
   alter rtie_{$tie} = 1e18
   alter vtie_{$tie} dc = 0
 end
@@ -53,7 +53,7 @@ foreach phase 2 1
   alter vtie_c1n dc = m1 - bn
   alter vtie_c2p dc = m2 - op
   alter vtie_c2n dc = m2 - on
-  foreach tie csp csn chp chn c1p c1n c2p c2n
+  foreach tie csp csn chp chn c1p c1n c2p c2n master run
     alter rtie_{$tie} = 1
   end
   if $phase = 2
@@ -79,6 +79,9 @@ foreach phase 2 1
   let devs[11] = abs(v(cmfb2) - {$tranplot}.m2)
   let dev_mv = vecmax(devs) * 1000
   echo "op check in phase $phase: $&dev_mv mV"
+  if dev_mv > 5
+    print devs
+  end
   if dev_mv > op_check_mv
     let op_check_mv = dev_mv
   end

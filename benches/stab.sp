@@ -15,7 +15,7 @@ foreach level -0.8 0 0.8
   * Transient with the ties open, clock running, input held at the level
   alter vdiff dc = $level
   alter @vclk[dc] = 0
-  foreach tie csp csn chp chn c1p c1n c2p c2n
+  foreach tie csp csn chp chn c1p c1n c2p c2n master run
     alter rtie_{$tie} = 1e18
     alter vtie_{$tie} dc = 0
   end
@@ -54,7 +54,7 @@ foreach level -0.8 0 0.8
     alter vtie_c1n dc = m1 - bn
     alter vtie_c2p dc = m2 - op
     alter vtie_c2n dc = m2 - on
-    foreach tie csp csn chp chn c1p c1n c2p c2n
+    foreach tie csp csn chp chn c1p c1n c2p c2n master run
       alter rtie_{$tie} = 1
     end
     if $phase = 2
@@ -80,6 +80,9 @@ foreach level -0.8 0 0.8
     let devs[11] = abs(v(cmfb2) - {$tranplot}.m2)
     let dev_mv = vecmax(devs) * 1000
     echo "op check at $level V, phase $phase: $&dev_mv mV"
+    if dev_mv > 5
+      print devs
+    end
     if dev_mv > op_check_mv
       let op_check_mv = dev_mv
     end

@@ -48,6 +48,14 @@ xcm2_tail cm2_fold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.41 l=1 ad=0.4089 as=0
 xcm2_sink cm2_fold vbn vss vss sky130_fd_pr__nfet_01v8 w=1.22 l=2 ad=0.3538 as=0.3538 pd=3.02 ps=3.02 $ same scale
 xcm2_sinkcm cm2_fold vbcm2 vss vss sky130_fd_pr__nfet_01v8 w=1.22 l=2 ad=0.3538 as=0.3538 pd=3.02 ps=3.02 $ same scale
 
+* line decoupling
+* OTA1's output swings through its cascodes at every phase change, and the coupled charge
+* would move the lines that OTA2 shares, so each line carries about 2 pF of gate.
+xdec_vbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2 pF, inverted at every corner
+xdec_vbpc vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2 pF
+xdec_vbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2 pF
+xdec_vbnc vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2 pF
+
 * power-down clamps
 xoff_ibias ibias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the bench current back to vdd
 xoff_vbn vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static

@@ -1,4 +1,4 @@
-* Ermhold sampling and hold capacitors, common centroid with a dummy ring
+* Ermhold sampling and hold capacitors, common centroid with a dummy ring, and the Miller resistors
 .subckt ermhold_caps csp_top csp_bottom csn_top csn_bottom chp_top chp_bottom chn_top chn_bottom vss
 
 * Unit 15.7 x 15.7 um, 0.50 pF at nominal; four units a capacitor.
@@ -22,16 +22,19 @@ xcsn2 csn_top csn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 2 col 0
 xcsn3 csn_top csn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 3 col 2
 
 * Ch_p
-xchp0 chp_top chp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 0 col 2
-xchp1 chp_top chp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 1 col 0
-xchp2 chp_top chp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 2 col 3
-xchp3 chp_top chp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 3 col 1
+* The series resistor puts the zero of the Miller loop in the left half plane.
+xrchp chp_top chp_plate vss sky130_fd_pr__res_high_po_1p41 l=7.5 $ 2 kOhm, above 1/gm2 of 0.6 kOhm, pole with OTA2's input well above crossover
+xchp0 chp_plate chp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 0 col 2
+xchp1 chp_plate chp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 1 col 0
+xchp2 chp_plate chp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 2 col 3
+xchp3 chp_plate chp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 3 col 1
 
 * Ch_n
-xchn0 chn_top chn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 0 col 3
-xchn1 chn_top chn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 1 col 1
-xchn2 chn_top chn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 2 col 2
-xchn3 chn_top chn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 3 col 0
+xrchn chn_top chn_plate vss sky130_fd_pr__res_high_po_1p41 l=7.5 $ matches xrchp
+xchn0 chn_plate chn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 0 col 3
+xchn1 chn_plate chn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 1 col 1
+xchn2 chn_plate chn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 2 col 2
+xchn3 chn_plate chn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ row 3 col 0
 
 * Dummy ring
 * Twenty units round the core keep every active unit's neighbours alike. Both
