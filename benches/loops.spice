@@ -29,7 +29,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * The transient runs the clock; .op and .ac take the dc value, 1 for phi1 and 0 for phi2.
 vclk clk_unit 0 dc 0 pulse(0 1 0.5u 1n 1n 499n 1u)
 bclk clk_src 0 v = v(vdd) * v(clk_unit)
-vdiff diff 0 dc 0
+vdiff diff 0 dc 0 ac 0
 binp inp_src 0 v = v(vdd)/2 + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 

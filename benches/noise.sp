@@ -87,6 +87,7 @@ foreach phase 2 1
   end
 
   * Noise of this phase, 1 kHz to 10 GHz
+  alter @vdiff[acmag] = 1
   if $phase = 2
     noise v(outp, outn) vdiff dec 20 1k 10g
     let transfer_uvrms = onoise_total * 1e6

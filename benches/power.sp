@@ -18,7 +18,8 @@ binn inn_src 0 v = v(vdd)/2 + v(shift) - v(diff)/2
 .control
 save v(vdd) i(vvdd)
 tran 1n 6u
-meas tran supply_w avg par('-v(vdd)*i(vvdd)') from=2u to=6u
+let supply_power = -v(vdd) * i(vvdd)
+meas tran supply_w avg supply_power from=2u to=6u
 let avg_mw = supply_w * 1e3
 print avg_mw
 .endc
