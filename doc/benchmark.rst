@@ -1,0 +1,49 @@
+Benchmark
+=========
+
+CPU time of each bench at tt, read with ``/usr/bin/time`` around
+``signoff sim signoff/ermhold.toml BENCH --corner tt`` on one core of the
+8-core build machine, at commit "CMFB refresh banks equal to the sense
+capacitors" (2026-12-25). The figures are a record, not a test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - CPU time (s)
+   * - func
+     - 16 us transient
+     - 45
+   * - dc
+     - 7 us transient
+     - 18
+   * - offset
+     - 4 us transient, 30 mismatch samples
+     - 372 (12.4 a sample)
+   * - settle
+     - 6 us transient
+     - 20
+   * - droop
+     - 8 us transient
+     - 21
+   * - stab
+     - three 5 us transients, 42 .ac runs
+     - 48
+   * - noise
+     - one 5 us transient, three .noise runs
+     - 14
+   * - power
+     - 6 us transient
+     - 16
+   * - startup
+     - 30 us transient
+     - 67
+
+A whole-circuit transient costs about 2.8 s of CPU per simulated microsecond
+at tt, so func stays under a minute and only startup, with its 10 us supply
+ramp and 30 us in all, goes over.
+
+The whole CI run (``.ci/run`` in a fresh clone with an empty HOME, on 8
+cores) took 5 min 52 s of wall time and 40 min of CPU, almost all of it in
+``signoff run signoff/ermhold.toml`` at the four corners.

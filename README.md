@@ -1,0 +1,87 @@
+# Ermhold
+
+Ermhold is a fully differential true sample-and-hold on SKY130 for the multiplexed
+sensor channel of an industrial data-acquisition chip. At 1 MS/s it holds each sample
+through the 480 ns sampling phase of the next, while the 10-bit SAR ADC behind it
+converts, and keeps the held error under 0.1% of a 1.6 V differential full scale from
+1.62 V to 1.98 V and -40 C to 125 C, with 2 pF on each output.
+
+Two folded-cascode OTAs work in cascade. In the sampling phase (phi1) OTA1 runs in unity
+gain, so its offset is stored on the sampling capacitors Cs together with the input,
+while OTA2 holds the previous sample on the hold capacitors Ch. In the transfer phase
+(phi2) the two OTAs form one two-stage amplifier with Ch as its Miller compensation, and
+Cs closes the loop from the output. The residual error is then set by A1·A2 and
+Vos2/A1. Delayed clocks open the quiet-side switches S_az and S_casc at least 2 ns before
+S_in and S_fb, so that charge injection lands as common mode. The design follows "An Accurate
+Fully Differential Sample-and-Hold Circuit" by Kih, Jeong and Kim (translated title,
+section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
+
+```
+ one side shown; S_az and S_casc cross to the other side, and Ch_p joins out_p to c_n
+
+            S_in (phi1d)          Cs                  S_casc (phi2)
+   in ──────/ ─────┬──── x ──────||────── a ──[OTA1]── b ──/ ──── c ──[OTA2]──┬── out ── 2 pF
+                   │                      │              │         │          │
+                   │                      └──── / ───────┘         └─ R ─||──┘
+                   │                          S_az (phi1)                 Ch
+                   └───────────────────── / ──────────────────────────────────┘
+                                       S_fb (phi2d)
+
+   ermhold_clkgen: clk, en -> phi1, phi1d, phi2, phi2d and complements
+   ermhold_bias:   ibias, en -> vbp, vbpc, vbn, vbnc, vcm1, vbcm1, vbcm2
+   ermhold_cmfb:   one switched-capacitor CMFB on b (to vcm1), one on out (to vcm)
+```
+
+## Results
+
+Figures from `signoff run signoff/ermhold.toml` (the run of 2026-12-25, 05:52 UTC, on the
+schematic with kit models, junction areas and estimated wire loads). The worst corner is
+given for each row. Nothing is extracted yet, so no figure is from a layout.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+RESULTS
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
+`SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| inp, inn | input | ±0.8 V differential full scale, common mode vcm ± 0.1 V |
+| outp, outn | output | held sample, 2 pF load per side |
+| vcm | input | output common mode, vdd/2 from the chip's reference |
+| ibias | input | 10 uA bias current from the chip, into the pin |
+| clk | input | 1 MHz sample clock, 50% duty; high is phi1 |
+| en | input | enable; low powers every block down |
+
+The held sample is valid on the outputs from 40 ns after phi1 rises to the end of phi1,
+so the ADC's first decision may fall 40 ns after phi1 rises, and not earlier. func and dc
+judge the largest error over exactly that window. The sequencer's pins rst_n and valid
+come with the sequencer; until then en drives the blocks' enables directly.
+
+## Use
+
+The project needs ngspice, Python 3 with NumPy and pytest, and `signoff`, the project's
+sign-off command, on the PATH. signoff supplies the SKY130 models from `$PDK_ROOT`.
+
+```
+make          # func bench at tt: each held sample against its input, and the error
+make check    # tests, then signoff run on every configuration, then signoff/pending
+```
+
+`make ron` sweeps the on-resistance of S_in and S_fb over 0.3 V to 1.35 V at ss_cold,
+outside CI. Its last result is in `doc/switches.rst`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | one block a file, and the top level `ermhold.spice` with its wire loads |
+| `benches/` | ngspice decks of the rows, `fixture.spice` for the transient benches, `loops.spice` for stab and noise, and block benches |
+| `ermhold/measure.py` | figures of the held output from a transient's waveform file |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review table, failure notes, switch and noise records, benchmark |
+| `tests/` | tests of the measurement code and of the small-signal fixture |
