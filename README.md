@@ -34,13 +34,31 @@ section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
 
 ## Results
 
-Figures from `signoff run signoff/ermhold.toml` (the run of 2026-12-25, 05:52 UTC, on the
-schematic with kit models, junction areas and estimated wire loads). The worst corner is
+Figures from `signoff run signoff/ermhold.toml` in the CI run of 2026-12-25 at 05:45 UTC
+(commit "Pending list, design review table, failure notes"), on the schematic with kit
+models, junction areas and estimated wire loads. The worst corner is
 given for each row. Nothing is extracted yet, so no figure is from a layout.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-RESULTS
+| function_tt | ≤ 0.1 % FS | 0.026 % FS | tt | met |
+| function | ≤ 0.1 % FS | 0.040 % FS | ss_hot | met |
+| dc_error | ≤ 0.1 % FS | 0.046 % FS | ss_hot | met |
+| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.30 mV | ss_hot | met |
+| offset_stretch (stretch) | ±0.75 mV | 0.30 mV | ss_hot | met |
+| settling | ≤ 400 ns | 164 ns | ff_hot | met |
+| droop | ≤ 200 uV over 500 ns at 125 C | 196 uV | tt | met |
+| pm_transfer | ≥ 55 deg | 32.7 deg | ff_hot | pending |
+| pm_autozero | ≥ 55 deg | 61.6 deg | ff_hot | met |
+| pm_hold | ≥ 55 deg | 59.4 deg | ss_cold | met |
+| pm_cm | ≥ 45 deg | 84.0 deg | ss_hot | met |
+| noise (estimate) | ≤ 200 uVrms | 371 uVrms | ff_hot | pending |
+| power | ≤ 2.6 mW at tt | 1.13 mW | tt | met |
+| startup | ≤ 20 us | 1.57 us | ss_hot | met |
+| model_agreement | ≤ 0.02 % FS | not built | | pending |
+| sfdr (stretch) | ≥ 80 dB | not built | | pending |
+| logic_bench, logic_reset | no failure, no unknown output | not built | | pending |
+| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | | pending |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
