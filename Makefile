@@ -3,13 +3,14 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/runs
 
-.PHONY: all func check test signoff ron clean
+.PHONY: all func check test signoff blocks ron clean
 
 all: func
 
 # Held samples of the func bench at the typical corner
 func:
-	signoff sim signoff/ermhold.toml func --corner tt
+	@signoff sim signoff/ermhold.toml func --corner tt; status=$$?; \
+	cat build/signoff/ermhold.sim.func/spec/func/tt/post.log; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -25,12 +26,34 @@ signoff:
 
 check: test signoff
 
+# Block benches at one corner, outside CI: make blocks CORNER=ss_cold
+CORNER ?= tt
+process_tt := tt
+process_ss_cold := ss
+process_ss_hot := ss
+process_ff_hot := ff
+temp_tt := 27
+temp_ss_cold := -40
+temp_ss_hot := 125
+temp_ff_hot := 125
+vdd_tt := 1.8
+vdd_ss_cold := 1.62
+vdd_ss_hot := 1.62
+vdd_ff_hot := 1.98
+BLOCK_BENCHES := bias cmfb clkgen leak ron
+
+blocks: $(BLOCK_BENCHES:%=$(RUNS)/$(CORNER)/%.log)
+
+$(RUNS)/$(CORNER)/%.log: benches/%.sp spice/*.spice
+	@mkdir -p $(@D)
+	sed -e 's#\.\./spice/#$(CURDIR)/spice/#' -e 's/^\.param vdd=.*/.param vdd=$(vdd_$(CORNER))/' $< > $(@D)/$*.body.sp
+	printf '* $* at $(CORNER)\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(process_$(CORNER))\n.temp $(temp_$(CORNER))\n.include $*.body.sp\n' > $(@D)/$*.sp
+	cd $(@D) && ngspice -b $*.sp > $*.log 2>&1
+	@grep -E '^[a-z0-9_]+ += ' $@
+
 # On-resistance of S_in and S_fb over 0.3 V to 1.35 V at ss_cold (outside CI)
 ron:
-	@mkdir -p $(RUNS)/ron
-	sed -e 's#\.\./spice/#$(CURDIR)/spice/#' -e 's/^\.param vdd=.*/.param vdd=1.62/' benches/ron.sp > $(RUNS)/ron/body.sp
-	printf '* ron at ss_cold\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss\n.temp -40\n.include body.sp\n' > $(RUNS)/ron/ron.sp
-	cd $(RUNS)/ron && ngspice -b ron.sp | tee ron.log
+	$(MAKE) $(RUNS)/ss_cold/ron.log CORNER=ss_cold
 
 clean:
 	rm -rf build
