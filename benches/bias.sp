@@ -17,7 +17,8 @@ xbias ibias en vbp vbpc vbn vbnc vcm1 vbcm1 vbcm2 vdd_bias 0 ermhold_bias
 
 * Differential drive around vcm1
 vdiff diff 0 dc 0 ac 1
-ecm cm 0 vcm1 0 1
+ecm cm_base 0 vcm1 0 1
+vcmshift cm cm_base dc 0
 einp in_p cm diff 0 0.5
 einn in_n cm diff 0 -0.5
 
@@ -107,13 +108,36 @@ let margins[15] = m2_pcasc
 let margin_min_mv = vecmin(margins)
 print margin_min_mv
 
-* noise ratio alpha, current-source gm over pair gm
+* pair transconductance in mS
 let gm1_ms = 1e3*@m.xota1.xin_p.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gm2_ms = 1e3*@m.xota2.xin_p.msky130_fd_pr__pfet_01v8_lvt[gm]
-let alpha1 = (@m.xota1.xsink_p.msky130_fd_pr__nfet_01v8[gm] + @m.xota1.xsinkcm_p.msky130_fd_pr__nfet_01v8[gm] + @m.xota1.xsrc_p.msky130_fd_pr__pfet_01v8[gm]) / @m.xota1.xin_p.msky130_fd_pr__pfet_01v8_lvt[gm]
-let alpha2 = (@m.xota2.xsink_p.msky130_fd_pr__nfet_01v8[gm] + @m.xota2.xsinkcm_p.msky130_fd_pr__nfet_01v8[gm] + @m.xota2.xsrc_p.msky130_fd_pr__pfet_01v8[gm]) / @m.xota2.xin_p.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gm_ratio = gm2_ms/gm1_ms
-print gm1_ms gm2_ms gm_ratio alpha1 alpha2
+print gm1_ms gm2_ms gm_ratio
+
+* input-referred noise at 10 MHz in nV/rtHz, where the thermal floor sets the integrated noise
+noise v(out1_p, out1_n) vdiff lin 1 10meg 10meg
+let vn1_nv = inoise_spectrum*1e9
+print vn1_nv
+noise v(out2_p, out2_n) vdiff lin 1 10meg 10meg
+let vn2_nv = inoise_spectrum*1e9
+print vn2_nv
+
+* tail margin with the input common mode 0.1 V above vcm1, pair margin 0.1 V below
+alter vcmshift dc = 0.1
+op
+let tails = vector(2)
+let tails[0] = abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+let tails[1] = abs(@m.xota2.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota2.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_margin_up_mv = 1e3*vecmin(tails)
+print tail_margin_up_mv
+alter vcmshift dc = -0.1
+op
+let pairs = vector(2)
+let pairs[0] = abs(@m.xota1.xin_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xin_p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pairs[1] = abs(@m.xota2.xin_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota2.xin_p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_margin_down_mv = 1e3*vecmin(pairs)
+print pair_margin_down_mv
+alter vcmshift dc = 0
 
 * open-loop gain and unity-gain frequency, 2 pF a side
 ac dec 20 1 1g

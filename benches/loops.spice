@@ -101,10 +101,10 @@ vtie_run tie_run tie_run_r dc 0
 rtie_run tie_run_r vdd 1e18
 
 * Estimated wire loads, as in the top level
-cw_xp x_p 0 40f
-cw_xn x_n 0 40f
-cw_outp outp 0 60f
-cw_outn outn 0 60f
+cw_xp x_p 0 50f
+cw_xn x_n 0 50f
+cw_outp outp 0 70f
+cw_outn outn 0 70f
 cw_ap a_p 0 15f
 cw_an a_n 0 15f
 cw_bp b_p 0 25f
@@ -135,8 +135,8 @@ cw_cmfb2 cmfb2 0 10f
 * Noise references: the charge stored on Cs, one Cs built as in the array, and the die temperature
 bstore store 0 v = v(x_p) - v(a_p) - v(x_n) + v(a_n)
 vcsref csref 0 dc 0 ac 0
-xcsref1 csref 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcsref2 csref 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcsref3 csref 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcsref4 csref 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcsref1 csref 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xcsref2 csref 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xcsref3 csref 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xcsref4 csref 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 btemp die_temp 0 v = temper

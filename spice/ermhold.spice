@@ -27,11 +27,11 @@ xcmfb1 b_p b_n vcm1 vbcm1 cmfb1 phi1 phi1b phi2 phi2b vss vdd vss ermhold_cmfb
 xcmfb2 outp outn vcm vbcm2 cmfb2 phi1 phi1b phi2 phi2b vss vdd vss ermhold_cmfb
 
 * Estimated wire loads
-* MIM bottom plates: four 16 um units on metal3 over substrate, area and fringe, plus the strap.
-cw_xp x_p vss 40f
-cw_xn x_n vss 40f
-cw_outp outp vss 60f
-cw_outn outn vss 60f
+* MIM bottom plates: four 17.5 um units on metal3 over substrate, area and fringe, plus the strap.
+cw_xp x_p vss 50f
+cw_xn x_n vss 50f
+cw_outp outp vss 70f
+cw_outn outn vss 70f
 * MIM top plates and the short nets to OTA and switch terminals.
 cw_ap a_p vss 15f
 cw_an a_n vss 15f

@@ -27,3 +27,12 @@ def test_block_files_match():
     top = re.findall(r"^\.include (\S+)", (ROOT / "spice/ermhold.spice").read_text(), re.M)
     fixture = re.findall(r"^\.include \.\./spice/(\S+)", (ROOT / "benches/loops.spice").read_text(), re.M)
     assert sorted(top) == sorted(fixture)
+
+
+def test_noise_reference_is_one_cs():
+    caps = (ROOT / "spice/ermhold_caps.spice").read_text()
+    unit = re.search(r"^xcsp0 .*?(w=\S+ l=\S+)", caps, re.M).group(1)
+    units = len(re.findall(r"^xcsp\d ", caps, re.M))
+    fixture = (ROOT / "benches/loops.spice").read_text()
+    reference = re.findall(r"^xcsref\d csref 0 sky130_fd_pr__cap_mim_m3_1 (w=\S+ l=\S+)", fixture, re.M)
+    assert reference == [unit] * units
