@@ -54,10 +54,25 @@ With a 20 um pfet_01v8_lvt half, S_in measured 1245 Ohm at 0.86 V at
 ss_cold, above the 1.2 kOhm budget. The pfet went to 24 um, and the worst
 figure is now 1087 Ohm.
 
+Transfer loop unstable at ff_hot
+--------------------------------
+
+The first run at every corner gave 33 to 38 degrees on the transfer loop at
+ff_hot, and 54 degrees on the autozero loop. vcm1 came from a fixed IR drop
+below vdd and a replica of the pair, so it rose with the supply to 1.24 V at
+1.98 V. OTA1's PMOS cascode then had about 40 mV of saturation margin and
+OTA1 only 50 dB of gain. vcm1 now comes from the replica and a resistor
+divider, and sits at 0.61 V, 0.79 V, 0.84 V and 1.09 V at ss_cold, ss_hot,
+tt and ff_hot. The margins at ff_hot rose to 65 and 93 degrees, and A1 is at
+least 61 dB at every corner.
+
 Noise over the limit
 --------------------
 
-The noise bench at tt gives 295 uVrms against 200 uVrms. Per-device
-contributions show the NMOS folding sinks of both OTAs first, then the
-2 kOhm Miller resistors, then the input pairs. This row is still open and
-is listed in ``signoff/pending``.
+The noise bench at tt gave 295 uVrms against 200 uVrms. Per-device
+contributions showed the NMOS folding sinks of both OTAs first, then the
+2 kOhm Miller resistors, then the input pairs. Three recorded attempts
+(larger Cs and Ch with a smaller Miller resistor, a smaller OTA2 pair, and
+degenerated sinks) brought it to 248 uVrms at tt and 306 uVrms at ff_hot.
+The row is still open and listed in ``signoff/pending``, and
+``doc/noise.rst`` keeps the attempts.

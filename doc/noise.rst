@@ -12,8 +12,8 @@ Where the noise comes from
 --------------------------
 
 The kit's nfet_01v8 model shows a channel noise of about 2.1 times 4kT·gm in
-saturation, against about 1.0 for pfet_01v8. We measured this on single
-devices at 100 MHz, and it does not depend on L between 1 and 6 um. The NMOS folding sinks of both OTAs were
+saturation, against about 1.0 for pfet_01v8. A .noise run of single
+devices at 100 MHz shows this, and it does not depend on L between 1 and 6 um. The NMOS folding sinks of both OTAs were
 therefore the largest noise source, even though their gm is well below the
 pair's.
 
@@ -117,8 +117,9 @@ checked with the stab bench at tt and ff_hot after each attempt, and the
 worst margins stayed above 63 deg for the transfer loop and 93 deg for the
 autozero loop.
 
-Note that the bench takes kT/C from its own reference of four 15.7 um units,
-so that term still reads 64 uV at tt with Cs at 2.5 pF, where it is 57 uV.
+During these attempts the bench took kT/C from a reference of four 15.7 um
+units, so that term read 64 uV at tt with Cs at 2.5 pF, where it is 57 uV.
+The reference now follows the array's unit, and a test keeps it so.
 
 Result
 ------

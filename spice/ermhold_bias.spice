@@ -8,60 +8,47 @@ xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * reference diode
 * The diode is closed through a gate switch rather than in the ibias path, so the pin
 * needs no headroom for a series switch and power-down leaves nothing in the current path.
-xref ibias vbn ref_src vss sky130_fd_pr__nfet_01v8 w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 10 uA at the sink density
-xref_res ref_src vss vss sky130_fd_pr__res_high_po_0p35 l=15.6 $ 18 kOhm, the sinks' 0.18 V of degeneration
+xref ibias vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 10 uA at the sink density
 xrefsw_n ibias en vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries no DC current
 xrefsw_p ibias en_b vbn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, conducts where the nfet is weak at ss_cold
 
-* undegenerated copy of vbn
-* vbp sits near 0.2 V at ss_cold, which leaves no room for a degenerated mirror under the vbp
-* and vbpc diodes, so they run from a plain diode that carries a copy of the reference.
-xplain_mir plain_p vbn plain_src vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 5 uA
-xplain_mir_res plain_src vss vss sky130_fd_pr__res_high_po_0p35 l=31.9 $ 36 kOhm
-xplain_pdiode plain_p plain_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so the mirror above keeps its Vds at ss_cold
-xplain_psrc vbn_plain plain_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xplain_pdiode
-xplain_diode vbn_plain vbn_plain vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 5 uA at the density of xpmir and xpcmir
-
 * vbp diode, cascoded like the OTA sources
-xpmir vbp vbn_plain vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 20 uA
+xpmir vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 20 uA
 xpdcasc vbp vbpc pdiode_mid vdd sky130_fd_pr__pfet_01v8_lvt w=25.6 l=1 ad=7.424 as=7.424 pd=51.78 ps=51.78 $ OTA cascode density
 xpdiode pdiode_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 20 uA, wide enough for the model bin of the OTA sources
 
 * vbpc diode
-xpcmir vbpc vbn_plain vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 5 uA
+xpcmir vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 5 uA
 xpcdiode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow for |VGS| of a cascode plus one source Vds
 
 * vbnc diode
 xncmir vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 5 uA
-xncdiode vbnc vbnc ncdiode_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow for VGS of a cascode plus one sink Vds
-xncdiode_res ncdiode_src vss vss sky130_fd_pr__res_high_po_0p35 l=31.9 $ 36 kOhm, adds the sinks' degeneration to vbnc
+xncdiode vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long for VGS of a cascode plus one sink Vds
 
 * vcm1 from a replica of the input pair and a divider
-* The pair's |VGS| is taken off vdd and 0.61 of the rest is kept, so vcm1 follows the lvt
-* corner and part of the supply. A plain IR drop under the replica put vcm1 at 1.34 V at ff_hot and
+* The pair's |VGS| is taken off vdd and the rest is divided by about two, so vcm1 follows the lvt
+* corner and half of the supply. A plain IR drop under the replica put vcm1 at 1.34 V at ff_hot and
 * 0.43 V at ss_cold, where the PMOS and NMOS stacks of OTA1 left saturation.
 xcmpair cm_top cm_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=0.75 nf=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ OTA1 pair length, density within a factor of two over the corners
 xcmres_top cm_top vcm1 vss sky130_fd_pr__res_high_po_0p35 l=52.3 $ upper leg of the divider
-xcmres_bottom vcm1 cm_bottom vss sky130_fd_pr__res_high_po_0p35 l=81.7 $ lower leg, 0.61 of the total
-xcmsw cm_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ power-down, about 0.3 kOhm beside 90 kOhm
+xcmres_bottom vcm1 cm_bottom vss sky130_fd_pr__res_high_po_0p35 l=81.7 $ lower leg, sets the ratio
+xcmsw cm_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ power-down, about 0.3 kOhm beside 80 kOhm
 
 * vbcm1 replica of OTA1's half circuit
 xcm1_src cm1_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ OTA1 at a quarter
 xcm1_pcasc vbcm1 vbpc cm1_mid vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same scale
-xcm1_ncasc vbcm1 vbnc cm1_fold vss sky130_fd_pr__nfet_01v8 w=8.25 l=1.5 ad=2.392 as=2.392 pd=17.08 ps=17.08 $ same scale
+xcm1_ncasc vbcm1 vbnc cm1_fold vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ same scale
 xcm1_tail cm1_fold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.43 l=1 ad=0.4147 as=0.4147 pd=3.44 ps=3.44 $ half the tail, same scale
-xcm1_sink cm1_fold vbn cm1_sink_src vss sky130_fd_pr__nfet_01v8 w=7.04 l=2 ad=2.042 as=2.042 pd=14.66 ps=14.66 $ 1.1 times the quarter scale, which centres cmfb1 on vbcm1 over the corners
-xcm1_sink_res cm1_sink_src vss vss sky130_fd_pr__res_high_po_0p35 l=14.1 $ same scale
-xcm1_sinkcm cm1_fold vbcm1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ same as xcm1_sink
+xcm1_sink cm1_fold vbn vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=2 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 $ same scale
+xcm1_sinkcm cm1_fold vbcm1 vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=2 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 $ same scale
 
 * vbcm2 replica of OTA2's half circuit
 xcm2_src cm2_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=1 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 $ OTA2 at a twentieth
 xcm2_pcasc vbcm2 vbpc cm2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=1 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ same scale
 xcm2_ncasc vbcm2 vbnc cm2_fold vss sky130_fd_pr__nfet_01v8 w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ same scale
 xcm2_tail cm2_fold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.41 l=1 ad=0.4089 as=0.4089 pd=3.4 ps=3.4 $ half the tail, same scale
-xcm2_sink cm2_fold vbn cm2_sink_src vss sky130_fd_pr__nfet_01v8 w=6.76 l=2 ad=1.96 as=1.96 pd=14.1 ps=14.1 $ 1.1 times the twentieth, as for vbcm1
-xcm2_sink_res cm2_sink_src vss vss sky130_fd_pr__res_high_po_0p35 l=14.7 $ same scale
-xcm2_sinkcm cm2_fold vbcm2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xcm2_sink
+xcm2_sink cm2_fold vbn vss vss sky130_fd_pr__nfet_01v8 w=1.22 l=2 ad=0.3538 as=0.3538 pd=3.02 ps=3.02 $ same scale
+xcm2_sinkcm cm2_fold vbcm2 vss vss sky130_fd_pr__nfet_01v8 w=1.22 l=2 ad=0.3538 as=0.3538 pd=3.02 ps=3.02 $ same scale
 
 * line decoupling
 * OTA1's output swings through its cascodes at every phase change, and the coupled charge
@@ -74,7 +61,6 @@ xdec_vbnc vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=
 * power-down clamps
 xoff_ibias ibias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the bench current back to vdd
 xoff_vbn vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
-xoff_vbn_plain vbn_plain en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
 xoff_vbnc vbnc en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
 xoff_vbcm1 vbcm1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
 xoff_vbcm2 vbcm2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static

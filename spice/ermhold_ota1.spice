@@ -6,19 +6,11 @@ xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=1 ad=4.205 as=4.205 pd=2
 xin_p fold_n inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.75 nf=4 ad=69.6 as=69.6 pd=480.6 ps=480.6 $ 22 uA on 240 um in weak inversion, L 0.75 halves its share of the fold-node conductance
 xin_n fold_p inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.75 nf=4 ad=69.6 as=69.6 pd=480.6 ps=480.6 $ matches xin_p
 
-* folding sinks
-* The fixed sinks carry 40 uA each behind 0.18 V of degeneration. The kit's nfet_01v8 shows about
-* twice the textbook channel noise, so without the resistors the sinks were the largest noise source.
-* The common-mode sinks carry only 10 uA on small gates, because their gate capacitance loads the
-* switched-capacitor CMFB node.
-xsink_p fold_p vbn sink_p_src vss sky130_fd_pr__nfet_01v8 w=25.6 l=2 ad=7.424 as=7.424 pd=51.78 ps=51.78 $ 40 uA near weak inversion, leaves the headroom to the resistor
-xsink_p_res_a sink_p_src vss vss sky130_fd_pr__res_high_po_0p35 l=7.46 $ two 9 kOhm units, 0.18 V
-xsink_p_res_b sink_p_src vss vss sky130_fd_pr__res_high_po_0p35 l=7.46 $ second unit
-xsink_n fold_n vbn sink_n_src vss sky130_fd_pr__nfet_01v8 w=25.6 l=2 ad=7.424 as=7.424 pd=51.78 ps=51.78 $ matches xsink_p
-xsink_n_res_a sink_n_src vss vss sky130_fd_pr__res_high_po_0p35 l=7.46 $ matches xsink_p_res_a
-xsink_n_res_b sink_n_src vss vss sky130_fd_pr__res_high_po_0p35 l=7.46 $ matches xsink_p_res_b
-xsinkcm_p fold_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 10 uA, Vdsat about 0.28 V
-xsinkcm_n fold_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matches xsinkcm_p
+* folding sinks, half on the common-mode control
+xsink_p fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, Vdsat about 0.25 V for low noise
+xsink_n fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xsink_p
+xsinkcm_p fold_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as the fixed half
+xsinkcm_n fold_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xsinkcm_p
 
 * NMOS cascodes
 xncasc_p outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=33 l=1.5 ad=9.57 as=9.57 pd=66.58 ps=66.58 $ 28 uA, wide for a small Vdsat, L 1.5 for gain at ss_hot

@@ -3,18 +3,14 @@
 
 * tail and input pair
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=73 l=1 ad=21.17 as=21.17 pd=146.6 ps=146.6 $ 220 uA, same density as the bias diode
-xin_p fold_n inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=10 ad=116 as=116 pd=800.6 ps=800.6 $ 110 uA on 400 um, moderate inversion, half the input capacitance of 800 um for less noise gain
+xin_p fold_n inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=10 ad=116 as=116 pd=800.6 ps=800.6 $ 110 uA on 400 um, moderate inversion; half the input capacitance of 800 um for a lower noise gain
 xin_n fold_p inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=10 ad=116 as=116 pd=800.6 ps=800.6 $ matches xin_p
 
-* folding sinks, split and degenerated like OTA1's
-xsink_p fold_p vbn sink_p_src vss sky130_fd_pr__nfet_01v8 w=122.88 l=2 nf=8 ad=35.64 as=35.64 pd=246.3 ps=246.3 $ 192 uA at OTA1's sink density
-xsink_p_res_a sink_p_src vss vss sky130_fd_pr__res_high_po_1p41 l=6.97 $ two 1.9 kOhm units, 0.18 V
-xsink_p_res_b sink_p_src vss vss sky130_fd_pr__res_high_po_1p41 l=6.97 $ second unit
-xsink_n fold_n vbn sink_n_src vss sky130_fd_pr__nfet_01v8 w=122.88 l=2 nf=8 ad=35.64 as=35.64 pd=246.3 ps=246.3 $ matches xsink_p
-xsink_n_res_a sink_n_src vss vss sky130_fd_pr__res_high_po_1p41 l=6.97 $ matches xsink_p_res_a
-xsink_n_res_b sink_n_src vss vss sky130_fd_pr__res_high_po_1p41 l=6.97 $ matches xsink_p_res_b
-xsinkcm_p fold_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=2 ad=2.227 as=2.227 pd=15.94 ps=15.94 $ 48 uA at OTA1's common-mode sink density
-xsinkcm_n fold_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=2 ad=2.227 as=2.227 pd=15.94 ps=15.94 $ matches xsinkcm_p
+* folding sinks, half on the common-mode control
+xsink_p fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=2 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ 120 uA, Vdsat about 0.25 V for low noise
+xsink_n fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=2 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ matches xsink_p
+xsinkcm_p fold_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=2 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ same size as the fixed half
+xsinkcm_n fold_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=2 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ matches xsinkcm_p
 
 * NMOS cascodes
 xncasc_p outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=104 l=1 nf=2 ad=30.16 as=30.16 pd=208.6 ps=208.6 $ 130 uA, wide for a small Vdsat, L=1 for gain
