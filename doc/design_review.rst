@@ -23,7 +23,7 @@ their tests come with it and stand in ``signoff/pending`` until then.
      - Both input pairs are pfet_01v8_lvt. ermhold_bias makes vcm1 from a
        replica of the pair, so it tracks process, supply and temperature.
      - ``benches/bias.sp`` prints the saturation margin of each pair and tail
-       at every corner; every row at ss_cold.
+       at every corner (recorded in ``doc/bias.rst``); every row at ss_cold.
    * - 2
      - A transmission gate with a pfet_01v8 half measures 500 kOhm at 1.0 V to
        1.1 V at ss_cold, so S_in can't charge Cs and S_fb adds a pole in the

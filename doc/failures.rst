@@ -73,6 +73,17 @@ The noise bench at tt gave 295 uVrms against 200 uVrms. Per-device
 contributions showed the NMOS folding sinks of both OTAs first, then the
 2 kOhm Miller resistors, then the input pairs. Three recorded attempts
 (larger Cs and Ch with a smaller Miller resistor, a smaller OTA2 pair, and
-degenerated sinks) brought it to 248 uVrms at tt and 306 uVrms at ff_hot.
-The row is still open and listed in ``signoff/pending``, and
+degenerated sinks) brought it to 248 uVrms at tt and 306 uVrms at ff_hot,
+but the third was taken back (next entry), which leaves about 270 uVrms and
+330 uVrms. The row is still open and listed in ``signoff/pending``, and
 ``doc/noise.rst`` keeps the attempts.
+
+Offset of a mismatch sample with degenerated sinks
+--------------------------------------------------
+
+The third noise attempt put 80% of each folding sink's current in a device
+behind poly degeneration and left 20% on the CMFB's control. In the offset
+bench at ss_cold one of the 30 mismatch samples then held -17 mV, steady
+over ten cycles, and the offset row read 14.8 mV. The same seed gave
+-0.02 mV with the plain sinks split half and half, so the sinks went back to
+that design.

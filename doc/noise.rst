@@ -124,8 +124,14 @@ The reference now follows the array's unit, and a test keeps it so.
 Result
 ------
 
-The limit is still missed after three attempts. The best figure is attempt
-3, with 248 uVrms at tt and 306 uVrms at ff_hot. What is left at tt is spread
+Attempt 3 did not stay. In the offset bench at ss_cold, one of the 30
+mismatch samples held a steady output offset of -17 mV with the degenerated
+80/20 sinks, where the same sample gave -0.02 mV with the sinks of attempt
+2. The circuit is therefore back at attempt 2.
+
+The limit is still missed after three attempts. The best figure that stays
+is attempt 2, with 270 uVrms at tt and 328 uVrms at ff_hot, and attempt 3
+reached 248 uVrms and 306 uVrms. What is left at tt is spread
 over many sources: the Miller resistors (about 70 uV in each phase), both
 input pairs and PMOS sources (about 50 uV each in transfer), OTA2's NMOS
 cascodes (54 uV in hold, through the capacitance of the fold node), and the
