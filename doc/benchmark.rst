@@ -4,7 +4,8 @@ Benchmark
 CPU time of each bench at tt, read with ``/usr/bin/time`` around
 ``signoff sim signoff/ermhold.toml BENCH --corner tt`` on one core of the
 8-core build machine, at commit "CMFB refresh banks equal to the sense
-capacitors" (2026-12-25). The figures are a record, not a test.
+capacitors" (2026-12-25), and offset again at commit "Offset bench warms up
+for three samples". The figures are a record, not a test.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +20,8 @@ capacitors" (2026-12-25). The figures are a record, not a test.
      - 7 us transient
      - 18
    * - offset
-     - 4 us transient, 30 mismatch samples
-     - 372 (12.4 a sample)
+     - 6 us transient, 30 mismatch samples
+     - 475 (15.8 a sample)
    * - settle
      - 6 us transient
      - 20
@@ -45,5 +46,6 @@ at tt, so func stays under a minute and only startup, with its 10 us supply
 ramp and 30 us in all, goes over.
 
 The whole CI run (``.ci/run`` in a fresh clone with an empty HOME, on 8
-cores) took 5 min 52 s of wall time and 40 min of CPU, almost all of it in
-``signoff run signoff/ermhold.toml`` at the four corners.
+cores) took 6 min 57 s of wall time and 50 min of CPU at commit "Offset bench
+warms up for three samples", almost all of it in ``signoff run
+signoff/ermhold.toml`` at the four corners.

@@ -34,25 +34,25 @@ section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
 
 ## Results
 
-Figures from `signoff run signoff/ermhold.toml` in the CI run of 2026-12-25 at 05:45 UTC
-(commit "Pending list, design review table, failure notes"), on the schematic with kit
-models, junction areas and estimated wire loads. The worst corner is
+Figures from `signoff run signoff/ermhold.toml` in the CI run of 2026-12-25 at 06:22 UTC
+(commit "Offset bench warms up for three samples"), on the schematic with kit models,
+junction areas and estimated wire loads. The worst corner is
 given for each row. Nothing is extracted yet, so no figure is from a layout.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
 | function_tt | ≤ 0.1 % FS | 0.026 % FS | tt | met |
-| function | ≤ 0.1 % FS | 0.040 % FS | ss_hot | met |
-| dc_error | ≤ 0.1 % FS | 0.046 % FS | ss_hot | met |
-| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.30 mV | ss_hot | met |
-| offset_stretch (stretch) | ±0.75 mV | 0.30 mV | ss_hot | met |
-| settling | ≤ 400 ns | 164 ns | ff_hot | met |
-| droop | ≤ 200 uV over 500 ns at 125 C | 196 uV | tt | met |
-| pm_transfer | ≥ 55 deg | 32.7 deg | ff_hot | pending |
-| pm_autozero | ≥ 55 deg | 61.6 deg | ff_hot | met |
-| pm_hold | ≥ 55 deg | 59.4 deg | ss_cold | met |
-| pm_cm | ≥ 45 deg | 84.0 deg | ss_hot | met |
-| noise (estimate) | ≤ 200 uVrms | 371 uVrms | ff_hot | pending |
+| function | ≤ 0.1 % FS | 0.036 % FS | ss_hot | met |
+| dc_error | ≤ 0.1 % FS | 0.029 % FS | ss_hot | met |
+| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.057 mV | ss_cold | met |
+| offset_stretch (stretch) | ±0.75 mV | 0.057 mV | ss_cold | met |
+| settling | ≤ 400 ns | 150 ns | ss_hot | met |
+| droop | ≤ 200 uV over 500 ns at 125 C | 42 uV | ss, 1.62 V, 125 C | met |
+| pm_transfer | ≥ 55 deg | 65.2 deg | ff_hot | met |
+| pm_autozero | ≥ 55 deg | 93.5 deg | ff_hot | met |
+| pm_hold | ≥ 55 deg | 66.5 deg | ss_cold | met |
+| pm_cm | ≥ 45 deg | 84.6 deg | ss_hot | met |
+| noise (estimate) | ≤ 200 uVrms | 326 uVrms | ff_hot | pending (268 at tt) |
 | power | ≤ 2.6 mW at tt | 1.13 mW | tt | met |
 | startup | ≤ 20 us | 1.57 us | ss_hot | met |
 | model_agreement | ≤ 0.02 % FS | not built | | pending |
@@ -101,5 +101,5 @@ outside CI. Its last result is in `doc/switches.rst`.
 | `benches/` | ngspice decks of the rows, `fixture.spice` for the transient benches, `loops.spice` for stab and noise, and block benches |
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table, failure notes, switch and noise records, benchmark |
+| `doc/` | design review table, failure notes, records of the bias, switch and noise benches, benchmark |
 | `tests/` | tests of the measurement code and of the small-signal fixture |
