@@ -28,7 +28,8 @@ Attempts
 The starting point is the design after the stability fixes (vcm1 from a
 divider, OTA1 pair at L = 0.75 um, OTA1 cascodes at 33/1.5). Each attempt
 keeps the changes of the one before. The figures come from the noise bench
-of the signoff run, copied per corner with ``noise ... 1`` added so that each
+of the ``signoff run`` of 2026-12-25 at commit "Droop warm-up, power measure,
+noise input source", copied per corner with ``noise ... 1`` added so that each
 device's share is printed. Its totals are the same as the plain bench.
 
 1. Cs and Ch grow to 2.5 pF (unit 17.5 x 17.5 um), and the Miller resistors
@@ -111,8 +112,8 @@ device's share is printed. Its totals are the same as the plain bench.
      - 179.0
      - 305.5
 
-The decks are ``noise/tt/run.sp`` and ``noise/ff_hot/run.sp`` of the signoff
-run with the block files of each attempt as ``cells.spice``. Stability was
+The decks are ``noise/tt/run.sp`` and ``noise/ff_hot/run.sp`` of that
+run, with the block files of each attempt as ``cells.spice``. Stability was
 checked with the stab bench at tt and ff_hot after each attempt, and the
 worst margins stayed above 63 deg for the transfer loop and 93 deg for the
 autozero loop.
@@ -130,8 +131,10 @@ mismatch samples held a steady output offset of -17 mV with the degenerated
 2. The circuit is therefore back at attempt 2.
 
 The limit is still missed after three attempts. The best figure that stays
-is attempt 2, with 270 uVrms at tt and 328 uVrms at ff_hot, and attempt 3
-reached 248 uVrms and 306 uVrms. What is left at tt is spread
+is attempt 2, with 270 uVrms at tt and 328 uVrms at ff_hot in these decks
+(268 uVrms and 326 uVrms in the CI run at commit "Offset bench warms up for
+three samples", with kT/C from the 2.5 pF reference), and attempt 3 reached
+248 uVrms and 306 uVrms. What is left at tt is spread
 over many sources: the Miller resistors (about 70 uV in each phase), both
 input pairs and PMOS sources (about 50 uV each in transfer), OTA2's NMOS
 cascodes (54 uV in hold, through the capacitance of the fold node), and the

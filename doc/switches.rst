@@ -34,7 +34,12 @@ nfet alone.
 
 Every figure below comes from the PDK's combined models (``.lib
 sky130.lib.spice`` with the corner's process, and ``.temp``), with the bench's
-``vdd`` parameter set to the corner's supply. The corners are tt (1.8 V,
+``vdd`` parameter set to the corner's supply. The figures come from runs of
+``benches/ron.sp``, ``benches/leak.sp`` and ``benches/clkgen.sp`` made on
+2026-12-25 with the switches and clock generator as they are at commit
+"Bias network, both OTAs and the CMFB as first cuts", and neither block has
+changed since. ``make ron`` at commit "make prints the held samples" gives
+the same ss_cold figures for S_in and S_fb. The corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V,
 125 C).
 
@@ -236,8 +241,8 @@ is -0.16 V for S_casc and -0.15 V for S_az, and at ss_hot -0.18 V and
 -0.16 V. A kick to -0.2 V is thus already over budget at both hot corners,
 and -0.3 V is far over.
 
-Geometry does not fix this. We ran a single nfet_01v8 in a small deck outside
-the benches, with 0.8 V on the held side. At W = 10 um and ff_hot it leaks 46
+Geometry does not fix this. In a small deck outside the benches, with 0.8 V
+on the held side, a single nfet_01v8 of W = 10 um at ff_hot leaks 46
 nA at L = 0.15 um, 39 nA at L = 0.25 um and 35 nA at L = 0.5 um at -0.2 V,
 while its on-resistance at 0.8 V and ss_hot goes from 1.6 kOhm to 2.8 kOhm and
 3.5 kOhm. Halving W to 5 um raises the leakage at ff_hot (73 nA) because of
@@ -250,6 +255,7 @@ Running the benches
 
 A bench is run at a corner through a small wrapper that carries the title
 line, the ``.lib`` call of the corner and ``.temp``, and then includes the
-bench with its ``.param vdd`` line set to the corner's supply. ``make ron``
-does exactly this for ss_cold. The leakage figures are read from the
+bench with its ``.param vdd`` line set to the corner's supply. ``make blocks
+CORNER=ss_cold`` does this for every block bench, and ``make ron`` for the
+on-resistance sweep at ss_cold. The leakage figures are read from the
 ``name = value`` lines that the bench prints.

@@ -36,3 +36,13 @@ def test_noise_reference_is_one_cs():
     fixture = (ROOT / "benches/loops.spice").read_text()
     reference = re.findall(r"^xcsref\d csref 0 sky130_fd_pr__cap_mim_m3_1 (w=\S+ l=\S+)", fixture, re.M)
     assert reference == [unit] * units
+
+
+def test_latch_ties_reach_clock_generator_nodes():
+    # a tie on a node the block lacks would float silently
+    clkgen = lines(ROOT / "spice/ermhold_clkgen.spice")
+    nodes = {word for words in clkgen for word in words[1:]}
+    fixture = (ROOT / "benches/loops.spice").read_text()
+    tied = set(re.findall(r"\bxclk\.(\w+)", fixture))
+    assert tied == {"master", "run"}
+    assert tied <= nodes
