@@ -13,7 +13,7 @@ vsup_ota2 vdd_ota2 vdd 0
 ven en 0 {vdd}
 iibias vdd_bias ibias 10u
 
-xbias ibias en vbp vbpc vbn vbnc vcm1 vbcm1 vbcm2 vdd_bias 0 ermhold_bias
+xbias ibias en vbp vbpc vbn vbnc vbn1 vbnc1 vcm1 vbcm1 vbcm2 vdd_bias 0 ermhold_bias
 
 * Differential drive around vcm1
 vdiff diff 0 dc 0 ac 1
@@ -25,7 +25,7 @@ einn in_n cm diff 0 -0.5
 * OTA1 with its output common mode held at vcm1
 * The behavioural loop stands in for the switched-capacitor CMFB in this testbench only. Its
 * gain of 30 is meant for .op and .ac, and it rings in a transient.
-xota1 in_p in_n out1_p out1_n cmfb1 vbp vbpc vbn vbnc vdd_ota1 0 ermhold_ota1
+xota1 in_p in_n out1_p out1_n cmfb1 vbp vbpc vbn1 vbnc1 vdd_ota1 0 ermhold_ota1
 bcmfb1 cmfb1 0 v = v(vbcm1) + 30*((v(out1_p)+v(out1_n))/2 - v(vcm1))
 xload1_p out1_p 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xload1_n out1_n 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
@@ -46,13 +46,15 @@ let vbp_v = v(vbp)
 let vbpc_v = v(vbpc)
 let vbn_v = v(vbn)
 let vbnc_v = v(vbnc)
+let vbn1_v = v(vbn1)
+let vbnc1_v = v(vbnc1)
 let vbcm1_v = v(vbcm1)
 let vbcm2_v = v(vbcm2)
 let cmfb1_v = v(cmfb1)
 let cmfb2_v = v(cmfb2)
 let out1_cm_v = (v(out1_p)+v(out1_n))/2
 let out2_cm_v = (v(out2_p)+v(out2_n))/2
-print vcm1_v vbp_v vbpc_v vbn_v vbnc_v vbcm1_v vbcm2_v cmfb1_v cmfb2_v out1_cm_v out2_cm_v
+print vcm1_v vbp_v vbpc_v vbn_v vbnc_v vbn1_v vbnc1_v vbcm1_v vbcm2_v cmfb1_v cmfb2_v out1_cm_v out2_cm_v
 
 * Distance of each control voltage from its vbcm line. The switched-capacitor CMFB leaves
 * roughly this much error in the output common mode.
@@ -68,21 +70,21 @@ let i_total_ua = -i(vvdd)*1e6
 print i_bias_ua i_ota1_ua i_ota2_ua i_total_ua
 
 * saturation margin |Vds| - |Vdsat| in mV
-let m1_tail = 1e3*(abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
+let m1_tail = 1e3*(abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m1_in_p = 1e3*(abs(@m.xota1.xin_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xin_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m1_in_n = 1e3*(abs(@m.xota1.xin_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xin_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m1_sink = 1e3*(abs(@m.xota1.xsink_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]))
 let m1_sinkcm = 1e3*(abs(@m.xota1.xsinkcm_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xsinkcm_p.msky130_fd_pr__nfet_01v8[vdsat]))
 let m1_ncasc = 1e3*(abs(@m.xota1.xncasc_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xncasc_p.msky130_fd_pr__nfet_01v8[vdsat]))
-let m1_src = 1e3*(abs(@m.xota1.xsrc_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xsrc_p.msky130_fd_pr__pfet_01v8[vdsat]))
+let m1_src = 1e3*(abs(@m.xota1.xsrc_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xsrc_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m1_pcasc = 1e3*(abs(@m.xota1.xpcasc_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xpcasc_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m2_tail = 1e3*(abs(@m.xota2.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota2.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
+let m2_tail = 1e3*(abs(@m.xota2.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota2.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m2_in_p = 1e3*(abs(@m.xota2.xin_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota2.xin_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m2_in_n = 1e3*(abs(@m.xota2.xin_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota2.xin_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m2_sink = 1e3*(abs(@m.xota2.xsink_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota2.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]))
 let m2_sinkcm = 1e3*(abs(@m.xota2.xsinkcm_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota2.xsinkcm_p.msky130_fd_pr__nfet_01v8[vdsat]))
 let m2_ncasc = 1e3*(abs(@m.xota2.xncasc_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota2.xncasc_p.msky130_fd_pr__nfet_01v8[vdsat]))
-let m2_src = 1e3*(abs(@m.xota2.xsrc_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota2.xsrc_p.msky130_fd_pr__pfet_01v8[vdsat]))
+let m2_src = 1e3*(abs(@m.xota2.xsrc_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota2.xsrc_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m2_pcasc = 1e3*(abs(@m.xota2.xpcasc_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota2.xpcasc_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print m1_tail m1_in_p m1_in_n m1_sink m1_sinkcm m1_ncasc m1_src m1_pcasc
 print m2_tail m2_in_p m2_in_n m2_sink m2_sinkcm m2_ncasc m2_src m2_pcasc
@@ -126,8 +128,8 @@ print vn2_nv
 alter vcmshift dc = 0.1
 op
 let tails = vector(2)
-let tails[0] = abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8[vdsat])
-let tails[1] = abs(@m.xota2.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota2.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+let tails[0] = abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tails[1] = abs(@m.xota2.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota2.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let tail_margin_up_mv = 1e3*vecmin(tails)
 print tail_margin_up_mv
 alter vcmshift dc = -0.1

@@ -1,4 +1,4 @@
-* Ermhold dc: hold error at +0.8 V and -0.8 V held for three cycles each
+* Ermhold dc: hold error at +0.8 V held for five cycles and -0.8 V for three
 .include ../spice/ermhold.spice
 .include fixture.spice
 .param vdd=1.8
@@ -8,14 +8,15 @@ ven en 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 
 * Input at vcm, stepped 10 ns after clk falls
-vdiff diff 0 pwl(0 0.8 3.010u 0.8 3.015u -0.8)
+* Three samples of warm-up cover the slowest start-up (2.6 us at ss_hot).
+vdiff diff 0 pwl(0 0.8 5.010u 0.8 5.015u -0.8)
 binp inp_src 0 v = v(vdd)/2 + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
 .option interp
 .control
 save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd)
-tran 1n 7.02u
+tran 1n 9.02u
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
 let phi1 = v(xdut.phi1)

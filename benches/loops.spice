@@ -34,14 +34,14 @@ binp inp_src 0 v = v(vdd)/2 + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
 * Bias and clocks
-xbias ibias en vbp vbpc vbn vbnc vcm1 vbcm1 vbcm2 vdd 0 ermhold_bias
+xbias ibias en vbp vbpc vbn vbnc vbn1 vbnc1 vcm1 vbcm1 vbcm2 vdd 0 ermhold_bias
 xclk clk en phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_clkgen
 
 * Signal path, cut at S_fb (fb), at S_az and S_casc (bz) and at Ch (h)
 xsw inp inn x_p x_n a_p a_n bz_p bz_n c_p c_n fb_p fb_n
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
 xcaps a_p x_p a_n x_n c_n h_p c_p h_n 0 ermhold_caps
-xota1 a_p a_n b_p b_n cmfb1_in vbp vbpc vbn vbnc vdd 0 ermhold_ota1
+xota1 a_p a_n b_p b_n cmfb1_in vbp vbpc vbn1 vbnc1 vdd 0 ermhold_ota1
 xota2 c_p c_n outp outn cmfb2_in vbp vbpc vbn vbnc vdd 0 ermhold_ota2
 
 * Common-mode feedback, cut at each OTA's cmfb pin
@@ -125,6 +125,8 @@ cw_vbp vbp 0 30f
 cw_vbpc vbpc 0 30f
 cw_vbn vbn 0 30f
 cw_vbnc vbnc 0 30f
+cw_vbn1 vbn1 0 15f
+cw_vbnc1 vbnc1 0 15f
 cw_vcm1 vcm1 0 20f
 cw_vbcm1 vbcm1 0 15f
 cw_vbcm2 vbcm2 0 15f
@@ -132,8 +134,10 @@ cw_vcm vcm 0 15f
 cw_cmfb1 cmfb1 0 10f
 cw_cmfb2 cmfb2 0 10f
 
-* Noise references: the charge stored on Cs, one Cs built as in the array, and the die temperature
+* Noise references: the voltage across Cs and across Ch inside its series resistor, one Cs
+* built as in the array, and the die temperature
 bstore store 0 v = v(x_p) - v(a_p) - v(x_n) + v(a_n)
+bfrozen frozen 0 v = v(c_n) - v(h_p) - v(c_p) + v(h_n)
 vcsref csref 0 dc 0 ac 0
 xcsref1 csref 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 xcsref2 csref 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5

@@ -1,15 +1,12 @@
-* Ermhold noise: output noise estimate from .noise of each phase plus kT/C of Cs
+* Ermhold noise: three-term output noise estimate from .noise of each phase
 .include loops.spice
 .param vdd=1.8
 
 .control
 set nobreak
+set wr_singlescale
+set wr_vecnames
 let op_check_mv = 0
-let transfer_uvrms = 0
-let sampled_uvrms = 0
-let hold_uvrms = 0
-let ktc_uvrms = 0
-let cs_pf = 0
 
 * Transient with the ties open, clock running, input at 0 V
 alter vdiff dc = 0
@@ -19,7 +16,7 @@ foreach tie csp csn chp chn c1p c1n c2p c2n master run
   alter vtie_{$tie} dc = 0
 end
 save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
-tran 1n 4.96u
+tran 1n 4.96u 0 1n
 set tranplot = $curplot
 delete all
 
@@ -86,40 +83,37 @@ foreach phase 2 1
     let op_check_mv = dev_mv
   end
 
-  * Noise of this phase, 1 kHz to 10 GHz
+  * Spectra of this phase, 1 kHz to 10 GHz, for ermhold.noise to integrate
   alter @vdiff[acmag] = 1
   if $phase = 2
-    noise v(outp, outn) vdiff dec 20 1k 10g
-    let transfer_uvrms = onoise_total * 1e6
+    noise v(frozen) vdiff dec 20 1k 10g
+    setplot previous
+    wrdata frozen.dat onoise_spectrum
   else
     noise v(store) vdiff dec 20 1k 10g
-    let sampled_uvrms = onoise_total * 1e6
+    setplot previous
+    wrdata sampled.dat onoise_spectrum
     noise v(outp, outn) vdiff dec 20 1k 10g
-    let hold_uvrms = onoise_total * 1e6
+    setplot previous
+    wrdata hold.dat onoise_spectrum
   end
 end
 
-* kT/C of the two sampling capacitors, at this corner's capacitance and temperature
+* Capacitance of one Cs and the die temperature, for the analytic kT/C
 op
 let kelvin = v(die_temp) + 273.15
 set opplot = $curplot
 alter @vcsref[acmag] = 1
 ac lin 1 1meg 1meg
 let cs = mag(i(vcsref)) / (2 * pi * 1e6)
-let ktc_uvrms = sqrt(2 * 1.380649e-23 * {$opplot}.kelvin / cs) * 1e6
-let cs_pf = cs * 1e12
+set acplot = $curplot
 alter @vcsref[acmag] = 0
 
-* Sum of the four terms
-echo "noise estimate from .noise of each phase plus kT/C, not a periodic noise analysis"
-echo "the .noise terms already hold the switches' thermal noise, so the kT/C term makes the sum err high"
-print cs_pf ktc_uvrms sampled_uvrms transfer_uvrms hold_uvrms
-print op_check_mv
-if op_check_mv > 5
-  echo "operating point differs from the transient by more than 5 mV, so no noise figure is printed"
-else
-  let total_uvrms = sqrt(ktc_uvrms^2 + sampled_uvrms^2 + transfer_uvrms^2 + hold_uvrms^2)
-  print total_uvrms
-end
+* ermhold.noise takes the spectra only from a true operating point
+setplot new
+let cs = {$acplot}.cs
+let kelvin = {$opplot}.kelvin
+let op_check_mv = const.op_check_mv
+wrdata conditions.dat cs kelvin op_check_mv
 .endc
 .end

@@ -20,7 +20,7 @@ foreach level -0.8 0 0.8
     alter vtie_{$tie} dc = 0
   end
   save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
-  tran 1n 4.96u
+  tran 1n 4.96u 0 1n
   set tranplot = $curplot
   delete all
 

@@ -115,3 +115,78 @@ Second reading of the plan
      - high
      - The option is dropped. S_az and S_casc keep their bodies at vss.
      - ``spice/ermhold_switches.spice``; func at every corner.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read block by block and its CI run repeated on a
+clean clone. Extra runs outside the benches gave the cases below, and the
+changed plan for noise, acquisition and layout was read once more (cases 4
+to 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Noise at ff_hot read 326 uVrms. The kit's nfet_01v8 shows about 2.1
+       times 4kT·gm, the Miller resistors add about kT over the Ch loop's
+       capacitance, the transfer term was read on the output rather than
+       across Ch, and kT/C of Cs was counted twice.
+     - critical
+     - The estimate has three terms (sampled, frozen, hold), each from a
+       .noise run of one phase, with the analytic kT/C of Cs printed beside
+       the sampled term. OTA1's sinks are degenerated, the Miller resistors
+       are gone, and the branch currents beside each pair are lower.
+     - noise at every corner; ``tests/test_noise.py`` integrates known
+       spectra (kT/C of an RC, a flat density).
+   * - 2
+     - A 484 kHz sine at ss_cold gave a third harmonic of -55 dBc, because
+       S_in's on-resistance varies from 89 Ohm to 1087 Ohm over the signal
+       range.
+     - high
+     - Budget of Cs·ΔRon at most 0.3 ns at ss_cold, a sine bench outside
+       CI, and an acquisition term in the model.
+     - ``make ron`` prints the product; ``make sine`` at three corners
+       (``doc/switches.rst``); the model bench, when it is built.
+   * - 3
+     - func at ff, 1.62 V and 125 C with res and cap high read 0.074% FS,
+       the least margin of any crossing.
+     - medium
+     - The crossings are run once on the schematic and once on the
+       extracted core; a miss becomes a row or a listed case.
+     - ``doc/crossings.rst``.
+   * - 4
+     - Cs and Ch at 5 pF cut each kT/C-like term by only the square root of
+       two, and the hold term does not move with Ch at all.
+     - critical
+     - Each term is budgeted from its own capacitance and loop, and the
+       noise comes from the amplifiers with Cs and Ch at 2.5 pF.
+     - noise at every corner, per-term table in ``doc/noise.rst``.
+   * - 5
+     - Growing OTA2 raises the hold loop's crossover while its fold-node
+       pole stays, so pm_hold at ss_cold falls.
+     - high
+     - pm_hold is read at every corner after each change to OTA2.
+     - stab at every corner.
+   * - 6
+     - The only route to the noise row rested on 5 pF capacitors, against
+       the specification's 2 pF.
+     - high
+     - Cs and Ch stay at 2.5 pF.
+     - ``spice/ermhold_caps.spice``.
+   * - 7
+     - An acquisition budget of 0.6 ns reaches only about 67 dB.
+     - medium
+     - The budget is 0.3 ns, with the two halves of S_in balanced.
+     - ``make ron``, the sine bench, stab.
+   * - 8
+     - The droop budget of 0.4 nA per pF of Ch was the whole limit.
+     - medium
+     - 0.2 nA per pF.
+     - droop at 125 C.

@@ -27,24 +27,26 @@ class Sample:
     mean: float       # V, mean error in the window
 
 
-def read(path):
+def read(path, scale="time", least=2):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path} has no header line starting with 'time'")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path} has no header line starting with '{scale}'")
     try:
         rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable number ({error})") from None
-    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
+    if len(rows) < least:
+        raise MeasureError(f"{path} has {len(rows)} rows, fewer than {least}")
+    if any(len(row) != len(names) for row in rows):
         raise MeasureError(f"{path}: rows do not match the {len(names)} columns {names}")
     data = np.array(rows).T
     if np.any(np.diff(data[0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+        raise MeasureError(f"{path}: {scale} does not increase")
     return dict(zip(names, data))
 
 

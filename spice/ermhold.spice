@@ -11,14 +11,14 @@
 
 * Bias and clocks
 * The sequencer's run output will drive these two en pins; until then the pin en does.
-xbias ibias en vbp vbpc vbn vbnc vcm1 vbcm1 vbcm2 vdd vss ermhold_bias
+xbias ibias en vbp vbpc vbn vbnc vbn1 vbnc1 vcm1 vbcm1 vbcm2 vdd vss ermhold_bias
 xclk clk en phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss ermhold_clkgen
 
 * Signal path
 xsw inp inn x_p x_n a_p a_n b_p b_n c_p c_n outp outn
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss ermhold_switches
 xcaps a_p x_p a_n x_n c_n outp c_p outn vss ermhold_caps
-xota1 a_p a_n b_p b_n cmfb1 vbp vbpc vbn vbnc vdd vss ermhold_ota1
+xota1 a_p a_n b_p b_n cmfb1 vbp vbpc vbn1 vbnc1 vdd vss ermhold_ota1
 xota2 c_p c_n outp outn cmfb2 vbp vbpc vbn vbnc vdd vss ermhold_ota2
 
 * Common-mode feedback
@@ -56,6 +56,8 @@ cw_vbp vbp vss 30f
 cw_vbpc vbpc vss 30f
 cw_vbn vbn vss 30f
 cw_vbnc vbnc vss 30f
+cw_vbn1 vbn1 vss 15f
+cw_vbnc1 vbnc1 vss 15f
 cw_vcm1 vcm1 vss 20f
 cw_vbcm1 vbcm1 vss 15f
 cw_vbcm2 vbcm2 vss 15f

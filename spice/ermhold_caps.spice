@@ -1,4 +1,4 @@
-* Ermhold sampling and hold capacitors, common centroid with a dummy ring, and the Miller resistors
+* Ermhold sampling and hold capacitors, common centroid with a dummy ring
 .subckt ermhold_caps csp_top csp_bottom csn_top csn_bottom chp_top chp_bottom chn_top chn_bottom vss
 
 * Unit 17.5 x 17.5 um, 0.62 pF at nominal; four units a capacitor.
@@ -22,19 +22,18 @@ xcsn2 csn_top csn_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 2 col 0
 xcsn3 csn_top csn_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 3 col 2
 
 * Ch_p
-* The series resistor puts the zero of the Miller loop in the left half plane.
-xrchp chp_top chp_plate vss sky130_fd_pr__res_high_po_1p41 l=5.4 $ 1.5 kOhm, above 1/gm2 of 0.6 kOhm
-xchp0 chp_plate chp_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 0 col 2
-xchp1 chp_plate chp_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 1 col 0
-xchp2 chp_plate chp_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 2 col 3
-xchp3 chp_plate chp_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 3 col 1
+* No resistor in series: its noise came to about kT over the Ch loop's capacitance whatever its
+* value, and gm2 now carries the transfer loop's phase margin instead.
+xchp0 chp_top chp_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 0 col 2
+xchp1 chp_top chp_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 1 col 0
+xchp2 chp_top chp_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 2 col 3
+xchp3 chp_top chp_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 3 col 1
 
 * Ch_n
-xrchn chn_top chn_plate vss sky130_fd_pr__res_high_po_1p41 l=5.4 $ matches xrchp
-xchn0 chn_plate chn_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 0 col 3
-xchn1 chn_plate chn_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 1 col 1
-xchn2 chn_plate chn_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 2 col 2
-xchn3 chn_plate chn_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 3 col 0
+xchn0 chn_top chn_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 0 col 3
+xchn1 chn_top chn_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 1 col 1
+xchn2 chn_top chn_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 2 col 2
+xchn3 chn_top chn_bottom sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ row 3 col 0
 
 * Dummy ring
 * Twenty units round the core keep every active unit's neighbours alike. Both

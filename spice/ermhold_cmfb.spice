@@ -3,12 +3,12 @@
 
 * Sense capacitors
 * Top plates go on cmfb, the floating node, so the metal3 bottom-plate parasitic sits on the driven outputs.
-xsense_p cmfb outp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF: several times the sink-gate load, small beside 2 pF
-xsense_n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ matches xsense_p
+xsense_p cmfb outp sky130_fd_pr__cap_mim_m3_1 w=9.76 l=9.76 $ 200 fF: a fifth of the OTA2 sink-gate load, small beside 2 pF
+xsense_n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=9.76 l=9.76 $ matches xsense_p
 
 * Bank 1, charged in phi1, beside the sense capacitors in phi2
-xbank1_p bank1_p_top bank1_p_bottom sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF, equal to the sense cap: half the common-mode error removed a phase
-xbank1_n bank1_n_top bank1_n_bottom sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ matches xbank1_p
+xbank1_p bank1_p_top bank1_p_bottom sky130_fd_pr__cap_mim_m3_1 w=9.76 l=9.76 $ 200 fF, equal to the sense cap
+xbank1_n bank1_n_top bank1_n_bottom sky130_fd_pr__cap_mim_m3_1 w=9.76 l=9.76 $ matches xbank1_p
 
 xbank1_p_ref_n ref phi1 bank1_p_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W 1: the pair stays under 4 MOhm at 0.9 V at ss_cold, 1.62 V
 xbank1_p_ref_p ref phi1b bank1_p_bottom vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same width as the nfet, so injection partly cancels
@@ -29,8 +29,8 @@ xbank1_n_cmfb_n cmfb phi2 bank1_n_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=
 xbank1_n_cmfb_p cmfb phi2b bank1_n_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbank1_p_cmfb_p
 
 * Bank 2, charged in phi2, beside the sense capacitors in phi1
-xbank2_p bank2_p_top bank2_p_bottom sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ matches xbank1_p, so the load is the same in both phases
-xbank2_n bank2_n_top bank2_n_bottom sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ matches xbank1_p
+xbank2_p bank2_p_top bank2_p_bottom sky130_fd_pr__cap_mim_m3_1 w=9.76 l=9.76 $ matches xbank1_p, so the load is the same in both phases
+xbank2_n bank2_n_top bank2_n_bottom sky130_fd_pr__cap_mim_m3_1 w=9.76 l=9.76 $ matches xbank1_p
 
 xbank2_p_ref_n ref phi2 bank2_p_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbank1_p_ref_n
 xbank2_p_ref_p ref phi2b bank2_p_bottom vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbank1_p_ref_p
@@ -67,9 +67,9 @@ xinit_p vbias init_b cmfb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 
 * Estimated bottom-plate loads
 * Plain capacitors until the block is drawn: metal3 area and fringe of a 3.4 um plate, plus its strap.
-cw_bank1_p bank1_p_bottom vss 2f
-cw_bank1_n bank1_n_bottom vss 2f
-cw_bank2_p bank2_p_bottom vss 2f
-cw_bank2_n bank2_n_bottom vss 2f
+cw_bank1_p bank1_p_bottom vss 3f
+cw_bank1_n bank1_n_bottom vss 3f
+cw_bank2_p bank2_p_bottom vss 3f
+cw_bank2_n bank2_n_bottom vss 3f
 
 .ends ermhold_cmfb

@@ -2,24 +2,24 @@
 .subckt ermhold_ota2 inp inn outp outn cmfb vbp vbpc vbn vbnc vdd vss
 
 * tail and input pair
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=73 l=1 ad=21.17 as=21.17 pd=146.6 ps=146.6 $ 220 uA, same density as the bias diode
-xin_p fold_n inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=10 ad=116 as=116 pd=800.6 ps=800.6 $ 110 uA on 400 um, moderate inversion; half the input capacitance of 800 um for a lower noise gain
-xin_n fold_p inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=10 ad=116 as=116 pd=800.6 ps=800.6 $ matches xin_p
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=146 l=1 nf=20 ad=42.34 as=42.34 pd=292.6 ps=292.6 $ 440 uA; gm2 near 8 gm1 gives the transfer loop its margin without a Miller resistor
+xin_p fold_n inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=10 ad=116 as=116 pd=800.6 ps=800.6 $ 220 uA, moderate inversion; L 0.35 keeps the gate capacitance at c small beside Ch
+xin_n fold_p inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=10 ad=116 as=116 pd=800.6 ps=800.6 $ matches xin_p
 
 * folding sinks, half on the common-mode control
-xsink_p fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=2 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ 120 uA, Vdsat about 0.25 V for low noise
-xsink_n fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=2 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ matches xsink_p
-xsinkcm_p fold_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=2 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ same size as the fixed half
-xsinkcm_n fold_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=2 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ matches xsinkcm_p
+xsink_p fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=10 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 140 uA, Vdsat about 0.28 V; no room for degeneration under 0.41 V outputs at ss_cold
+xsink_n fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=10 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ matches xsink_p
+xsinkcm_p fold_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=10 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ same size as the fixed half
+xsinkcm_n fold_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=10 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ matches xsinkcm_p
 
 * NMOS cascodes
-xncasc_p outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=104 l=1 nf=2 ad=30.16 as=30.16 pd=208.6 ps=208.6 $ 130 uA, wide for a small Vdsat, L=1 for gain
-xncasc_n outn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=104 l=1 nf=2 ad=30.16 as=30.16 pd=208.6 ps=208.6 $ matches xncasc_p
+xncasc_p outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=10 ad=13.92 as=13.92 pd=96.6 ps=96.6 $ 60 uA; the branch runs at a quarter of the pair, for low noise from the sources
+xncasc_n outn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=10 ad=13.92 as=13.92 pd=96.6 ps=96.6 $ matches xncasc_p
 
 * PMOS sources and cascodes
-xsrc_p mid_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=43 l=1 ad=12.47 as=12.47 pd=86.58 ps=86.58 $ 130 uA, Vdsat about 0.28 V for low noise
-xsrc_n mid_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=43 l=1 ad=12.47 as=12.47 pd=86.58 ps=86.58 $ matches xsrc_p
-xpcasc_p outp vbpc mid_p vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=1 nf=2 ad=48.72 as=48.72 pd=336.6 ps=336.6 $ lvt to leave room for vbpc at ss_cold, L=1 for gain
-xpcasc_n outn vbpc mid_n vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=1 nf=2 ad=48.72 as=48.72 pd=336.6 ps=336.6 $ matches xpcasc_p
+xsrc_p mid_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=1 nf=10 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ 60 uA at the vbp diode's density; 60 uA still slews 2 pF at 30 V/us
+xsrc_n mid_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=1 nf=10 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ matches xsrc_p
+xpcasc_p outp vbpc mid_p vdd sky130_fd_pr__pfet_01v8_lvt w=77.5 l=1 nf=10 ad=22.475 as=22.475 pd=155.6 ps=155.6 $ 60 uA, lvt to leave room for vbpc at ss_cold
+xpcasc_n outn vbpc mid_n vdd sky130_fd_pr__pfet_01v8_lvt w=77.5 l=1 nf=10 ad=22.475 as=22.475 pd=155.6 ps=155.6 $ matches xpcasc_p
 
 .ends ermhold_ota2
