@@ -1,145 +1,159 @@
 Output noise
 ============
 
-The noise row is estimated by ``benches/noise.sp``. It adds four terms in
-quadrature: kT/C of Cs, the noise that OTA1 and the switches store on Cs in
-phi1 (sampled), the output noise of the transfer phase, and the output noise
-of OTA2 in hold. Every term is thermal noise. Frequencies below 300 kHz add
-almost nothing, and most of the noise lies near the loop bandwidths of 20 to
-60 MHz. The limit is 200 uVrms differential at every corner.
+ngspice has no periodic noise analysis, so the noise row is an estimate.
+``benches/noise.sp`` runs a transient with the clock going, ties every
+charge-held node at the voltage that transient leaves on it, and then runs
+one .noise analysis per term with the clock static in its phase. The three
+spectra go to files, and ``ermhold/noise.py`` integrates each from 1 kHz to
+10 GHz and adds them in quadrature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Read on
+     - What it holds
+   * - Sampled
+     - the differential voltage across Cs (``x`` - ``a``) in phi1
+     - kT/C of the source resistors and S_in, and OTA1's noise stored
+       through S_az
+   * - Frozen
+     - the differential voltage across Ch in phi2
+     - the transfer loop's noise that S_casc leaves on Ch when it opens
+   * - Hold
+     - the differential output in phi1
+     - OTA2 alone, with Ch around it, while the ADC converts
+
+kT/C is counted once, inside the sampled term. The bench also writes the
+capacitance of one Cs and the die temperature, and the script prints the
+analytic kT/C of Cs beside the sampled term. The sampled term can never
+fall below it, so the script fails if it does, as it does when the
+operating point is more than 5 mV off the transient or a spectrum does not
+span the whole band. ``tests/test_noise.py`` checks the integration on
+spectra with known answers.
+
+Results
+-------
+
+Figures from ``signoff sim signoff/ermhold.toml noise --corner CORNER`` at
+commit "Three-term noise estimate and the low-noise OTAs" (2026-12-25), in
+uVrms. The limit is 200 uVrms at every corner, and the budget at ff_hot
+was 95, 120 and 110 uVrms for the three terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - kT/C of Cs
+     - Sampled
+     - Frozen
+     - Hold
+     - Total
+   * - tt
+     - 57.7
+     - 64.9
+     - 93.8
+     - 84.1
+     - 141.7
+   * - ss_cold
+     - 47.9
+     - 50.8
+     - 73.3
+     - 68.2
+     - 112.3
+   * - ss_hot
+     - 62.6
+     - 71.0
+     - 104.5
+     - 93.7
+     - 157.2
+   * - ff_hot
+     - 70.8
+     - 83.2
+     - 126.9
+     - 105.3
+     - 184.7
+
+ff_hot is the worst corner, because it is hot and its MIM capacitors are
+the smallest (2.19 pF a Cs).
 
 Where the noise comes from
 --------------------------
 
-The kit's nfet_01v8 model shows a channel noise of about 2.1 times 4kT·gm in
+Every term is close to kT·NF/C for its own capacitance and loop, where NF
+is the noise of the whole amplifier over that of its input pair. Cs and Ch
+stay at 2.5 pF, so the levers are the amplifiers' noise factors.
+
+The kit's nfet_01v8 shows a channel noise of about 2.1 times 4kT·gm in
 saturation, against about 1.0 for pfet_01v8. A .noise run of single
-devices at 100 MHz shows this, and it does not depend on L between 1 and 6 um. The NMOS folding sinks of both OTAs were
-therefore the largest noise source, even though their gm is well below the
-pair's.
+devices at 100 MHz shows this, and it does not depend on L between 1 and
+6 um. NMOS current sinks are therefore expensive, even with less gm than
+the pair.
 
-The two Miller resistors behave like a kT/C source. Their noise integrates
-to roughly kT over the capacitance around the Ch loop, so a smaller resistor
-leaves its share almost unchanged. At 1.5 kOhm they still give about 70 uV
-in the transfer phase and 78 uV in hold at tt.
+A resistor in series with Ch, as the first circuit used for phase margin,
+adds about kT over the capacitance around the Ch loop, whatever its value.
 
-Attempts
---------
+The per-device output of a copy of the ff_hot run (``noise ... 1``) gives
+these shares, in uVrms.
 
-The starting point is the design after the stability fixes (vcm1 from a
-divider, OTA1 pair at L = 0.75 um, OTA1 cascodes at 33/1.5). Each attempt
-keeps the changes of the one before. The figures come from the noise bench
-of the ``signoff run`` of 2026-12-25 at commit "Droop warm-up, power measure,
-noise input source", copied per corner with ``noise ... 1`` added so that each
-device's share is printed. Its totals are the same as the plain bench.
-
-1. Cs and Ch grow to 2.5 pF (unit 17.5 x 17.5 um), and the Miller resistors
-   drop from 2 kOhm to 1.5 kOhm. The larger Ch lowers the loop bandwidths,
-   and the larger Cs lowers the sampled term.
-2. OTA2's input pair shrinks from 800 um to 400 um. This halves the
-   capacitance at ``c`` and so the noise gain of OTA2 in both phases.
-3. The sinks are split 80/20. The fixed part runs near weak inversion
-   behind 0.18 V of poly degeneration, which halves its noise current. The
-   common-mode part stays a plain device with a small gate, because a wide
-   gate on ``cmfb`` divides down the CMFB's sense capacitors. A first version
-   with all sinks degenerated had 3 pF on ``cmfb2`` and took 6 us to start at
-   ss_hot. The bias network copies the degeneration in every vbn mirror and
-   in both vbcm replicas.
-
-.. list-table:: Noise in uVrms, tt and ff_hot
+.. list-table::
    :header-rows: 1
 
-   * - Design
-     - Corner
-     - kT/C
-     - Sampled
-     - Transfer
-     - Hold
-     - Total
-   * - Start
-     - tt
-     - 64.2
-     - 102.3
-     - 216.6
-     - 169.3
-     - 300.3
-   * - Start
-     - ff_hot
-     - 78.9
-     - 125.0
-     - 264.5
-     - 201.3
-     - 363.8
-   * - Attempt 1
-     - tt
-     - 64.2
-     - 94.1
-     - 193.0
-     - 158.2
-     - 274.4
-   * - Attempt 1
-     - ff_hot
-     - 78.9
-     - 114.5
-     - 236.7
-     - 188.9
-     - 333.2
-   * - Attempt 2
-     - tt
-     - 64.2
-     - 94.1
-     - 188.7
-     - 155.8
-     - 269.9
-   * - Attempt 2
-     - ff_hot
-     - 78.9
-     - 114.5
-     - 231.9
-     - 186.1
-     - 328.2
-   * - Attempt 3
-     - tt
-     - 64.2
-     - 77.6
-     - 170.2
-     - 149.1
-     - 247.7
-   * - Attempt 3
-     - ff_hot
-     - 78.9
-     - 98.6
-     - 212.9
-     - 179.0
-     - 305.5
+   * - Term
+     - Largest shares
+   * - Frozen, 127.7
+     - OTA1 pair 73, OTA1 sinks 64 and their resistors 43, OTA1 sources 41,
+       OTA2 pair 27 and sinks 34, OTA1 cascodes 22
+   * - Sampled, 85.1
+     - OTA1 pair 47, source resistors 34, OTA1 sinks 43 and their resistors
+       28, OTA1 sources 27, S_az 9
+   * - Hold, 106.8
+     - OTA2 pair 55, OTA2 sinks 70, OTA2 NMOS cascodes 42, OTA2 sources 29,
+       OTA2 PMOS cascodes 24
 
-The decks are ``noise/tt/run.sp`` and ``noise/ff_hot/run.sp`` of that
-run, with the block files of each attempt as ``cells.spice``. Stability was
-checked with the stab bench at tt and ff_hot after each attempt, and the
-worst margins stayed above 63 deg for the transfer loop and 93 deg for the
-autozero loop.
+What was changed
+----------------
 
-During these attempts the bench took kT/C from a reference of four 15.7 um
-units, so that term read 64 uV at tt with Cs at 2.5 pF, where it is 57 uV.
-The reference now follows the array's unit, and a test keeps it so.
+These changes took the estimate at ff_hot from 287 uVrms to 185 uVrms. Each
+was checked with stab at tt, ss_cold and ff_hot before the next.
 
-Result
-------
+1. The Miller resistors went. The transfer loop's margin now comes from the
+   ratio of gm2 to gm1 (about 11 at tt), with OTA1 at 34 uA of tail and
+   OTA2 at 440 uA.
+2. OTA1's sinks sit behind 0.12 V of poly. At the same headroom a plain
+   sink of W/L 1.6/2 shows 122 uS of noise conductance per 10 uA at tt,
+   and the degenerated unit of W/L 3.2/2 with 12 kOhm shows 65 uS. The
+   sinks have their own lines, vbn1 and vbnc1, because OTA2 has no room
+   for the drop under its 0.41 V output at ss_cold.
+3. The branch beside each pair carries less current. OTA1's cascodes run
+   at 10 uA beside 17 uA in each input device, and OTA2's at 60 uA beside
+   220 uA. The sources and sinks then have less gm beside the pair's.
+4. The CMFB stays on half of each OTA's sinks, with both halves of OTA1's
+   degenerated alike, so no plain device sits beside the degenerated ones
+   and the CMFB keeps its range under mismatch.
 
-Attempt 3 did not stay. In the offset bench at ss_cold, one of the 30
-mismatch samples held a steady output offset of -17 mV with the degenerated
-80/20 sinks, where the same sample gave -0.02 mV with the sinks of attempt
-2. The circuit is therefore back at attempt 2.
+``doc/failures.rst`` keeps the designs that failed on the way (the
+sources on the CMFB, narrow replica devices, degeneration in OTA2).
 
-The limit is still missed after three attempts. The best figure that stays
-is attempt 2, with 270 uVrms at tt and 328 uVrms at ff_hot in these decks
-(268 uVrms and 326 uVrms in the CI run at commit "Offset bench warms up for
-three samples", with kT/C from the 2.5 pF reference), and attempt 3 reached
-248 uVrms and 306 uVrms. What is left at tt is spread
-over many sources: the Miller resistors (about 70 uV in each phase), both
-input pairs and PMOS sources (about 50 uV each in transfer), OTA2's NMOS
-cascodes (54 uV in hold, through the capacitance of the fold node), and the
-sinks with their resistors (about 72 uV for each OTA in transfer and 81 uV
-for OTA2 in hold). Reaching 200 uVrms at ff_hot would need
-roughly half the present noise power. Within this architecture that means
-larger Cs and Ch than 2.5 pF, or a compensation of the transfer loop without
-a resistor in series with Ch.
+Earlier attempts
+----------------
+
+Before the estimate had three terms, it added kT/C of Cs, the sampled term,
+the output noise of the transfer phase and the hold term, so it counted
+kT/C twice and read the transfer phase on the output. Three attempts were
+made with that estimate, from the noise bench of the ``signoff run`` at
+commit "Droop warm-up, power measure, noise input source".
+
+1. Cs and Ch grew to 2.5 pF and the Miller resistors fell from 2 kOhm to
+   1.5 kOhm. The total at ff_hot went from 363.8 to 333.2 uVrms.
+2. OTA2's input pair shrank from 800 um to 400 um, which halved the
+   capacitance at ``c``. The total at ff_hot was 328.2 uVrms.
+3. The sinks were split 80/20, with the larger part behind 0.18 V of
+   degeneration and the smaller part plain on the CMFB. The total at
+   ff_hot was 305.5 uVrms, but one mismatch sample of the offset bench at
+   ss_cold held -17 mV, so the circuit went back to attempt 2.
+
+The three-term bench read attempt 2 at 230.9 uVrms at tt and 286.8 uVrms at
+ff_hot (``signoff sim`` on the working tree after commit "Name the run
+behind every recorded figure", with the new bench and the old circuit).
