@@ -16,17 +16,21 @@ xdut clk en phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss ermhold_clkg
 
 * switch load
 * The signal switches load the clock lines with their own gates. Their body supply is separate,
-* so the supply figure holds the clock generator alone.
+* so the supply figure holds the clock generator alone. The gate load of S_in and S_fb depends on
+* the level they pass, so in, x and out sit at a full-scale sample with the common mode 0.1 V high,
+* the heaviest load on phi1db: 0.5 V above vdd/2 on the _p side and 0.3 V below it on the _n side.
 vbody body 0 {vdd}
 vlevel level 0 {vdd/2}
-xswitches level level level level level level level level level level level level
+vlevel_p level_p 0 {vdd/2+0.5}
+vlevel_n level_n 0 {vdd/2-0.3}
+xswitches level_p level_n level_p level_n level level level level level level level_p level_n
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db body vss ermhold_switches
 
 * wire loads, as in the top level
 cw_phi1 phi1 0 30f
 cw_phi1b phi1b 0 30f
-cw_phi1d phi1d 0 25f
-cw_phi1db phi1db 0 25f
+cw_phi1d phi1d 0 27f
+cw_phi1db phi1db 0 30f
 cw_phi2 phi2 0 30f
 cw_phi2b phi2b 0 30f
 cw_phi2d phi2d 0 25f
@@ -70,9 +74,18 @@ meas tran phi2d_rise when v(phi2d)=$half rise=1 td=4000n
 meas tran phi2db_fall when v(phi2db)=$half fall=1 td=4000n
 meas tran phi2_end when v(phi2)=$half fall=2 td=4000n
 
-* edge rates of the heaviest line
+* edge rates of the heaviest lines, S_fb's and S_in's
 meas tran phi2db_rise_time trig v(phi2db) val=$low rise=1 td=4000n targ v(phi2db) val=$high rise=1 td=4000n
 meas tran phi2db_fall_time trig v(phi2db) val=$high fall=1 td=4000n targ v(phi2db) val=$low fall=1 td=4000n
+meas tran phi1db_rise_time trig v(phi1db) val=$low rise=1 td=4000n targ v(phi1db) val=$high rise=1 td=4000n
+meas tran phi1db_fall_time trig v(phi1db) val=$high fall=1 td=4000n targ v(phi1db) val=$low fall=1 td=4000n
+meas tran phi1d_rise_time trig v(phi1d) val=$low rise=1 td=4000n targ v(phi1d) val=$high rise=1 td=4000n
+meas tran phi1d_fall_time trig v(phi1d) val=$high fall=1 td=4000n targ v(phi1d) val=$low fall=1 td=4000n
+
+* S_in fully off before S_fb starts to close: phi1d at 10% and phi1db at 90% against phi2d at 10%
+meas tran phi1d_off_at when v(phi1d)=$low fall=1 td=4400n
+meas tran phi1db_off_at when v(phi1db)=$high rise=1 td=4400n
+meas tran phi2d_on_at when v(phi2d)=$low rise=1 td=4400n
 
 * first phase after enable
 meas tran first_phi2_rise when v(phi2)=$half rise=1 td=1300n
@@ -125,6 +138,13 @@ let phi2_width = (phi2_end - phi2_rise)*1e9
 let first_phi2_width = (first_phi2_fall - first_phi2_rise)*1e9
 let rise_time_phi2db = phi2db_rise_time*1e9
 let fall_time_phi2db = phi2db_fall_time*1e9
+let rise_time_phi1db = phi1db_rise_time*1e9
+let fall_time_phi1db = phi1db_fall_time*1e9
+let rise_time_phi1d = phi1d_rise_time*1e9
+let fall_time_phi1d = phi1d_fall_time*1e9
+let in_off_n = (phi2d_on_at - phi1d_off_at)*1e9
+let in_off_p = (phi2d_on_at - phi1db_off_at)*1e9
+let gap_in_fb = (in_off_n + in_off_p - abs(in_off_n - in_off_p))/2
 let phase_off_max = (phi1_off + phi1d_off + abs(phi1_off - phi1d_off))/2
 let phase_off_max = (phase_off_max + phi2_off + abs(phase_off_max - phi2_off))/2
 let phase_off_max = (phase_off_max + phi2d_off + abs(phase_off_max - phi2d_off))/2
@@ -151,6 +171,11 @@ print phi2_width
 print first_phi2_width
 print rise_time_phi2db
 print fall_time_phi2db
+print rise_time_phi1db
+print fall_time_phi1db
+print rise_time_phi1d
+print fall_time_phi1d
+print gap_in_fb
 print phase_off_max
 print complement_off_min
 print disabled_max

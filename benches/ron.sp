@@ -32,6 +32,13 @@ va_p a_p level 1m
 vc_n c_n level -1m
 vc_p c_p level -1m
 
+* One Cs built as in the capacitor array, for the acquisition figure
+vcsref csref 0 dc 0 ac 0
+xcsref1 csref 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xcsref2 csref 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xcsref3 csref 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xcsref4 csref 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+
 .control
 set width=160
 set nobreak
@@ -63,5 +70,16 @@ meas dc ron_casc_0v6_ohm find ron_casc at=0.6
 meas dc ron_casc_0v8_ohm find ron_casc at=0.8
 print ron_in_worst_ohm ron_in_worst_at_v ron_fb_worst_ohm ron_fb_worst_at_v
 print ron_az_0v6_ohm ron_az_0v8_ohm ron_casc_0v6_ohm ron_casc_0v8_ohm
+
+* spread of S_in over the sweep, and the lag it makes on Cs
+meas dc ron_in_best_ohm min ron_in
+let ron_in_delta_ohm = ron_in_worst_ohm - ron_in_best_ohm
+set dcplot = $curplot
+alter @vcsref[acmag] = 1
+ac lin 1 1meg 1meg
+let cs_pf = mag(i(vcsref)) / (2 * pi * 1e6) * 1e12
+let ron_in_delta_ohm = {$dcplot}.ron_in_delta_ohm
+let cs_delta_ron_ns = cs_pf * ron_in_delta_ohm * 1e-3
+print cs_pf ron_in_delta_ohm cs_delta_ron_ns
 .endc
 .end

@@ -2,10 +2,14 @@
 .subckt ermhold_switches in_p in_n x_p x_n a_p a_n b_p b_n c_p c_n out_p out_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
 
 * S_in, input to sampling capacitor bottom plate
-xin_np in_p phi1d x_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10/0.15: with the pfet, under 1.2 kOhm over 0.3 to 1.35 V at ss_cold
-xin_pp in_p phi1db x_p vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W/L 24/0.35: carries the crossover near 0.86 V, where 20 um left 1.24 kOhm at ss_cold
-xin_nn in_n phi1d x_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xin_np
-xin_pn in_n phi1db x_n vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xin_pp
+* Multi-finger devices give w as the total width and take the kit's junction rule for nf fingers
+* (ad = int((nf+1)/2)*w/nf*0.29, as = int((nf+2)/2)*w/nf*0.29, pd = 2*int((nf+1)/2)*(w/nf+0.29),
+* ps = 2*int((nf+2)/2)*(w/nf+0.29)). x is the drain, the side with fewer strips, because it loads
+* the output through S_fb in phi2.
+xin_np x_p phi1d in_p vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ W/L 80/0.15: still carries a fifth of the current at the 0.85 V crossover; a wider nfet buys less per fF of gate than the pfet
+xin_pp x_p phi1db in_p vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ W/L 240/0.35: sets the peak near 0.85 V at ss_cold, so Cs*dRon is about 0.26 ns against 0.3 ns
+xin_nn x_n phi1d in_n vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ matches xin_np
+xin_pn x_n phi1db in_n vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ matches xin_pp
 
 * S_az, autozero feedback of OTA1 (crossed)
 xaz_p b_p phi1 a_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10/0.15: 3.3 kOhm at 1.0 V with 1.8 V on the gate (tt), the tightest corner
