@@ -29,7 +29,7 @@ xswitches level_p level_n level_p level_n level level level level level level le
 * wire loads, as in the top level
 cw_phi1 phi1 0 30f
 cw_phi1b phi1b 0 30f
-cw_phi1d phi1d 0 27f
+cw_phi1d phi1d 0 30f
 cw_phi1db phi1db 0 30f
 cw_phi2 phi2 0 30f
 cw_phi2b phi2b 0 30f
@@ -44,8 +44,9 @@ ccmfb_phi2b phi2b 0 30f
 
 .control
 save v(phi1) v(phi1b) v(phi1d) v(phi1db) v(phi2) v(phi2b) v(phi2d) v(phi2db) v(clk) v(en) v(vdd) i(vdd)
-* Edges move by under 0.03 ns from a 0.1 ns to a 10 ns step, so 1 ns is ample.
-tran 1n 8u
+* The step is held under 0.1 ns. With S_in's gates on phi1d and phi1db, the default ceiling of 1 ns
+* moved single edges by up to 0.6 ns, while 0.02 ns agrees with 0.1 ns within 0.01 ns.
+tran 1n 8u 0 0.1n
 let half_level = v(vdd)[0]/2
 let low_level = v(vdd)[0]/10
 let high_level = v(vdd)[0]*0.9

@@ -115,7 +115,7 @@ cw_inp inp 0 20f
 cw_inn inn 0 20f
 cw_phi1 phi1 0 30f
 cw_phi1b phi1b 0 30f
-cw_phi1d phi1d 0 27f
+cw_phi1d phi1d 0 30f
 cw_phi1db phi1db 0 30f
 cw_phi2 phi2 0 30f
 cw_phi2b phi2b 0 30f

@@ -43,10 +43,10 @@ cw_cn c_n vss 15f
 cw_inp inp vss 20f
 cw_inn inn vss 20f
 * Clock lines across the switch array and both CMFBs. phi1d and phi1db also run along the gate
-* straps of S_in's fingers, about 12 um and 40 um more.
+* straps of S_in's fingers, about 35 um and 30 um more.
 cw_phi1 phi1 vss 30f
 cw_phi1b phi1b vss 30f
-cw_phi1d phi1d vss 27f
+cw_phi1d phi1d vss 30f
 cw_phi1db phi1db vss 30f
 cw_phi2 phi2 vss 30f
 cw_phi2b phi2b vss 30f

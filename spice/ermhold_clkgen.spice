@@ -132,14 +132,14 @@ xphi1b_n phi1b phi1b_pre vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 a
 xphi1b_p phi1b phi1b_pre vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 60 fF load, scaled with it
 
 * phi1d and phi1db
-xphi1db_pre_n phi1db_pre phase1d_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wider than the rest of the stage to turn on the large pull-up below faster, so phi1db rises with phi1d
+xphi1db_pre_n phi1db_pre phase1d_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the output stage
 xphi1db_pre_p phi1db_pre phase1d_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a third of the output stage
 xphi1d_pass_n phase1d_b vdd phi1d_pre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the inverter beside it
 xphi1d_pass_p phase1d_b vss phi1d_pre vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ always on, matches the inverter beside it
-xphi1d_n phi1d phi1d_pre vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ S_in's nfet gates and the wire, 0.14 to 0.2 pF
-xphi1d_p phi1d phi1d_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ S_in's nfet gates and the wire, 0.14 to 0.2 pF
-xphi1db_n phi1db phi1db_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ S_in's pfet gates, 0.35 to 0.7 pF with the level they pass; falls with phi1d rising
-xphi1db_p phi1db phi1db_pre vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ pulls the pfets out of inversion, so phi1db rises within 0.25 ns of phi1d falling
+xphi1d_n phi1d phi1d_pre vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.3 to 0.55 pF of S_in gate and wire, in about 0.7 ns at tt
+xphi1d_p phi1d phi1d_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 0.3 to 0.55 pF of S_in gate and wire, in about 0.7 ns at tt
+xphi1db_n phi1db phi1db_pre vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.3 to 0.55 pF of S_in gate and wire, in about 0.7 ns at tt
+xphi1db_p phi1db phi1db_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 0.3 to 0.55 pF of S_in gate and wire, in about 0.7 ns at tt
 
 * phi2 and phi2b
 xphi2_pre_n phi2_pre phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a third of the output stage
