@@ -27,6 +27,7 @@ signoff:
 check: test signoff
 
 # Block benches at one corner, outside CI: make blocks CORNER=ss_cold
+# ff_cold (1.98 V, -40 C) is no signoff corner. It is where the clock generator's gaps are shortest.
 CORNER ?= tt
 process_tt := tt
 process_ss_cold := ss
@@ -43,7 +44,7 @@ vdd_ss_cold := 1.62
 vdd_ss_hot := 1.62
 vdd_ff_hot := 1.98
 vdd_ff_cold := 1.98
-BLOCK_BENCHES := bias cmfb clkgen leak ron
+BLOCK_BENCHES := bias cmfb clkgen leak ron lag
 
 blocks: $(BLOCK_BENCHES:%=$(RUNS)/$(CORNER)/%.log)
 

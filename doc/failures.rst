@@ -134,3 +134,39 @@ of the offset bench at ss_cold held -17 mV, steady over ten cycles in a
 longer copy of that run, and the offset row read 14.8 mV. The same seed
 gave -0.02 mV with the plain sinks split half and half, so the sinks went
 back to that design.
+
+Wider S_in distorts more at tt
+------------------------------
+
+At commit "Wider S_in with balanced halves, phi1db driver for its load,
+acquisition figure in the ron bench, sine bench and spectrum", S_in was
+80/0.15 and 240/0.35 and ``make ron`` gave a Cs·ΔRon of 0.259 ns against the
+0.3 ns budget. ``make sine`` at that commit took the third harmonic at
+ss_cold from -56.3 dBc to -80.1 dBc, but at tt from -80.0 dBc to -69.9 dBc
+and at ff_hot from -97.5 dBc to -81.0 dBc. The pfet's channel (84 um² of
+gate a side) turns on between about 0.5 V and 0.9 V at tt, and its charge is
+drawn through the 1 kOhm source, which the budget does not count. A scratch
+small-signal sweep of the input path at tt showed the lag rising by 0.82 ns
+over 0.3 V to 1.35 V, of which S_in's on-resistance gave 0.07 ns. The nfet,
+which gives far more conductance per unit of gate, went to 240 um, and the
+pfet down to 180 um, which keeps the budget (0.268 ns). ``make sine`` at
+commit "S_in at 240/0.15 and 180/0.35, clock drivers as they were, clkgen
+bench at a finer step and a full-scale load" gives -72.5 dBc at tt, and
+``benches/lag.sp`` now measures this part of the lag (Signal switches,
+Acquisition).
+
+Clock bench edges at a 1 ns step
+--------------------------------
+
+With S_in's wider gates on phi1d and phi1db, ``benches/clkgen.sp`` with the
+default step ceiling of 1 ns moved single edges by up to 0.6 ns. At the
+first of the two commits above it read a phi2 skew of 0.46 ns at ss_cold
+(0.80 ns with the first switch sizes, although phi2's drivers never
+changed), and phi1d skews of 0.13 ns to 0.63 ns that jumped about with the
+driver sizes. That commit resized phi1db's output stage (4/14 and a 1.5 um
+pre-driver nfet) on those readings. A copy of the bench with one of the
+trial sizes read 0.63 ns with the 1 ns ceiling and 0.017 ns with a 0.1 ns
+ceiling, and a 0.02 ns ceiling agreed with 0.1 ns within 0.006 ns. The bench
+now holds its step under 0.1 ns (about a minute a corner). With it the
+original drivers keep every complement within 0.19 ns at ss_cold, so the
+resize was taken back in the second commit.

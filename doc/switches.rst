@@ -6,7 +6,10 @@ S_fb are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, because they
 must conduct over the whole signal range at 1.62 V and -40 C. S_az and S_casc
 hold charge, so they are plain nfet_01v8 with the body at vss and no PMOS
 half. The levels of ``a``, ``b`` and ``c`` stay near vcm1, low enough for an
-nfet alone.
+nfet alone. S_in is by far the widest, because the part of its on-resistance
+that moves with the input level distorts a moving input (Acquisition,
+below). Its devices are drawn as fingers, the nfet as 30 of 8 um and the
+pfet as 18 of 10 um, with ``x`` on the side with fewer strips.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +20,8 @@ nfet alone.
      - PMOS W/L (um)
    * - S_in
      - phi1d
-     - 10/0.15 (lvt)
-     - 24/0.35 (lvt)
+     - 240/0.15 (lvt, 30 fingers)
+     - 180/0.35 (lvt, 18 fingers)
    * - S_az
      - phi1
      - 10/0.15
@@ -32,16 +35,23 @@ nfet alone.
      - 10/0.15
      - none
 
-Every figure below comes from the PDK's combined models (``.lib
-sky130.lib.spice`` with the corner's process, and ``.temp``), with the bench's
-``vdd`` parameter set to the corner's supply. The figures come from runs of
-``benches/ron.sp``, ``benches/leak.sp`` and ``benches/clkgen.sp`` made on
-2026-12-25 with the switches and clock generator as they are at commit
-"Bias network, both OTAs and the CMFB as first cuts", and neither block has
-changed since. ``make ron`` at commit "make prints the held samples" gives
-the same ss_cold figures for S_in and S_fb. The corners are tt (1.8 V,
+Every bench figure below, except two ``signoff sim`` runs named where they
+appear, comes from the PDK's combined models (``.lib sky130.lib.spice`` with
+the corner's process, and ``.temp``), with the bench's ``vdd`` parameter set
+to the corner's supply. The corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V,
-125 C).
+125 C), and for the clock lines also ff_cold (1.98 V, -40 C), where the
+clock generator's gaps are shortest. All runs were made on 2026-12-25. The
+on-resistance, clock and sine figures come from commit "S_in at 240/0.15 and
+180/0.35, clock drivers as they were, clkgen bench at a finer step and a
+full-scale load", and the lag figures from commit "Input lag bench, switch
+and acquisition records, failure notes", which changes no circuit. Figures
+marked "first sizes" come from the same benches run on the switches and
+clock generator of commit "Name the run behind every recorded figure, note
+the missing bench failures, and check the fixture's latch ties". The
+leakage and kick figures come from ``benches/leak.sp`` at commit "Bias
+network, both OTAs and the CMFB as first cuts". S_az and S_casc have not
+changed since, and S_in takes no part in those figures.
 
 On-resistance
 -------------
@@ -50,7 +60,12 @@ On-resistance
 sweeps the common level from 0.3 V to 1.35 V in 10 mV steps. Each switch has
 1 mV across it and its own meter, so every current belongs to one switch. It
 prints the worse half of each pair and, for S_in and S_fb, the worst value
-over the sweep and the level where it occurs.
+over the sweep and the level where it occurs. For S_in it also prints the
+spread over the sweep (``ron_in_delta_ohm``, highest less lowest) and its
+product with one Cs (``cs_delta_ron_ns``). Cs is measured as the .ac current
+through four cap_mim_m3_1 units of 17.5 by 17.5 um, built as in the
+capacitor array, and reads 2.49 pF at every corner. ``make blocks
+CORNER=...`` gives these figures.
 
 .. list-table:: Worst on-resistance over 0.3 V to 1.35 V
    :header-rows: 1
@@ -58,79 +73,97 @@ over the sweep and the level where it occurs.
    * - Corner
      - S_in (Ohm)
      - at (V)
+     - S_in Cs·ΔRon (ns)
      - S_fb (Ohm)
      - at (V)
    * - tt
-     - 321
-     - 1.10
+     - 39
+     - 1.17
+     - 0.088
      - 82
      - 1.13
    * - ss_cold
-     - 1087
-     - 0.86
+     - 111
+     - 0.90
+     - 0.268
      - 254
      - 0.88
    * - ss_hot
-     - 524
-     - 0.93
+     - 61
+     - 1.02
+     - 0.135
      - 130
      - 0.97
    * - ff_hot
-     - 232
+     - 26
      - 1.35
+     - 0.055
      - 59
      - 1.35
 
-The peak sits where the nfet has lost its drive and the pfet has not yet
-gained it. At ss_cold S_in stays under its 1.2 kOhm budget, so with the
-bench's 1 kOhm source the input settles onto Cs (2 pF) with a time constant
-of about 4.2 ns, and 0.05% takes about 32 ns of phi1. S_fb stays under
-300 Ohm at every corner. With a 20 um pfet S_in measured 1.24 kOhm at
-0.86 V, which is why its pfet is 24 um.
+The budget is Cs·ΔRon of 0.3 ns or less at ss_cold, and ``make ron`` gives
+0.268 ns (ΔRon = 107.5 Ohm). With the first sizes S_in peaked at 1087 Ohm at
+0.86 V and gave 2.487 ns. The peak sits where the nfet has lost its drive
+and the pfet has not yet gained it. S_fb stays under 300 Ohm at every
+corner.
 
 .. list-table:: S_in and S_fb against level at ss_cold
    :header-rows: 1
 
    * - Level (V)
      - S_in (Ohm)
+     - S_in, first sizes (Ohm)
      - S_fb (Ohm)
    * - 0.30
+     - 3.7
      - 89
      - 15
    * - 0.40
+     - 4.3
      - 104
      - 17
    * - 0.50
+     - 5.3
      - 128
      - 21
    * - 0.60
+     - 7.3
      - 176
      - 29
    * - 0.70
+     - 12.7
      - 305
      - 50
    * - 0.80
+     - 40.1
      - 798
      - 142
    * - 0.86
+     - 92.6
      - 1087
      - 247
    * - 0.90
+     - 111.2
      - 961
      - 245
    * - 1.00
+     - 77.7
      - 583
      - 155
    * - 1.10
+     - 54.3
      - 406
      - 108
    * - 1.20
+     - 42.1
      - 315
      - 84
    * - 1.30
+     - 34.8
      - 260
      - 69
    * - 1.35
+     - 32.2
      - 241
      - 64
 
@@ -138,7 +171,164 @@ S_az and S_casc are only used near vcm1. The same bench gives them 330 Ohm
 at 0.6 V at ss_cold and 1.6 kOhm at 0.8 V at ss_hot, against 8 kOhm at 0.8 V
 at ss_cold. vcm1 must therefore follow the corner down when cold.
 
-The sweep at ss_cold is ``make ron``.
+Sizing S_in
+~~~~~~~~~~~
+
+At ss_cold and 1.62 V the two thresholds add up to about the supply, so
+near 0.9 V neither half conducts well. Between 1.35 V and the peak the pfet
+alone varies about fourfold, and both ends of the sweep stay far below the
+peak whatever the ratio of the halves. The spread therefore falls only
+with width, roughly as 1/W, and most of it must come from the pfet, which
+carries the peak.
+
+Width has a cost of its own, though. The pfet's channel turns on inside the
+signal range (near 0.6 V at tt), and its charge is drawn through the 1 kOhm
+source, so a wide pfet adds a lag that moves with the level as surely as
+its on-resistance does. Each measured at its own end of the range, the
+nfet gives about fifteen times the pfet's conductance per unit of gate
+area, so we keep the pfet as small as the budget allows and let a wide nfet
+carry the range below the crossover and a fifth of the current at the peak. A first cut at 80/0.15 and 240/0.35 met the budget
+with 0.259 ns but gave a third harmonic of -69.9 dBc at tt (Design failures,
+"Wider S_in distorts more at tt"). At 240/0.15 and 180/0.35 the pfet's gate
+area is a quarter smaller.
+
+Acquisition
+-----------
+
+In phi1 the input charges Cs through the 1 kOhm source resistor and S_in,
+and the sample is the charge left on ``a`` when S_az opens. A moving input
+is therefore sampled a little late. A lag that is the same at every level
+only shifts the phase, but a lag that moves with the level distorts. In the
+differential sample the part of it that is odd about the input common mode
+cancels, and the part that is even gives a third harmonic of roughly
+2π·f·Δ/4 against the fundamental, Δ being the spread of that even part over
+the swing. For example, Δ = 0.3 ns at 484 kHz gives about -73 dBc.
+
+Two parts of the lag move with the level. One is Cs·Ron of S_in, which the
+budget of 0.3 ns at ss_cold covers. The other is the source resistor times
+the switch's own capacitance, mostly the pfet's channel as it turns on. The
+budget in the Acquisition section of Ermhold architecture leaves that part
+out, but at tt it is now the larger one.
+
+``benches/lag.sp`` measures both together. It closes S_in as in phi1 and
+opens S_fb, drives ``in_p`` through 1 kOhm, loads ``x_p`` with one Cs to an
+ac ground at ``a`` and with the wire loads of the top level, and reads the
+lag of ``x_p`` at 484.375 kHz from an .ac run at each level from vdd/2 -
+0.5 V to vdd/2 + 0.5 V in 50 mV steps. It prints the spread of the lag and
+the spread of its even part over a swing of ±0.4 V about vdd/2
+(``lag_even_spread_ns``) and about vdd/2 ∓ 0.1 V (``_low_``, ``_high_``),
+the limits of the input common mode. OTA1's part of the lag, behind
+``a``, is left out. ``make blocks CORNER=...`` gives these figures.
+
+.. list-table:: Spread of the even part of the lag (ns), common mode at vdd/2 - 0.1 V, vdd/2 and vdd/2 + 0.1 V
+   :header-rows: 1
+
+   * - Corner
+     - First sizes
+     - Now
+   * - tt
+     - 0.116, 0.149, 0.292
+     - 0.148, 0.227, 0.241
+   * - ss_cold
+     - 0.985, 1.752, 1.944
+     - 0.276, 0.092, 0.390
+   * - ss_hot
+     - 0.213, 0.456, 0.705
+     - 0.093, 0.198, 0.260
+   * - ff_hot
+     - 0.066, 0.060, 0.033
+     - 0.092, 0.043, 0.029
+
+The worst case falls from 1.94 ns to 0.39 ns, both at ss_cold with the
+common mode 0.1 V high, which is about -56 dBc and -70 dBc by the rule
+above. At tt with the common mode at vdd/2 it rises from 0.15 ns to 0.23 ns,
+because the pfet's channel charge now outweighs its on-resistance there.
+A scratch version of the same sweep, over nfet widths of 40 um to 300 um
+and pfet widths of 120 um to 240 um, found no sizing inside the Cs·ΔRon
+budget whose worst case over the four corners and three common modes was
+much better than 0.39 ns. The budget sets the pfet's width, and the pfet's
+width sets the channel charge.
+
+Sine records
+~~~~~~~~~~~~
+
+``benches/sine.sp`` runs the whole circuit through ``benches/fixture.spice``
+with a differential sine of 484.375 kHz and 0.792 V (99% of full scale)
+about vdd/2, which is 31 cycles in 64 samples at 1 MS/s, and the clock of
+the func bench. It keeps four samples for warm-up and judges 64.
+``ermhold/spectrum.py`` takes each held sample as the mean of the output
+over the ADC's window and prints the fundamental, the SFDR (the fundamental
+over the largest other bin, DC left out), the third harmonic, the largest
+distance of a sample from the best-fitting sine, and the lag of the held
+fundamental behind the input at phi1's falling edge. The fit takes gain and
+lag out of the worst error, so that figure holds only distortion and noise.
+``make sine CORNER=...`` runs it in about five minutes, outside CI.
+
+.. list-table:: Sine records, input common mode at vdd/2
+   :header-rows: 1
+
+   * - Corner
+     - S_in
+     - H3 (dBc)
+     - SFDR (dB)
+     - Worst error (mV)
+     - Lag (ns)
+   * - tt
+     - first sizes
+     - -80.0
+     - 80.0
+     - 0.112
+     - 12.3
+   * - tt
+     - now
+     - -72.5
+     - 72.5
+     - 0.188
+     - 12.6
+   * - ss_cold
+     - first sizes
+     - -56.3
+     - 56.3
+     - 2.254
+     - 12.1
+   * - ss_cold
+     - now
+     - -80.6
+     - 80.6
+     - 0.133
+     - 11.6
+   * - ff_hot
+     - first sizes
+     - -97.5
+     - 94.9
+     - 0.025
+     - 13.5
+   * - ff_hot
+     - now
+     - -82.9
+     - 82.9
+     - 0.061
+     - 14.1
+
+In every record the largest spur is the third harmonic, except ff_hot
+with the first sizes, where the fifth harmonic stands at -94.9 dBc. The
+worst corner moves from ss_cold to tt, where the record loses 7.5 dB, in
+line with the lag bench. At ss_cold the record stops near -80 dBc, some
+3 dB short of what the lag bench alone predicts, so another part of the
+circuit sets a floor there. ff_hot loses 14.6 dB although its even spread
+falls, so the wider S_in also distorts through something that the lag bench
+does not hold, and that only shows when the rest is this clean. We have not
+traced either of the two, and ff_hot stays 10 dB ahead of tt. The lag of
+about 12 ns comes mostly from behind ``a``, since the source and S_in
+account for 3.3 to 3.9 ns of it in the lag bench. The stretch goal of 80 dB
+stays out of reach at tt and, by the lag bench, at ss_cold with the common
+mode 0.1 V high.
+
+The wider S_in costs the loops little. ``signoff sim signoff/ermhold.toml
+stab --corner tt`` gives a transfer-loop margin of 73.4 deg against 74.2 deg
+with the first sizes, and at ff_hot 64.5 deg against 65.2 deg (limit 55).
+``signoff sim signoff/ermhold.toml func --corner ss_cold`` gives 0.0131%
+FS against 0.0130% FS (limit 0.1%).
 
 Off leakage
 -----------
@@ -250,6 +440,58 @@ the narrow-width threshold drop. The kick itself must stay above about -0.15 V
 at 125 C instead. With vcm1 = 0.8 V the worst kick is about -0.06 V, so
 ermhold_bias must keep vcm1 above about 0.71 V at the hot corners.
 
+Clock lines
+-----------
+
+S_in now loads phi1d with 0.34 to 0.51 pF of gate and phi1db with 0.24 to
+0.52 pF, depending on the level it passes, against 16 fF and 33 fF at vdd/2
+with the first sizes. These loads are the charge drawn over a full swing
+of each line, from a scratch deck of the switch block alone at ss_cold.
+The wire estimates of both lines went from 25 fF to 30 fF for the gate
+straps along S_in's fingers.
+
+``benches/clkgen.sp`` holds ``in``, ``x`` and ``out`` at a full-scale
+sample with the common mode 0.1 V high (vdd/2 + 0.5 V on the ``_p`` side and
+vdd/2 - 0.3 V on the ``_n`` side), which loads the lines most. It also
+prints the 10% to 90% edge times of phi1d and phi1db and ``gap_in_fb``, the
+time from S_in fully open (phi1d at 10% and phi1db at 90% of the supply) to
+S_fb starting to close (phi2d at 10%). The output stages of phi1d and
+phi1db did not need to change.
+
+.. list-table:: Clock lines with the wider S_in
+   :header-rows: 1
+
+   * - Corner
+     - Least gap (ns)
+     - Worst complement skew (ns)
+     - phi2 width (ns)
+     - ``gap_in_fb`` (ns)
+     - phi1d rise, 10% to 90% (ns)
+   * - tt
+     - 7.42
+     - 0.077
+     - 484.6
+     - 7.47
+     - 0.74
+   * - ss_cold
+     - 11.38
+     - 0.189
+     - 476.4
+     - 11.45
+     - 1.02
+   * - ff_cold
+     - 4.74
+     - 0.079
+     - 490.0
+     - 4.74
+     - 0.61
+
+Every edge order in the Clocks section of Ermhold architecture holds with at least 4.74 ns at
+ff_cold, each complement crosses its line within 0.19 ns, and phi2 stays
+476.4 ns wide at ss_cold. Scratch copies of the bench with the switches at
+other levels (both sides at vdd/2 and at vdd/2 ± 0.1 V, and the common mode
+0.1 V low) gave at most 0.19 ns of skew at ss_cold and 0.10 ns at ff_cold.
+
 Running the benches
 -------------------
 
@@ -257,5 +499,8 @@ A bench is run at a corner through a small wrapper that carries the title
 line, the ``.lib`` call of the corner and ``.temp``, and then includes the
 bench with its ``.param vdd`` line set to the corner's supply. ``make blocks
 CORNER=ss_cold`` does this for every block bench, and ``make ron`` for the
-on-resistance sweep at ss_cold. The leakage figures are read from the
-``name = value`` lines that the bench prints.
+on-resistance sweep at ss_cold. ``make sine CORNER=ss_cold`` does the same
+for the sine bench, with the solver options of the signoff configuration,
+and then runs ``ermhold/spectrum.py`` on its waveform. Every run takes one
+thread. The figures are read from the ``name = value`` lines that the
+benches print.

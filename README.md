@@ -86,12 +86,17 @@ The project needs ngspice, Python 3 with NumPy and pytest, and `signoff`, the pr
 sign-off command, on the PATH. signoff supplies the SKY130 models from `$PDK_ROOT`.
 
 ```
-make          # func bench at tt: each held sample against its input, and the error
-make check    # tests, then signoff run on every configuration, then signoff/pending
+make                    # func bench at tt: each held sample against its input, and the error
+make check              # tests, then signoff run on every configuration, then signoff/pending
+make ron                # S_in and S_fb on-resistance at ss_cold, and Cs·ΔRon of S_in
+make sine CORNER=tt     # 64 held samples of a 484 kHz sine: SFDR, third harmonic, worst error
+make blocks CORNER=tt   # block benches (bias, cmfb, clkgen, leak, ron, lag) at one corner
 ```
 
-`make ron` sweeps the on-resistance of S_in and S_fb over 0.3 V to 1.35 V at ss_cold,
-outside CI. Its last result is in `doc/switches.rst`.
+`make ron` sweeps the on-resistance of S_in and S_fb over 0.3 V to 1.35 V at ss_cold
+and prints Cs·ΔRon of S_in, which must stay at 0.3 ns or less. `make sine` runs the
+whole circuit for about 70 us, some five minutes at one corner. None of these three is
+part of CI, and their last results are recorded in Signal switches.
 
 ## Files
 
@@ -100,6 +105,7 @@ outside CI. Its last result is in `doc/switches.rst`.
 | `spice/` | one block a file, and the top level `ermhold.spice` with its wire loads |
 | `benches/` | ngspice decks of the rows, `fixture.spice` for the transient benches, `loops.spice` for stab and noise, and block benches |
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
+| `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review table, failure notes, records of the bias, switch and noise benches, benchmark |
 | `tests/` | tests of the measurement code and of the small-signal fixture |
