@@ -310,6 +310,34 @@ lag out of the worst error, so that figure holds only distortion and noise.
      - 0.061
      - 14.1
 
+The same bench on the whole circuit of commit "Merge the acquisition work:
+wider S_in, ron product, sine and lag benches", which adds the low-noise
+OTAs of the noise record to these switches, gives the figures below.
+
+.. list-table:: Sine records with the low-noise OTAs, input common mode at vdd/2
+   :header-rows: 1
+
+   * - Corner
+     - H3 (dBc)
+     - SFDR (dB)
+     - Worst error (mV)
+     - Lag (ns)
+   * - tt
+     - -71.3
+     - 71.3
+     - 0.216
+     - 14.6
+   * - ss_cold
+     - -79.1
+     - 79.1
+     - 0.136
+     - 13.2
+   * - ff_hot
+     - -79.3
+     - 79.3
+     - 0.089
+     - 16.0
+
 In every record the largest spur is the third harmonic, except ff_hot
 with the first sizes, where the fifth harmonic stands at -94.9 dBc. The
 worst corner moves from ss_cold to tt, where the record loses 7.5 dB, in
@@ -324,8 +352,8 @@ account for 3.3 to 3.9 ns of it in the lag bench. The stretch goal of 80 dB
 stays out of reach at tt and, by the lag bench, at ss_cold with the common
 mode 0.1 V high.
 
-The wider S_in costs the loops little. ``signoff sim signoff/ermhold.toml
-stab --corner tt`` gives a transfer-loop margin of 73.4 deg against 74.2 deg
+The wider S_in costs the loops little. With the OTAs of that time,
+``signoff sim signoff/ermhold.toml stab --corner tt`` gives a transfer-loop margin of 73.4 deg against 74.2 deg
 with the first sizes, and at ff_hot 64.5 deg against 65.2 deg (limit 55).
 ``signoff sim signoff/ermhold.toml func --corner ss_cold`` gives 0.0131%
 FS against 0.0130% FS (limit 0.1%).
