@@ -3,7 +3,9 @@
 * top level with vss at 0. Each loop is cut by a series source (vinj) and a
 * shunt current source (iinj) for Middlebrook's double injection, and every
 * charge-held capacitor gets a tie: a 1 GH choke in series with a source at
-* its stored voltage and a resistor that the deck moves from 1e18 to 1 Ohm.
+* its stored voltage and a resistor that the deck moves from 1 TOhm to 1 Ohm. The teraohm
+* leaves the tie open for the transient (0.2 s on a 200 fF sense capacitor) but gives that
+* transient a DC operating point, which with 1e18 needed ngspice's transient fallback.
 * tests/test_loops.py keeps this file in step with the top level.
 .include ../spice/ermhold_bias.spice
 .include ../spice/ermhold_clkgen.spice
@@ -69,36 +71,36 @@ iinj_c2 0 cmfb2 dc 0 ac 0
 * Ties across Cs, Ch and the CMFB sense capacitors
 ltie_csp a_p tie_csp 1e9
 vtie_csp tie_csp tie_csp_r dc 0
-rtie_csp tie_csp_r x_p 1e18
+rtie_csp tie_csp_r x_p 1e12
 ltie_csn a_n tie_csn 1e9
 vtie_csn tie_csn tie_csn_r dc 0
-rtie_csn tie_csn_r x_n 1e18
+rtie_csn tie_csn_r x_n 1e12
 ltie_chp c_n tie_chp 1e9
 vtie_chp tie_chp tie_chp_r dc 0
-rtie_chp tie_chp_r h_p 1e18
+rtie_chp tie_chp_r h_p 1e12
 ltie_chn c_p tie_chn 1e9
 vtie_chn tie_chn tie_chn_r dc 0
-rtie_chn tie_chn_r h_n 1e18
+rtie_chn tie_chn_r h_n 1e12
 ltie_c1p cmfb1 tie_c1p 1e9
 vtie_c1p tie_c1p tie_c1p_r dc 0
-rtie_c1p tie_c1p_r b_p 1e18
+rtie_c1p tie_c1p_r b_p 1e12
 ltie_c1n cmfb1 tie_c1n 1e9
 vtie_c1n tie_c1n tie_c1n_r dc 0
-rtie_c1n tie_c1n_r b_n 1e18
+rtie_c1n tie_c1n_r b_n 1e12
 ltie_c2p cmfb2 tie_c2p 1e9
 vtie_c2p tie_c2p tie_c2p_r dc 0
-rtie_c2p tie_c2p_r outp 1e18
+rtie_c2p tie_c2p_r outp 1e12
 ltie_c2n cmfb2 tie_c2n 1e9
 vtie_c2n tie_c2n tie_c2n_r dc 0
-rtie_c2n tie_c2n_r outn 1e18
+rtie_c2n tie_c2n_r outn 1e12
 
 * The clock generator's enable latch holds its state by feedback, so .op gets it running
 ltie_master xclk.master tie_master 1e9
 vtie_master tie_master tie_master_r dc 0
-rtie_master tie_master_r vdd 1e18
+rtie_master tie_master_r vdd 1e12
 ltie_run xclk.run tie_run 1e9
 vtie_run tie_run tie_run_r dc 0
-rtie_run tie_run_r vdd 1e18
+rtie_run tie_run_r vdd 1e12
 
 * Estimated wire loads, as in the top level
 cw_xp x_p 0 50f

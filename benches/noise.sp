@@ -12,7 +12,7 @@ let op_check_mv = 0
 alter vdiff dc = 0
 alter @vclk[dc] = 0
 foreach tie csp csn chp chn c1p c1n c2p c2n master run
-  alter rtie_{$tie} = 1e18
+  alter rtie_{$tie} = 1e12
   alter vtie_{$tie} dc = 0
 end
 save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2

@@ -16,7 +16,7 @@ foreach level -0.8 0 0.8
   alter vdiff dc = $level
   alter @vclk[dc] = 0
   foreach tie csp csn chp chn c1p c1n c2p c2n master run
-    alter rtie_{$tie} = 1e18
+    alter rtie_{$tie} = 1e12
     alter vtie_{$tie} dc = 0
   end
   save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2

@@ -242,3 +242,16 @@ ceiling, and a 0.02 ns ceiling agreed with 0.1 ns within 0.006 ns. The bench
 now holds its step under 0.1 ns (about a minute a corner). With it the
 original drivers keep every complement within 0.19 ns at ss_cold, so the
 resize was taken back in the second commit.
+
+Operating point of the fixture's transient by fallback
+------------------------------------------------------
+
+The CI run at commit "Sine records of the merged circuit at tt, ss_cold and
+ff_hot" noted that stab and noise reached the operating point of their
+first transient only through ngspice's transient fallback, at tt, ss_hot
+and ff_hot. The ties across the charge-held capacitors were open at 1e18
+Ohm, and with the new OTAs the floating ``cmfb`` and ``c`` nodes gave
+Newton nothing to hold. The ties now sit at 1 TOhm during the transient,
+which leaves them open for its 5 us and gives the operating point a DC
+path. The same stab and noise runs then converged without the fallback, and
+the margins moved by at most 1.3 degrees.

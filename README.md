@@ -22,13 +22,13 @@ section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
             S_in (phi1d)          Cs                  S_casc (phi2)
    in ──────/ ─────┬──── x ──────||────── a ──[OTA1]── b ──/ ──── c ──[OTA2]──┬── out ── 2 pF
                    │                      │              │         │          │
-                   │                      └──── / ───────┘         └─ R ─||──┘
+                   │                      └──── / ───────┘         └─── ||───┘
                    │                          S_az (phi1)                 Ch
                    └───────────────────── / ──────────────────────────────────┘
                                        S_fb (phi2d)
 
    ermhold_clkgen: clk, en -> phi1, phi1d, phi2, phi2d and complements
-   ermhold_bias:   ibias, en -> vbp, vbpc, vbn, vbnc, vcm1, vbcm1, vbcm2
+   ermhold_bias:   ibias, en -> vbp, vbpc, vbn, vbnc, vbn1, vbnc1, vcm1, vbcm1, vbcm2
    ermhold_cmfb:   one switched-capacitor CMFB on b (to vcm1), one on out (to vcm)
 ```
 
@@ -105,6 +105,7 @@ part of CI, and their last results are recorded in Signal switches.
 | `spice/` | one block a file, and the top level `ermhold.spice` with its wire loads |
 | `benches/` | ngspice decks of the rows, `fixture.spice` for the transient benches, `loops.spice` for stab and noise, and block benches |
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
+| `ermhold/noise.py` | the three-term noise estimate from the noise bench's spectra |
 | `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review table, failure notes, records of the bias, switch and noise benches, benchmark |
