@@ -254,4 +254,4 @@ Ohm, and with the new OTAs the floating ``cmfb`` and ``c`` nodes gave
 Newton nothing to hold. The ties now sit at 1 TOhm during the transient,
 which leaves them open for its 5 us and gives the operating point a DC
 path. The same stab and noise runs then converged without the fallback, and
-the margins moved by at most 1.3 degrees.
+the margins moved by at most 2.4 degrees (the autozero loop at ss_cold).
