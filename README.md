@@ -107,5 +107,5 @@ part of CI, and their last results are recorded in Signal switches.
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
 | `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table, failure notes, records of the bias, switch and noise benches, benchmark |
+| `doc/` | design review table, failure notes, records of the bias, switch and noise benches and of the corner crossings, benchmark |
 | `tests/` | tests of the measurement code and of the small-signal fixture |
