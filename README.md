@@ -108,5 +108,5 @@ part of CI, and their last results are recorded in Signal switches.
 | `ermhold/noise.py` | the three-term noise estimate from the noise bench's spectra |
 | `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table, failure notes, records of the bias, switch and noise benches, benchmark |
+| `doc/` | design review table, failure notes, records of the bias, switch and noise benches and of the corner crossings, benchmark |
 | `tests/` | tests of the measurement code and of the small-signal fixture |
