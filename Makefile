@@ -27,54 +27,25 @@ signoff:
 check: test signoff
 
 # Block benches at one corner, outside CI: make blocks CORNER=ss_cold
-# ff_cold (1.98 V, -40 C) is no signoff corner. It is where the clock generator's gaps are shortest.
+# benches/blocks.toml gives them signoff's corner setup (process, passives, supply, temperature and
+# solver settings). Its corners are the four locked ones, ff_cold and the crossings.
 CORNER ?= tt
-process_tt := tt
-process_ss_cold := ss
-process_ss_hot := ss
-process_ff_hot := ff
-process_ff_cold := ff
-temp_tt := 27
-temp_ss_cold := -40
-temp_ss_hot := 125
-temp_ff_hot := 125
-temp_ff_cold := -40
-vdd_tt := 1.8
-vdd_ss_cold := 1.62
-vdd_ss_hot := 1.62
-vdd_ff_hot := 1.98
-vdd_ff_cold := 1.98
 BLOCK_BENCHES := bias cmfb clkgen leak ron lag
 
 blocks: $(BLOCK_BENCHES:%=$(RUNS)/$(CORNER)/%.log)
 
-$(RUNS)/$(CORNER)/%.log: benches/%.sp spice/*.spice
+$(RUNS)/$(CORNER)/%.log: benches/%.sp spice/*.spice benches/blocks.toml
 	@mkdir -p $(@D)
-	sed -e 's#\.\./spice/#$(CURDIR)/spice/#' -e 's/^\.param vdd=.*/.param vdd=$(vdd_$(CORNER))/' $< > $(@D)/$*.body.sp
-	printf '* $* at $(CORNER)\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(process_$(CORNER))\n.temp $(temp_$(CORNER))\n.include $*.body.sp\n' > $(@D)/$*.sp
-	echo 'set num_threads=1' > $(@D)/.spiceinit
-	cd $(@D) && ngspice -b $*.sp > $*.log 2>&1
-	@grep -E '^[a-z0-9_]+ += ' $@
+	signoff sim benches/blocks.toml $* --corner $(CORNER) --out $(RUNS)/$(CORNER)/$* > $@ 2>&1 || (cat $@; exit 1)
+	@grep -E '^[a-z0-9_]+ += ' $(RUNS)/$(CORNER)/$*/spec/$*/$(CORNER)/run.log
 
 # On-resistance of S_in and S_fb over 0.3 V to 1.35 V at ss_cold (outside CI)
 ron:
 	$(MAKE) $(RUNS)/ss_cold/ron.log CORNER=ss_cold
 
 # Near-Nyquist sine through the whole circuit, outside CI: make sine CORNER=ss_cold
-# The run takes the solver options of the signoff configuration, so its figures compare with the rows.
-SPICE_OPTIONS = $(shell sed -n 's/^options *= *"\(.*\)"/\1/p' signoff/ermhold.toml)
-
 sine: $(RUNS)/$(CORNER)/sine.log
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m ermhold.spectrum --skip 4 --file $(RUNS)/$(CORNER)/held.dat
-
-$(RUNS)/$(CORNER)/sine.log: benches/sine.sp benches/fixture.spice spice/*.spice
-	@mkdir -p $(@D)
-	rm -f $(@D)/held.dat
-	sed -e 's#\.\./spice/#$(CURDIR)/spice/#' -e 's#^\.include fixture#.include $(CURDIR)/benches/fixture#' \
-	  -e 's/^\.param vdd=.*/.param vdd=$(vdd_$(CORNER))/' $< > $(@D)/sine.body.sp
-	printf '* sine at $(CORNER)\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(process_$(CORNER))\n.temp $(temp_$(CORNER))\n.option $(SPICE_OPTIONS)\n.include sine.body.sp\n' > $(@D)/sine.sp
-	echo 'set num_threads=1' > $(@D)/.spiceinit
-	cd $(@D) && ngspice -b sine.sp > sine.log 2>&1
+	cat $(RUNS)/$(CORNER)/sine/spec/sine/$(CORNER)/post.log
 
 clean:
 	rm -rf build

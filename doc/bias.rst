@@ -9,9 +9,10 @@ gain, gm and unity-gain frequency with 2 pF a side, the saturation margin
 with the input common mode 0.1 V above and below vcm1, as the ``a`` node
 moves in phi2.
 
-The figures below come from ``make blocks CORNER=... BLOCK_BENCHES=bias``
-(kit models, corner supply and temperature) at commit "Three-term noise
-estimate and the low-noise OTAs" of 2026-12-25.
+The figures below come from ``make blocks CORNER=... BLOCK_BENCHES=bias``,
+which runs the bench through ``signoff sim`` with ``benches/blocks.toml`` and
+so with signoff's corner setup, at commit "S_in pfet at 190 um, and block
+benches through signoff's corner setup" of 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -23,54 +24,54 @@ estimate and the low-noise OTAs" of 2026-12-25.
      - ff_hot
    * - vcm1 (V)
      - 0.833
-     - 0.601
-     - 0.782
-     - 1.092
+     - 0.605
+     - 0.787
+     - 1.086
    * - A1 (dB)
-     - 64.0
-     - 59.1
+     - 65.6
+     - 58.2
      - 56.5
-     - 61.5
+     - 63.3
    * - A1·A2 (dB)
-     - 128.7
-     - 125.2
-     - 115.8
-     - 124.2
+     - 128.2
+     - 122.3
+     - 113.6
+     - 123.8
    * - gm1, gm2 (mS)
-     - 0.28, 3.16
-     - 0.32, 3.81
-     - 0.24, 2.66
-     - 0.24, 2.62
+     - 0.30, 3.16
+     - 0.33, 3.81
+     - 0.26, 2.67
+     - 0.27, 2.62
    * - smallest margin of any OTA device (mV)
-     - 66
-     - 64
-     - 74
-     - 37
+     - 47
+     - 55
+     - 72
+     - 14
    * - OTA1 tail margin, input at vcm1 + 0.1 V (mV)
-     - 152
-     - 41
-     - 70
-     - 268
+     - 128
+     - 24
+     - 29
+     - 239
    * - OTA1 pair margin, input at vcm1 - 0.1 V (mV)
-     - 594
-     - 654
-     - 375
-     - 505
+     - 598
+     - 647
+     - 380
+     - 526
    * - CMFB1 control less vbcm1 (mV)
-     - -9
-     - 3
-     - -33
-     - -27
+     - 0.3
+     - 6.1
+     - 6.1
+     - -3.4
    * - CMFB2 control less vbcm2 (mV)
-     - -45
-     - -48
-     - -44
-     - -40
+     - 0.0
+     - -0.3
+     - 0.1
+     - 0.5
    * - supply current (uA)
-     - 758
-     - 761
-     - 730
-     - 751
+     - 775
+     - 775
+     - 753
+     - 772
 
 The bias network makes two sets of NMOS lines. vbn and vbnc feed OTA2 and
 the bias network's own mirrors, with plain diodes as before. vbn1 and vbnc1
@@ -83,14 +84,15 @@ ss_cold, and the vbpc diode is long enough to leave the lvt sources about
 
 The CMFB of each OTA aims its control node at vbcm1 or vbcm2, which a half
 circuit of that OTA makes. The difference in the table is the common-mode
-error that the switched-capacitor CMFB leaves at the OTA's output. OTA2's
-outputs therefore sit about 45 mV below vcm. Its replica is a tenth of the
-OTA, with each device one finger of the OTA's, and a single finger still
-carries about 10% more than a finger of a ten-finger device in the kit's
-models.
+error that the switched-capacitor CMFB leaves at the OTA's output, a few
+millivolts at most. Each replica device is one finger of its OTA
+counterpart, because the common-mode current is a small difference of large
+ones.
 
 vcm1 comes from a replica of OTA1's input pair and a resistor divider, so it
 follows the lvt devices and part of the supply. At 125 C it stays above
 0.71 V, where a phase-change kick of 0.86 V still leaves the kicked node
 above -0.15 V and the off hold switches do not leak (``benches/leak.sp``).
-The tightest margin is that of OTA2's sinks at ff_hot, 37 mV.
+The tightest margin is that of OTA2's common-mode sinks at ff_hot, 14 mV.
+At ff, 1.62 V and 125 C it falls to 2 mV (Corner crossings), with no row
+missed there.

@@ -108,18 +108,19 @@ The four locked corners were run the same way at the same commit, so that
 the crossings have a reference from the same circuit.
 
 The block benches (bias, clkgen, cmfb, leak, ron, lag) went through the
-same configuration as benches without a row, and not through ``make
-blocks``. The Makefile's wrapper calls a section of the kit's combined
-library, whose passives are always typical, so it cannot reach the
-crossings with low or high res and cap. Its ``.spiceinit`` also lacks
-``set ngbehavior=hsa``, which the kit's own ngspice init and signoff both
-set. At tt that changes the OTAs' operating point in ``benches/bias.sp``
-(the bias lines agree to every printed digit). ``make blocks CORNER=tt``
-gives a smallest OTA margin of 66.1 mV, 58.8 uA in OTA1 and the CMFB2
-control 45 mV below vbcm2, where the signoff run gives 46.6 mV, 61.4 uA
-and 0.03 mV above. The Makefile's deck with that one line added gives the
-signoff figures. Block figures here therefore do not compare one to one
-with those in Bias network and OTAs and in Signal switches.
+same configuration as benches without a row. The Makefile's wrapper of
+that time called a section of the kit's combined library, whose passives
+are always typical, and lacked ``set ngbehavior=hsa``, which the kit's own
+ngspice init and signoff both set. At tt that moved the OTAs' operating
+point in ``benches/bias.sp``: the CMFB2 control read 45 mV below vbcm2
+where the signoff setup gives 0.03 mV above. Since commit "S_in pfet at
+190 um, and block benches through signoff's corner setup", ``make blocks``
+and ``make sine`` run through ``benches/blocks.toml``, which holds these
+crossings as corners (``make blocks CORNER=ff_hot_1v62_high_rc``).
+
+That commit also gave S_in's pfet one more finger (190 um against 180 um),
+because at ss_cold Cs·ΔRon read 0.302 ns (below). The figures here are from
+the 180 um pfet.
 
 Row figures
 -----------
@@ -487,10 +488,12 @@ S_in's Cs·ΔRon at ss_cold with high cap
 
 ``benches/ron.sp`` measures Cs at 2.81 pF with the high cap of the locked
 ss_cold and gives 0.302 ns for Cs·ΔRon, just over the 0.3 ns budget of the
-Acquisition section of Ermhold architecture. ``make ron`` gives 0.268 ns
-because it uses typical caps (2.49 pF). ΔRon is the same 107.5 Ohm in both.
-This is a locked corner, not a crossing. The crossing with low passives
-(ss_cold_low_rc) gives 0.236 ns.
+Acquisition section of Ermhold architecture. ``make ron`` gave 0.268 ns
+because its wrapper used typical caps (2.49 pF). ΔRon is the same 107.5 Ohm
+in both. This is a locked corner, not a crossing. The crossing with low
+passives (ss_cold_low_rc) gives 0.236 ns. The pfet of S_in now has one
+more finger, and ``make ron``, now through signoff's corner setup, gives
+0.289 ns (Signal switches).
 
 CMFB bench at ss, 1.62 V and -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -505,8 +508,8 @@ ripple. A scratch copy with that loop aimed at 0.81 V (vdd/2) still settles
 10.5 mV and 3.4 mV off, with 14 mV and 15 mV of ripple, so the bench's fixed
 level is not the whole cause. We have not traced it further. The
 whole-circuit rows at both corners hold (func 0.013% and 0.012% FS).
-``make blocks CORNER=ss_cold`` stops at this bench, whose transient aborts
-through the Makefile's wrapper with "timestep too small" at 481 ns.
+The Makefile's wrapper of that time stopped at this bench at ss_cold, whose
+transient aborted with "timestep too small" at 481 ns.
 
 Not run
 -------
@@ -515,8 +518,8 @@ Not run
   a corner, too long for a pass outside CI.
 - droop, power, startup and the sine record (``make sine``) at the
   crossings. They are not among the benches of this pass.
-- ``make blocks`` at the crossings, for the two reasons given under
-  Running the crossings. The block benches ran through signoff instead.
+- ``make blocks`` at the crossings. Its wrapper of that time could not
+  reach them, and the block benches ran through signoff instead.
 - leak at the four -40 C corners and crossings gives no figure through
   signoff. Its measure of the lowest kick within budget finds no level at
   -40 C, where no kick of the sweep reaches the budget, and signoff voids a

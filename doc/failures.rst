@@ -172,10 +172,7 @@ settled 0.16 V low, OTA2's NMOS cascode on the low output was in triode, A2
 at -0.8 V fell to about 32 dB, and droop read 1228 uV. The CMFBs went back
 to half of each OTA's sinks, every replica device is now one finger of its
 OTA counterpart, and each replica has one input device so its tail sees the
-true drain voltage. droop at tt and 125 C then read 37 uV. The finger count
-still matters: at tt a single 2.1 um pfet finger carries 13% more than a
-finger of a ten-finger device (``benches/bias.sp`` records the remaining
-offset of the CMFB control).
+true drain voltage. droop at tt and 125 C then read 37 uV.
 
 No room for degeneration under OTA2's outputs
 ---------------------------------------------

@@ -9,7 +9,7 @@ half. The levels of ``a``, ``b`` and ``c`` stay near vcm1, low enough for an
 nfet alone. S_in is by far the widest, because the part of its on-resistance
 that moves with the input level distorts a moving input (Acquisition,
 below). Its devices are drawn as fingers, the nfet as 30 of 8 um and the
-pfet as 18 of 10 um, with ``x`` on the side with fewer strips.
+pfet as 19 of 10 um, with ``x`` on the side with fewer strips.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ pfet as 18 of 10 um, with ``x`` on the side with fewer strips.
    * - S_in
      - phi1d
      - 240/0.15 (lvt, 30 fingers)
-     - 180/0.35 (lvt, 18 fingers)
+     - 190/0.35 (lvt, 19 fingers)
    * - S_az
      - phi1
      - 10/0.15
@@ -77,35 +77,48 @@ CORNER=...`` gives these figures.
      - S_fb (Ohm)
      - at (V)
    * - tt
-     - 39
-     - 1.17
-     - 0.088
+     - 37
+     - 1.16
+     - 0.083
      - 82
      - 1.13
    * - ss_cold
-     - 111
+     - 106
      - 0.90
-     - 0.268
+     - 0.289
      - 254
      - 0.88
    * - ss_hot
-     - 61
-     - 1.02
-     - 0.135
+     - 58
+     - 1.01
+     - 0.144
      - 130
      - 0.97
    * - ff_hot
-     - 26
+     - 25
      - 1.35
-     - 0.055
+     - 0.046
      - 59
      - 1.35
 
-The budget is Cs·ΔRon of 0.3 ns or less at ss_cold, and ``make ron`` gives
-0.268 ns (ΔRon = 107.5 Ohm). With the first sizes S_in peaked at 1087 Ohm at
-0.86 V and gave 2.487 ns. The peak sits where the nfet has lost its drive
-and the pfet has not yet gained it. S_fb stays under 300 Ohm at every
-corner.
+The table comes from ``make blocks CORNER=... BLOCK_BENCHES=ron`` at commit
+"S_in pfet at 190 um, and block benches through signoff's corner setup",
+with each corner's own passives, so Cs reads 2.81 pF at ss_cold and ss_hot
+(cap high), 2.49 pF at tt and 2.19 pF at ff_hot. The budget is Cs·ΔRon of
+0.3 ns or less at ss_cold, and ``make ron`` gives 0.289 ns (ΔRon =
+102.8 Ohm). The pfet was 180 um until then. The earlier wrapper of the
+Makefile took typical passives at every corner and read 0.268 ns for it,
+but at ss_cold with its high cap the same switch gives 0.302 ns (Corner
+crossings), so one more finger went on. With the first sizes S_in peaked at
+1087 Ohm at 0.86 V and gave 2.487 ns. The peak sits where the nfet has lost
+its drive and the pfet has not yet gained it. S_fb stays under 300 Ohm at
+every corner.
+
+The figures in the rest of this record, apart from the sine records with
+the low-noise OTAs, come from the earlier wrapper, with the kit's combined
+library at typical passives and without ngspice's HSPICE-compatible mode,
+and with the 180 um pfet. They show the trends that set the sizes, and
+they are not exact figures of the current circuit.
 
 .. list-table:: S_in and S_fb against level at ss_cold
    :header-rows: 1
@@ -523,12 +536,12 @@ other levels (both sides at vdd/2 and at vdd/2 ± 0.1 V, and the common mode
 Running the benches
 -------------------
 
-A bench is run at a corner through a small wrapper that carries the title
-line, the ``.lib`` call of the corner and ``.temp``, and then includes the
-bench with its ``.param vdd`` line set to the corner's supply. ``make blocks
-CORNER=ss_cold`` does this for every block bench, and ``make ron`` for the
-on-resistance sweep at ss_cold. ``make sine CORNER=ss_cold`` does the same
-for the sine bench, with the solver options of the signoff configuration,
-and then runs ``ermhold/spectrum.py`` on its waveform. Every run takes one
-thread. The figures are read from the ``name = value`` lines that the
-benches print.
+``make blocks CORNER=...`` runs every block bench through ``signoff sim``
+with ``benches/blocks.toml``, which includes the signoff configuration and
+adds ff_cold and the crossings of Corner crossings as corners. The benches
+then see exactly the corner setup of the CI rows (process, passives,
+supply, temperature, solver settings and ngspice's compatibility mode).
+``make ron`` does this for the on-resistance sweep at ss_cold, and ``make
+sine CORNER=...`` for the sine bench, whose post step runs
+``ermhold/spectrum.py`` on the waveform. Each run folder is
+``build/runs/CORNER/BENCH``.

@@ -7,9 +7,9 @@
 * ps = 2*int((nf+2)/2)*(w/nf+0.29)). x is the drain, the side with fewer strips, because it loads
 * the output through S_fb in phi2.
 xin_np x_p phi1d in_p vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.28 $ W/L 240/0.15 in 8 um fingers: carries the range below the crossover and a fifth of the current at the 0.9 V peak, so the pfet can stay small
-xin_pp x_p phi1db in_p vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ W/L 180/0.35 in 10 um fingers: sets the peak near 0.9 V, Cs*dRon 0.27 ns at ss_cold; any wider and its channel charge, drawn through the source resistance, distorts more at tt
+xin_pp x_p phi1db in_p vdd sky130_fd_pr__pfet_01v8_lvt w=190 l=0.35 nf=19 ad=29 as=29 pd=205.8 ps=205.8 $ W/L 190/0.35 in 10 um fingers: sets the peak near 0.9 V, Cs*dRon 0.29 ns at ss_cold with its high cap; any wider and its channel charge, drawn through the source resistance, distorts more at tt
 xin_nn x_n phi1d in_n vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.28 $ matches xin_np
-xin_pn x_n phi1db in_n vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ matches xin_pp
+xin_pn x_n phi1db in_n vdd sky130_fd_pr__pfet_01v8_lvt w=190 l=0.35 nf=19 ad=29 as=29 pd=205.8 ps=205.8 $ matches xin_pp
 
 * S_az, autozero feedback of OTA1 (crossed)
 xaz_p b_p phi1 a_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10/0.15: 3.3 kOhm at 1.0 V with 1.8 V on the gate (tt), the tightest corner
