@@ -323,11 +323,11 @@ lag out of the worst error, so that figure holds only distortion and noise.
      - 0.061
      - 14.1
 
-The same bench on the whole circuit of commit "Merge the acquisition work:
-wider S_in, ron product, sine and lag benches", which adds the low-noise
-OTAs of the noise record to these switches, gives the figures below.
+``make sine`` at commit "S_in pfet at 190 um, and block benches through
+signoff's corner setup", which adds the low-noise OTAs of the noise record
+and runs through signoff's corner setup, gives the figures below.
 
-.. list-table:: Sine records with the low-noise OTAs, input common mode at vdd/2
+.. list-table:: Sine records of the current circuit, input common mode at vdd/2
    :header-rows: 1
 
    * - Corner
@@ -336,20 +336,20 @@ OTAs of the noise record to these switches, gives the figures below.
      - Worst error (mV)
      - Lag (ns)
    * - tt
-     - -71.3
-     - 71.3
-     - 0.216
-     - 14.6
+     - -71.4
+     - 71.4
+     - 0.215
+     - 13.7
    * - ss_cold
-     - -79.1
-     - 79.1
-     - 0.136
-     - 13.2
+     - -77.5
+     - 77.5
+     - 0.156
+     - 14.1
    * - ff_hot
-     - -79.3
-     - 79.3
-     - 0.089
-     - 16.0
+     - -82.9
+     - 82.9
+     - 0.061
+     - 13.5
 
 In every record the largest spur is the third harmonic, except ff_hot
 with the first sizes, where the fifth harmonic stands at -94.9 dBc. The
@@ -361,13 +361,14 @@ falls, so the wider S_in also distorts through something that the lag bench
 does not hold, and that only shows when the rest is this clean. We have not
 traced either of the two, and ff_hot stays 10 dB ahead of tt. The lag of
 about 12 ns comes mostly from behind ``a``, since the source and S_in
-account for 3.3 to 3.9 ns of it in the lag bench. The stretch goal of 80 dB
+account for 3.3 to 3.9 ns of it in the lag bench. With the current
+circuit, tt stays the worst corner at -71.4 dBc. The stretch goal of 80 dB
 stays out of reach at tt and, by the lag bench, at ss_cold with the common
 mode 0.1 V high.
 
 The wider S_in costs the loops little. With the OTAs of that time,
-``signoff sim signoff/ermhold.toml stab --corner tt`` gives a transfer-loop margin of 73.4 deg against 74.2 deg
-with the first sizes, and at ff_hot 64.5 deg against 65.2 deg (limit 55).
+``signoff sim signoff/ermhold.toml stab --corner tt`` gave a transfer-loop
+margin of 73.4 deg against 74.2 deg with the first sizes, and at ff_hot 64.5 deg against 65.2 deg (limit 55).
 ``signoff sim signoff/ermhold.toml func --corner ss_cold`` gives 0.0131%
 FS against 0.0130% FS (limit 0.1%).
 
