@@ -37,7 +37,7 @@ blocks: $(BLOCK_BENCHES:%=$(RUNS)/$(CORNER)/%.log)
 $(RUNS)/$(CORNER)/%.log: benches/%.sp spice/*.spice benches/blocks.toml
 	@mkdir -p $(@D)
 	signoff sim benches/blocks.toml $* --corner $(CORNER) --out $(RUNS)/$(CORNER)/$* > $@ 2>&1 || (cat $@; exit 1)
-	@grep -E '^[a-z0-9_]+ += ' $(RUNS)/$(CORNER)/$*/spec/$*/$(CORNER)/run.log
+	@head -n 1 $@
 
 # On-resistance of S_in and S_fb over 0.3 V to 1.35 V at ss_cold (outside CI)
 ron:

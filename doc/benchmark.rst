@@ -49,3 +49,9 @@ The whole CI run (``.ci/run`` in a fresh clone with an empty HOME, on 8
 cores) took 6 min 57 s of wall time and 50 min of CPU at commit "Offset bench
 warms up for three samples", almost all of it in ``signoff run
 signoff/ermhold.toml`` at the four corners.
+
+At commit "S_in pfet at 190 um, and block benches through signoff's corner
+setup" the CI run took 13 min 44 s of wall time, and signoff reported
+814 s for its spec checks. Two sine records (``make sine``, one thread
+each) shared the machine for part of that run, so the figure is high. The
+CPU times in the table above were not measured again for the new circuit.

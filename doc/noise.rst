@@ -36,10 +36,11 @@ spectra with known answers.
 Results
 -------
 
-Figures from ``signoff sim signoff/ermhold.toml noise --corner CORNER`` at
-commit "Three-term noise estimate and the low-noise OTAs" (2026-12-25), in
-uVrms. The limit is 200 uVrms at every corner, and the budget at ff_hot
-was 95, 120 and 110 uVrms for the three terms.
+Figures from the noise bench of ``signoff run signoff/ermhold.toml`` in the
+CI run (``.ci/run`` in a fresh clone) at commit "S_in pfet at 190 um, and
+block benches through signoff's corner setup" (2026-12-25), in uVrms. The
+limit is 200 uVrms at every corner, and the budget at ff_hot was 95, 120
+and 110 uVrms for the three terms.
 
 .. list-table::
    :header-rows: 1
@@ -52,28 +53,28 @@ was 95, 120 and 110 uVrms for the three terms.
      - Total
    * - tt
      - 57.7
-     - 64.9
-     - 93.8
+     - 64.6
+     - 93.9
      - 84.1
-     - 141.7
+     - 141.6
    * - ss_cold
      - 47.9
-     - 50.8
-     - 73.3
+     - 52.0
+     - 73.5
      - 68.2
-     - 112.3
+     - 112.9
    * - ss_hot
      - 62.6
      - 71.0
-     - 104.5
+     - 104.6
      - 93.7
-     - 157.2
+     - 157.3
    * - ff_hot
      - 70.8
-     - 83.2
-     - 126.9
+     - 82.3
+     - 127.0
      - 105.3
-     - 184.7
+     - 184.4
 
 ff_hot is the worst corner, because it is hot and its MIM capacitors are
 the smallest (2.19 pF a Cs).
@@ -94,8 +95,9 @@ the pair.
 A resistor in series with Ch, as the first circuit used for phase margin,
 adds about kT over the capacitance around the Ch loop, whatever its value.
 
-The per-device output of a copy of the ff_hot run (``noise ... 1``) gives
-these shares, in uVrms.
+The per-device output of a copy of the ff_hot run (``noise ... 1``) at
+commit "Three-term noise estimate and the low-noise OTAs" gives these
+shares, in uVrms.
 
 .. list-table::
    :header-rows: 1

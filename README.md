@@ -34,31 +34,36 @@ section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
 
 ## Results
 
-Figures from `signoff run signoff/ermhold.toml` in the CI run of 2026-12-25 at 06:22 UTC
-(commit "Offset bench warms up for three samples"), on the schematic with kit models,
-junction areas and estimated wire loads. The worst corner is
+Figures from `signoff run signoff/ermhold.toml` in the CI run of 2026-12-25 at 11:12 UTC
+(commit "S_in pfet at 190 um, and block benches through signoff's corner setup"), on the
+schematic with kit models, junction areas and estimated wire loads. The worst corner is
 given for each row. Nothing is extracted yet, so no figure is from a layout.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| function_tt | ≤ 0.1 % FS | 0.026 % FS | tt | met |
-| function | ≤ 0.1 % FS | 0.036 % FS | ss_hot | met |
-| dc_error | ≤ 0.1 % FS | 0.029 % FS | ss_hot | met |
-| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.057 mV | ss_cold | met |
-| offset_stretch (stretch) | ±0.75 mV | 0.057 mV | ss_cold | met |
-| settling | ≤ 400 ns | 150 ns | ss_hot | met |
-| droop | ≤ 200 uV over 500 ns at 125 C | 42 uV | ss, 1.62 V, 125 C | met |
-| pm_transfer | ≥ 55 deg | 65.2 deg | ff_hot | met |
-| pm_autozero | ≥ 55 deg | 93.5 deg | ff_hot | met |
-| pm_hold | ≥ 55 deg | 66.5 deg | ss_cold | met |
-| pm_cm | ≥ 45 deg | 84.6 deg | ss_hot | met |
-| noise (estimate) | ≤ 200 uVrms | 326 uVrms | ff_hot | pending (268 at tt) |
-| power | ≤ 2.6 mW at tt | 1.13 mW | tt | met |
-| startup | ≤ 20 us | 1.57 us | ss_hot | met |
+| function_tt | ≤ 0.1 % FS | 0.017 % FS | tt | met |
+| function | ≤ 0.1 % FS | 0.032 % FS | ss_hot | met |
+| dc_error | ≤ 0.1 % FS | 0.017 % FS | tt | met |
+| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.156 mV | ss_cold | met |
+| offset_stretch (stretch) | ±0.75 mV | 0.156 mV | ss_cold | met |
+| settling | ≤ 400 ns | 313 ns | ff_hot | met |
+| droop | ≤ 200 uV over 500 ns at 125 C | 67 uV | ss, 1.62 V, 125 C | met |
+| pm_transfer | ≥ 55 deg | 61.8 deg | ff_hot | met |
+| pm_autozero | ≥ 55 deg | 91.2 deg | ff_hot | met |
+| pm_hold | ≥ 55 deg | 73.4 deg | ss_cold | met |
+| pm_cm | ≥ 45 deg | 82.2 deg | tt | met |
+| noise (estimate) | ≤ 200 uVrms | 184 uVrms | ff_hot | met (142 at tt) |
+| power | ≤ 2.6 mW at tt | 1.33 mW | tt | met |
+| startup | ≤ 20 us | 2.57 us | ss_hot | met |
 | model_agreement | ≤ 0.02 % FS | not built | | pending |
 | sfdr (stretch) | ≥ 80 dB | not built | | pending |
 | logic_bench, logic_reset | no failure, no unknown output | not built | | pending |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | | pending |
+
+The noise figure is an estimate from a .noise run of each phase (Output noise). Outside
+CI, `make sine` gives a third harmonic of -71.4 dBc at tt, -77.5 dBc at ss_cold and
+-82.9 dBc at ff_hot for a 484 kHz sine at 99% of full scale (Signal switches), and the
+crossings of the corner ranges meet every row on the schematic (Corner crossings).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
@@ -103,7 +108,7 @@ part of CI, and their last results are recorded in Signal switches.
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file, and the top level `ermhold.spice` with its wire loads |
-| `benches/` | ngspice decks of the rows, `fixture.spice` for the transient benches, `loops.spice` for stab and noise, and block benches |
+| `benches/` | ngspice decks of the rows, `fixture.spice` for the transient benches, `loops.spice` for stab and noise, block benches, and `blocks.toml`, which runs the block benches and the crossings outside CI |
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
 | `ermhold/noise.py` | the three-term noise estimate from the noise bench's spectra |
 | `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
