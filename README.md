@@ -63,7 +63,8 @@ given for each row. Nothing is extracted yet, so no figure is from a layout.
 The noise figure is an estimate from a .noise run of each phase (Output noise). Outside
 CI, `make sine` gives a third harmonic of -71.4 dBc at tt, -77.5 dBc at ss_cold and
 -82.9 dBc at ff_hot for a 484 kHz sine at 99% of full scale (Signal switches), and the
-crossings of the corner ranges meet every row on the schematic (Corner crossings).
+crossings of the corner ranges meet every row that was run there, on the schematic
+(Corner crossings).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
