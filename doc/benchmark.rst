@@ -55,3 +55,6 @@ setup" the CI run took 13 min 44 s of wall time, and signoff reported
 814 s for its spec checks. Two sine records (``make sine``, one thread
 each) shared the machine for part of that run, so the figure is high. The
 CPU times in the table above were not measured again for the new circuit.
+The CI run at commit "README: the crossings meet the rows that were run
+there", alone on the machine, took 12 min 59 s of wall time (signoff
+reported 772 s for its spec checks).
