@@ -136,8 +136,8 @@ cw_vcm vcm 0 15f
 cw_cmfb1 cmfb1 0 10f
 cw_cmfb2 cmfb2 0 10f
 
-* Noise references: the voltage across Cs and across Ch inside its series resistor, one Cs
-* built as in the array, and the die temperature
+* Noise references: the voltage across Cs and across Ch, one Cs built as in the array, and
+* the die temperature
 bstore store 0 v = v(x_p) - v(a_p) - v(x_n) + v(a_n)
 bfrozen frozen 0 v = v(c_n) - v(h_p) - v(c_p) + v(h_n)
 vcsref csref 0 dc 0 ac 0

@@ -155,8 +155,8 @@ A first redesign moved each CMFB onto the PMOS sources of its OTA, so that
 no plain NMOS device sat beside the degenerated sinks. At ss_cold the
 regular pfet_01v8 sources needed 1.38 V of gate drive, so the replica that
 makes vbcm1 settled at 0.33 V and put its own NMOS cascode in triode. The
-CMFB then held ``b`` 0.15 V low, and the stab run at ss_cold (scratch copy)
-found 0.5 dB of loop gain in OTA2's common-mode loop. Moving every PMOS on
+CMFB then held ``b`` 0.15 V low, and a scratch copy of the stab run at
+ss_cold on the working tree after commit "Name the run behind every recorded figure" found 0.5 dB of loop gain in OTA2's common-mode loop. Moving every PMOS on
 vbp to pfet_01v8_lvt mended the headroom, but not the next failure.
 
 Common mode set by a replica with narrow devices
@@ -167,19 +167,23 @@ difference of the sink current and half the tail current. The replicas that
 make vbcm1 and vbcm2 were a quarter and a twentieth of their OTAs, with
 devices of 1 um to 4 um width beside fingers of 7 um to 22 um in the OTAs,
 and the narrow-width shift of a few percent moved that difference by tens
-of percent. In a scratch copy of the droop run at tt and 125 C the outputs
+of percent. In a scratch copy of the droop run at tt and 125 C, on
+the working tree after commit "Name the run behind every recorded figure", the outputs
 settled 0.16 V low, OTA2's NMOS cascode on the low output was in triode, A2
 at -0.8 V fell to about 32 dB, and droop read 1228 uV. The CMFBs went back
 to half of each OTA's sinks, every replica device is now one finger of its
 OTA counterpart, and each replica has one input device so its tail sees the
-true drain voltage. droop at tt and 125 C then read 37 uV.
+true drain voltage. ``signoff sim ... droop --corner tt`` on the working
+tree before commit "Three-term noise estimate and the low-noise OTAs" then
+read 37 uV.
 
 No room for degeneration under OTA2's outputs
 ---------------------------------------------
 
 OTA2's sinks behind 0.12 V of poly need their drains at about 0.34 V at
 ss_cold, and the low output of a -0.8 V sample sits at 0.41 V. In a scratch
-opinfo run of the whole circuit at ss_cold and -0.8 V, OTA2's NMOS cascode
+operating-point run of the whole circuit at ss_cold and -0.8 V, on
+the working tree after commit "Name the run behind every recorded figure", OTA2's NMOS cascode
 had 12 mV across it, and the common-mode loop lost its gain. OTA2 keeps
 plain sinks on vbn and vbnc, and OTA1's degenerated sinks get their own
 lines, vbn1 and vbnc1, from ermhold_bias.
@@ -189,7 +193,9 @@ Slower common-mode start at ss_hot
 
 OTA2's common-mode sinks have 90 um2 of gate on ``cmfb2``, against 77 um2
 before, and each refresh of the CMFB removes a smaller part of the start-up
-error. ``signoff sim ... dc --corner ss_hot`` read 0.087% FS, from a second
+error. ``signoff sim ... dc --corner ss_hot`` on the working tree before
+commit "Three-term noise estimate and the low-noise OTAs" read 0.087% FS,
+from a second
 sample still 1.4 mV off, and startup at ss_hot went from 1.6 us to 2.6 us.
 The CMFB's sense and bank capacitors went from 100 fF to 200 fF, and the dc
 bench now holds three samples of warm-up, longer than the slowest start-up,
@@ -198,7 +204,9 @@ as func and offset already did. dc at ss_hot then read 0.009% FS.
 Transient stall in the small-signal fixture at ss_cold
 ------------------------------------------------------
 
-With the new OTAs, the transient that stab and noise run before their
+With the new OTAs, on the working tree before commit "Three-term noise
+estimate and the low-noise OTAs", the transient that stab and noise run
+before their
 operating points stopped at ss_cold at the first clock edge ("timestep too
 small", at 1.001 us, on the probe source of OTA2's CMFB). A step limit of
 1 ns in that transient lets it pass, and the operating-point check stayed
