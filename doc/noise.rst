@@ -125,7 +125,9 @@ was checked with stab at tt, ss_cold and ff_hot before the next.
    OTA2 at 440 uA.
 2. OTA1's sinks sit behind 0.12 V of poly. At the same headroom a plain
    sink of W/L 1.6/2 shows 122 uS of noise conductance per 10 uA at tt,
-   and the degenerated unit of W/L 3.2/2 with 12 kOhm shows 65 uS. The
+   and the degenerated unit of W/L 3.2/2 with 12 kOhm shows 65 uS (a
+   scratch .noise run of single mirrored devices at 100 MHz, with the kit's
+   tt models). The
    sinks have their own lines, vbn1 and vbnc1, because OTA2 has no room
    for the drop under its 0.41 V output at ss_cold.
 3. The branch beside each pair carries less current. OTA1's cascodes run
