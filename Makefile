@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/runs
 
-.PHONY: all func check test signoff blocks ron sine clean
+.PHONY: all func check test layout signoff blocks ron sine clean
 
 all: func
 
@@ -15,6 +15,22 @@ func:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core: one GDS a block under build/gds, drawn by layout/core.tcl and the block's own
+# file with Magic's device generators. A Tcl error leaves no GDS, so the rule fails.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE := ermhold_caps ermhold_ota1 ermhold_ota2 ermhold_switches ermhold_cmfb
+DRAWN := $(foreach b,$(CORE),$(if $(wildcard layout/$(b).tcl),$(b)))
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/core.tcl
+	@rm -rf build/layout/$* $@; mkdir -p build/layout/$*
+	@cd build/layout/$* && BLOCK=$* ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	  $(CURDIR)/layout/core.tcl > ../$*.log 2>&1 </dev/null; \
+	if [ ! -s $(CURDIR)/$@ ] || grep -q '^Error' ../$*.log; then \
+	  grep -i error ../$*.log; echo "layout of $* failed: build/layout/$*.log"; rm -f $(CURDIR)/$@; exit 1; fi
+	@echo "drew $@"
+
 # Every configuration, whole; SIGNOFF OPEN passes, FAIL and ERROR stop
 signoff:
 	@mkdir -p build
@@ -24,7 +40,7 @@ signoff:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: test layout signoff
 
 # Block benches at one corner, outside CI: make blocks CORNER=ss_cold
 # benches/blocks.toml gives them signoff's corner setup (process, passives, supply, temperature and

@@ -1,0 +1,197 @@
+# Ermhold core layout: draws one block of the core, named by $env(BLOCK), and writes
+# build/gds/BLOCK.gds. The devices come from Magic's generators for the kit; the
+# wiring is plain rectangles drawn by the block's own file, layout/BLOCK.tcl, with
+# the few procedures below. Run from build/layout by `make layout`.
+#
+# Units are microns throughout. Metal use: metal1 for gates and short ties inside a
+# device, metal2 for source and drain bars, metal3 for runs between devices (and
+# the MIM bottom plates), metal4 for the MIM top plates.
+
+set block $env(BLOCK)
+set root $env(ROOT)
+snap internal
+units microns
+drc off
+
+# load or create the block's top cell afresh (an old .mag of the same name is not read)
+cellname rename (UNNAMED) $block
+load $block
+
+proc um {v} { return "${v}um" }
+
+# paint LAYER over the rectangle x1 y1 x2 y2
+proc wire {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
+        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# a via of TYPE (viali, via1, via2, via3) centred on x y, of at least the
+# minimum size, with its two metals; w and h stretch it into a row of cuts
+proc via {type x y {w 0} {h 0}} {
+    set min [dict get {viali 0.17 mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $type]
+    set w [expr {max($w, $min)}]
+    set h [expr {max($h, $min)}]
+    wire $type [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
+}
+
+# a pin: a shape drawn in the top cell and labelled there
+proc pin {name layer x1 y1 x2 y2} {
+    wire $layer $x1 $y1 $x2 $y2
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
+        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make
+}
+
+# Read the metal1 shapes of a generated device cell from its saved .mag and
+# join touching rectangles, so that each piece is one terminal's metal.
+proc mag_pieces {def layer} {
+    set f [open $def.mag]
+    set sec ""
+    set rects {}
+    set fixed {}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> sec]} continue
+        if {$sec eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend rects [list $a $b $c $d]
+        }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set fixed [list $a $b $c $d]
+        }
+    }
+    close $f
+    # union-find over touching rectangles
+    set n [llength $rects]
+    for {set i 0} {$i < $n} {incr i} { set p($i) $i }
+    proc ::_root {arr i} { upvar 1 $arr p; while {$p($i) != $i} { set i $p($i) }; return $i }
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $rects $i] a1 b1 c1 d1
+        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+            lassign [lindex $rects $j] a2 b2 c2 d2
+            if {$a1 <= $c2 && $a2 <= $c1 && $b1 <= $d2 && $b2 <= $d1} {
+                set p([_root p $i]) [_root p $j]
+            }
+        }
+    }
+    array set box {}
+    for {set i 0} {$i < $n} {incr i} {
+        set r [_root p $i]
+        lassign [lindex $rects $i] a b c d
+        if {[info exists box($r)]} {
+            lassign $box($r) A B C D
+            set box($r) [list [expr {min($a,$A)}] [expr {min($b,$B)}] [expr {max($c,$C)}] [expr {max($d,$D)}]]
+        } else {
+            set box($r) [list $a $b $c $d]
+        }
+    }
+    set out {}
+    foreach r [array names box] { lappend out $box($r) }
+    return [list $fixed $out]
+}
+
+# Place a kit device by Magic's generator with the lower-left corner of its
+# outline at x y. TYPE is the kit's name without sky130_fd_pr__; the rest are
+# the generator's parameters (w is per finger). Records in ::D(NAME,...):
+#   def, origin, bbox   its cell, the place of its centre, its outline
+#   sd    the source and drain metal1 strips, left to right, as x1 y1 x2 y2
+#   gtop, gbot  the gate contact pads above and below the channel
+#   ring  the guard ring's metal1 side, when viagr or viagl is given
+proc dev {name type x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
+    set def [instance list celldef $name]
+    load $def
+    save $def
+    load $::block
+    set ::D($name,def) $def
+    lassign [mag_pieces $def metal1] fixed pieces
+    lassign $fixed fx1 fy1 fx2 fy2
+    # the device's own coordinates are 5 nm units about its centre
+    set ox [expr {$x - $fx1*0.005}]
+    set oy [expr {$y - $fy1*0.005}]
+    set ::D($name,origin) [list $ox $oy]
+    set ::D($name,bbox) [list $x $y [expr {$ox + $fx2*0.005}] [expr {$oy + $fy2*0.005}]]
+    if {![string match *fet* $type]} { return $name }
+    set sd {}; set gt {}; set gb {}; set ring {}
+    foreach r [pieces $name metal1] {
+        lassign $r a b c d
+        if {$b > $oy} { lappend gt $r } elseif {$d < $oy} { lappend gb $r } \
+        elseif {$::D($name,bbox) ne "" && [lindex $::D($name,bbox) 3] - $d < 0.35} { lappend ring $r } \
+        else { lappend sd $r }
+    }
+    set ::D($name,sd) [lsort -real -index 0 $sd]
+    set ::D($name,gtop) [lsort -real -index 0 $gt]
+    set ::D($name,gbot) [lsort -real -index 0 $gb]
+    set ::D($name,ring) $ring
+    return $name
+}
+
+# The joined shapes of LAYER in a placed device, in the block's coordinates
+proc pieces {name layer} {
+    lassign $::D($name,origin) ox oy
+    set out {}
+    foreach pc [lindex [mag_pieces $::D($name,def) $layer] 1] {
+        lassign $pc a b c d
+        lappend out [list [expr {$ox + $a*0.005}] [expr {$oy + $b*0.005}] [expr {$ox + $c*0.005}] [expr {$oy + $d*0.005}]]
+    }
+    return $out
+}
+
+# x centre of strip i of a device
+proc sdx {name i} {
+    lassign [lindex $::D($name,sd) $i] a b c d
+    return [expr {($a + $c) / 2.0}]
+}
+
+# Join every other source/drain strip (which = 0: strips 0, 2, 4..; 1: strips
+# 1, 3, 5..) with via1 cuts between y1 and y2 and a metal2 bar over them,
+# stretched to x from and to x to (if given). Returns the bar.
+proc sd {name which y1 y2 {from ""} {to ""}} {
+    set xs {}
+    set n [llength $::D($name,sd)]
+    for {set i $which} {$i < $n} {incr i 2} {
+        set x [sdx $name $i]
+        via via1 $x [expr {($y1 + $y2) / 2.0}] 0.26 [expr {abs($y2 - $y1)}]
+        lappend xs $x
+    }
+    set x1 [expr {[lindex $xs 0] - 0.2}]
+    set x2 [expr {[lindex $xs end] + 0.2}]
+    if {$from ne ""} { set x1 [expr {min($x1, $from)}]; set x2 [expr {max($x2, $from)}] }
+    if {$to ne ""} { set x1 [expr {min($x1, $to)}]; set x2 [expr {max($x2, $to)}] }
+    wire metal2 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Join all gate pads of a device with metal1 bars above and below the channel,
+# tied by a metal1 run outside the outline on SIDE (l or r). Returns the run.
+proc gate {name side} {
+    lassign $::D($name,bbox) bx1 by1 bx2 by2
+    set xr [expr {$side eq "l" ? $bx1 - 0.3 : $bx2 + 0.3}]
+    set ys {}
+    foreach key {gtop gbot} {
+        set pads $::D($name,$key)
+        if {[llength $pads] == 0} continue
+        set y1 1e9; set y2 -1e9; set x1 1e9; set x2 -1e9
+        foreach p $pads {
+            lassign $p a b c d
+            set x1 [expr {min($x1,$a)}]; set x2 [expr {max($x2,$c)}]
+            set y1 [expr {min($y1,$b)}]; set y2 [expr {max($y2,$d)}]
+        }
+        if {$side eq "l"} { set x1 [expr {$xr - 0.15}] } else { set x2 [expr {$xr + 0.15}] }
+        wire metal1 $x1 $y1 $x2 $y2
+        lappend ys $y1 $y2
+    }
+    set ylo [tcl::mathfunc::min {*}$ys]
+    set yhi [tcl::mathfunc::max {*}$ys]
+    wire metal1 [expr {$xr - 0.15}] $ylo [expr {$xr + 0.15}] $yhi
+    return [list [expr {$xr - 0.15}] $ylo [expr {$xr + 0.15}] $yhi]
+}
+
+source $root/layout/$block.tcl
+
+load $block
+save $block
+file mkdir $root/build/gds
+gds write $root/build/gds/$block.gds
+quit -noprompt
