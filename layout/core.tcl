@@ -1,12 +1,8 @@
-# Ermhold core layout: draws one block of the core, named by $env(BLOCK), and writes
-# build/gds/BLOCK.gds. The devices come from Magic's generators for the kit; the
-# wiring is plain rectangles drawn by the block's own file, layout/BLOCK.tcl, with
-# the few procedures below. Run from build/layout by `make layout`.
-#
-# Units are microns throughout. Metal use: metal1 for gates and short ties inside a
-# device, metal2 for source and drain bars, metal3 for runs between devices (and
-# the MIM bottom plates), metal4 for the MIM top plates.
+# Ermhold core layout: draws the block $env(BLOCK) from layout/BLOCK.tcl into build/gds
 
+# Metal use: metal1 for gates and ties inside a device, metal2 for source and
+# drain bars, metal3 for runs between devices and the MIM bottom plates, metal4
+# for the MIM top plates. Coordinates are in microns.
 set block $env(BLOCK)
 set root $env(ROOT)
 snap internal
