@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/runs
 
-.PHONY: all func check test layout signoff blocks ron sine clean
+.PHONY: all func check test layout picture signoff blocks ron sine clean
 
 all: func
 
@@ -30,6 +30,10 @@ build/gds/%.gds: layout/%.tcl layout/core.tcl
 	if [ ! -s $(CURDIR)/$@ ] || grep -q '^Error' ../$*.log; then \
 	  grep -i error ../$*.log; echo "layout of $* failed: build/layout/$*.log"; rm -f $(CURDIR)/$@; exit 1; fi
 	@echo "drew $@"
+
+# The picture of the core in the README, outside CI
+picture: layout
+	$(PYTHON_EXE) layout/plot.py build/gds doc/layout.png
 
 # Every configuration, whole; SIGNOFF OPEN passes, FAIL and ERROR stop
 signoff:
