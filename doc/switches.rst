@@ -28,8 +28,8 @@ pfet as 19 of 10 um, with ``x`` on the side with fewer strips.
      - none
    * - S_fb
      - phi2d
-     - 60/0.15 (lvt)
-     - 90/0.35 (lvt)
+     - 60/0.15 (lvt, 5 fingers)
+     - 90/0.35 (lvt, 9 fingers)
    * - S_casc
      - phi2
      - 10/0.15
@@ -533,6 +533,59 @@ ff_cold, each complement crosses its line within 0.19 ns, and phi2 stays
 476.4 ns wide at ss_cold. Scratch copies of the bench with the switches at
 other levels (both sides at vdd/2 and at vdd/2 ± 0.1 V, and the common mode
 0.1 V low) gave at most 0.19 ns of skew at ss_cold and 0.10 ns at ff_cold.
+
+Layout
+------
+
+``layout/ermhold_switches.tcl`` draws the block, 67 um by 36.4 um. The p
+side lies left of the centre line and the n side is its mirror image, with
+every device of the n side flipped, so strips, gate straps and wires of the
+two halves are mirror images too. Each half holds S_in (outer) and S_fb
+(inner) as nfets in the lower row and pfets above them. S_az and S_casc
+stand in the middle of the nfet row, S_az next to the centre line and S_casc
+outside it, so phi1 and phi2 each reach one device of every half at the same
+distance from the centre. S_fb is drawn in fingers of 12 um (nfet) and
+10 um (pfet), and its odd finger counts give ``x`` and ``out`` equal strips.
+Every other device keeps the schematic's fingers.
+
+Sources and drains are joined by metal2 bars across the fingers, and metal3
+runs join the nfet and pfet rows. ``x`` is one run between S_in and S_fb
+with 1 um bars, while ``in`` and ``out`` get 2 um bars and run to the top
+edge. The clocks, vss and vdd are metal2 buses across both halves, under
+the nfets and over the pfets. ``phi1b`` and ``phi2b`` are ports of the
+subcircuit that reach no device here, so they are bare pins.
+
+``signoff run signoff/ermhold_switches.toml`` passes DRC, LVS and extraction
+and gives the figures below from the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cs_delta_ron_ns (limit 0.3)
+   * - tt
+     - 0.083
+   * - ss_cold
+     - 0.293
+   * - ss_hot
+     - 0.144
+   * - ff_hot
+     - 0.046
+
+The extracted S_in reads 0.293 ns at ss_cold against 0.289 ns on the
+schematic (``signoff sim signoff/ermhold_switches.toml ron --corner ss_cold
+--schematic``), although the sweep is DC and the extraction adds only
+capacitance. Magic extracts one device a finger, and at ss the kit's models
+give separate fingers a little more resistance than one device of the same
+fingers. At tt the two agree. A scratch copy of the schematic with only the
+pfet split into 19 instances gives 0.291 ns.
+
+The extraction holds 472 fF of wiring. ``x_p`` carries 113 fF, of which
+67 fF couples to ``in_p`` and 22 fF to ``out_p``, mostly between the
+interleaved strips of S_in and S_fb themselves. Narrowing the bars of the S_in
+nfet from 2 um to 0.5 um saved only 4 fF. In phi2 this coupling loads ``out`` through
+S_fb, next to one Cs. Both halves extract to the same figures, and each
+clock couples equally into the two halves.
 
 Running the benches
 -------------------

@@ -184,6 +184,27 @@ proc gate {name side} {
     return [list [expr {$xr - 0.15}] $ylo [expr {$xr + 0.15}] $yhi]
 }
 
+# Flip a placed device left to right in place and mirror its sd, gtop, gbot
+# and ring records to match. Magic flips about the centre of the cell's
+# extent, which for the kit's generated devices is the centre of the outline.
+# pieces still reports the unflipped shapes.
+proc mirror {name} {
+    select cell $name
+    sideways
+    select clear
+    set cx2 [expr {2 * [lindex $::D($name,origin) 0]}]
+    foreach key {sd gtop gbot ring} {
+        if {![info exists ::D($name,$key)]} continue
+        set out {}
+        foreach r $::D($name,$key) {
+            lassign $r a b c d
+            lappend out [list [expr {$cx2 - $c}] $b [expr {$cx2 - $a}] $d]
+        }
+        set ::D($name,$key) [lsort -real -index 0 $out]
+    }
+    return $name
+}
+
 source $root/layout/$block.tcl
 
 load $block

@@ -16,10 +16,10 @@ xaz_p b_p phi1 a_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 xaz_n b_n phi1 a_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xaz_p
 
 * S_fb, output back to the sampling capacitor in transfer
-xfb_np out_p phi2d x_p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ W/L 60/0.15: with the pfet, 255 Ohm worst at ss_cold, so the pole with Cs stays above 300 MHz
-xfb_pp out_p phi2db x_p vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ W/L 90/0.35: carries the crossover near 0.88 V where the nfet is off
-xfb_nn out_n phi2d x_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches xfb_np
-xfb_pn out_n phi2db x_n vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ matches xfb_pp
+xfb_np out_p phi2d x_p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74 $ W/L 60/0.15 in 12 um fingers: with the pfet, 255 Ohm worst at ss_cold, so the pole with Cs stays above 300 MHz
+xfb_pp out_p phi2db x_p vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ W/L 90/0.35 in 10 um fingers: carries the crossover near 0.88 V where the nfet is off
+xfb_nn out_n phi2d x_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74 $ matches xfb_np
+xfb_pn out_n phi2db x_n vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ matches xfb_pp
 
 * S_casc, OTA1 output to the hold node (crossed)
 xcasc_p b_p phi2 c_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10/0.15: same as S_az, a few kOhm in series with Ch at every corner
