@@ -184,6 +184,75 @@ proc gate {name side} {
     return [list [expr {$xr - 0.15}] $ylo [expr {$xr + 0.15}] $yhi]
 }
 
+# Routing bands. A band holds one horizontal metal2 track a net, 0.5 um apart,
+# starting at y and stepping by dir (-1 down, 1 up). Taps drop metal1 from a
+# device's strip, pad or ring onto their net's track; each track is drawn later
+# from its leftmost to its rightmost tap and on to its net's metal3 spines.
+proc band {name y dir nets} {
+    set k 0
+    foreach net $nets {
+        set ::B($name,$net) [expr {$y + $dir * 0.5 * $k}]
+        set ::T($name,$net) {}
+        incr k
+    }
+    set ::B($name,nets) $nets
+}
+
+# metal1 of width w from x y to the track of net in band, with a via1 on the track
+proc tap {band net x y {w 0.26}} {
+    set yt $::B($band,$net)
+    set ye [expr {$yt > $y ? $yt + 0.18 : $yt - 0.18}]
+    wire metal1 [expr {$x - $w/2}] $y [expr {$x + $w/2}] $ye
+    via via1 $x $yt
+    lappend ::T($band,$net) $x
+}
+
+# metal3 spines: vertical runs at x for net, joined by via2 to every track of it
+proc spine {net x} { lappend ::S($net) $x }
+
+proc tracks {band} {
+    foreach net $::B($band,nets) {
+        set xs $::T($band,$net)
+        if {[info exists ::S($net)]} { lappend xs {*}$::S($net) }
+        if {[llength $xs] == 0} continue
+        set y $::B($band,$net)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        wire metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        if {![info exists ::S($net)]} continue
+        foreach x $::S($net) {
+            via via2 $x $y
+            lappend ::SY($net) $y
+        }
+    }
+}
+
+proc spines {} {
+    foreach key [array names ::SY] {
+        set ys $::SY($key)
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        foreach x $::S($key) { wire metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
+        set ::SY($key,span) [list $y1 $y2]
+    }
+}
+
+# Tap the strips and top gate pads of a device, fingers wired one by one:
+# strips lists a net for every source/drain strip (into band sdband), gates a
+# net for every finger (into band gband); "" leaves one alone.
+proc fingers {name sdband strips gband gates} {
+    foreach net $strips r $::D($name,sd) {
+        if {$net eq ""} continue
+        lassign $r a b c d
+        tap $sdband $net [expr {($a + $c) / 2.0}] [expr {$::B($sdband,$net) < $b ? $b : $d}]
+    }
+    foreach net $gates r $::D($name,gtop) {
+        if {$net eq ""} continue
+        lassign $r a b c d
+        tap $gband $net [expr {($a + $c) / 2.0}] $b
+    }
+}
+
 source $root/layout/$block.tcl
 
 load $block
