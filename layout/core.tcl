@@ -253,6 +253,34 @@ proc fingers {name sdband strips gband gates} {
     }
 }
 
+# Rows of fingers stacked upwards from ::y, each with its source/drain band
+# below it and its gate band above it. fetwidth is the outline width of a MOSFET
+# from the generator, ring centre to ring centre, so that rings of neighbours
+# placed at that pitch coincide.
+proc fetwidth {nf l} { return [expr {$nf * ($l + 0.29) + 1.14}] }
+
+# a row's source/drain band from ::y; returns the y of the row's outline
+proc sdband {name nets} {
+    set top [expr {$::y + 0.15 + 0.5 * ([llength $nets] - 1)}]
+    band $name $top -1 $nets
+    return [expr {$top + 0.65}]
+}
+
+# a row's gate band above the outline's top; moves ::y past it
+proc gband {name nets top} {
+    set bottom [expr {$top + 0.65}]
+    band $name $bottom 1 $nets
+    set ::y [expr {$bottom + 0.5 * ([llength $nets] - 1) + 1.3}]
+}
+
+# the ring's metal1 sides, down to net in band
+proc ringtap {name band net} {
+    foreach r $::D($name,ring) {
+        lassign $r a b c d
+        tap $band $net [expr {($a + $c) / 2.0}] $b
+    }
+}
+
 source $root/layout/$block.tcl
 
 load $block

@@ -1,28 +1,6 @@
 # OTA1: rows stacked from the degeneration resistors up, centred on x = 0
 
-# row helpers
-# Each row has its source/drain tracks below it and its gate tracks above it.
 set ::y 0
-proc fetwidth {nf l} { return [expr {$nf * ($l + 0.29) + 1.14}] }
-
-proc sdband {name nets} {
-    set top [expr {$::y + 0.15 + 0.5 * ([llength $nets] - 1)}]
-    band $name $top -1 $nets
-    return [expr {$top + 0.65}]
-}
-
-proc gband {name nets top} {
-    set bottom [expr {$top + 0.65}]
-    band $name $bottom 1 $nets
-    set ::y [expr {$bottom + 0.5 * ([llength $nets] - 1) + 1.3}]
-}
-
-proc ringtap {name band net} {
-    foreach r $::D($name,ring) {
-        lassign $r a b c d
-        tap $band $net [expr {($a + $c) / 2.0}] $b
-    }
-}
 
 # degeneration resistors, the sinks' order
 band res_sd [expr {$::y + 0.15}] 1 {vss}
