@@ -1,0 +1,224 @@
+# Sampling and hold capacitor array: 4 x 4 common-centroid core in a ring of 20 dummies
+
+# Unit geometry
+# A unit's metal3 plate is 19.36 x 17.9 um. The kit draws the bottom-plate via3 strip on the
+# right and offsets the MIM to the left, so units in columns -1, 0 and 2 are flipped. The strips
+# then face ch0, ch2 and ch4, and ch1 and ch3 see only the clean sides of the top plates.
+set unit_w 19.36
+set unit_h 17.9
+set channel_x 11.0
+set channel_y 8.6
+set pitch_x [expr {$unit_w + $channel_x}]
+set pitch_y [expr {$unit_h + $channel_y}]
+set track 0.8
+set track_pitch 1.6
+set column_track 0.6
+set column_pitch 1.2
+
+# Column c and row r run from -1 to 4; row -1 is the top dummy row
+proc unit_x {c} { expr {($c + 1) * $::pitch_x} }
+proc unit_y {r} { expr {(4 - $r) * $::pitch_y} }
+proc flipped {c} { expr {$c in {-1 0 2}} }
+
+# Track p (1 to 8) of column channel k (between columns k-1 and k), from the left
+proc col_track {k p} { expr {[unit_x [expr {$k - 1}]] + $::unit_w + 1.3 + ($p - 1) * $::column_pitch} }
+# Track p of row channel k (between rows k-1 and k), from the bottom
+proc row_track {k p} { expr {[unit_y $k] + $::unit_h + 1.9 + ($p - 1) * $::track_pitch} }
+
+# Top plate and strip x ranges of a unit, in block coordinates
+proc top_plate {c} {
+    set x [unit_x $c]
+    if {[flipped $c]} { return [list [expr {$x + 1.855}] [expr {$x + 18.965}]] }
+    return [list [expr {$x + 0.395}] [expr {$x + 17.505}]]
+}
+proc strip {c} {
+    set x [unit_x $c]
+    if {[flipped $c]} { return [list [expr {$x + 0.02}] [expr {$x + 0.5}]] }
+    return [list [expr {$x + 18.86}] [expr {$x + 19.34}]]
+}
+
+proc unit {name c r} {
+    dev $name cap_mim_m3_1 [unit_x $c] [unit_y $r] w 17.5 l 17.5
+    if {[flipped $c]} {
+        select cell $name
+        sideways
+        select clear
+    }
+}
+
+proc hwire {layer x1 x2 y} { wire $layer $x1 [expr {$y - $::track/2}] $x2 [expr {$y + $::track/2}] }
+proc vwire {layer x y1 y2} { wire $layer [expr {$x - $::column_track/2}] $y1 [expr {$x + $::column_track/2}] $y2 }
+proc via3_at {x y} { via via3 $x $y 0.5 0.5 }
+
+# Core placement
+# A = Cs_p, B = Cs_n, C = Ch_p, D = Ch_n; every capacitor has one unit in each row and column.
+set placement {
+    {A B C D}
+    {C D A B}
+    {B A D C}
+    {D C B A}
+}
+array set cap_name {A csp B csn C chp D chn}
+for {set r 0} {$r < 4} {incr r} {
+    for {set c 0} {$c < 4} {incr c} {
+        set net [lindex $placement $r $c]
+        unit $cap_name($net)_r${r}c$c $c $r
+    }
+}
+
+# Dummy ring
+set dummies {}
+for {set r -1} {$r <= 4} {incr r} {
+    for {set c -1} {$c <= 4} {incr c} {
+        if {$r >= 0 && $r <= 3 && $c >= 0 && $c <= 3} continue
+        unit dummy_r${r}c$c $c $r
+        lappend dummies [list $c $r]
+    }
+}
+
+# Top-plate tracks
+# Units in columns 0 and 1 drop into ch1, those in columns 2 and 3 into ch3, and every track
+# runs to its trunk in the middle row channel. Rows 0 and 1 take the outer four tracks and
+# rows 2 and 3 the inner four, since an upper and a lower track on one x would overlap in the
+# trunk channel. Within each half the nearer row takes the track nearer its units, so no stub
+# crosses a track, and p and n sit mirrored about the channel centre.
+set top_track {
+    1 {upper {C A B D} lower {B D C A}}
+    3 {upper {A C D B} lower {D B A C}}
+}
+array set track_positions {upper {1 2 7 8} lower {3 4 5 6}}
+array set top_trunk_pos {D 1 B 2 A 3 C 4}
+
+foreach {k halves} $top_track {
+    foreach r {0 1 2 3} {
+        set half [expr {$r < 2 ? "upper" : "lower"}]
+        set order [dict get $halves $half]
+        foreach c [list [expr {$k - 1}] $k] {
+            set net [lindex $placement $r $c]
+            set p [lindex $track_positions($half) [lsearch $order $net]]
+            set xt [col_track $k $p]
+            set yt [row_track 2 $top_trunk_pos($net)]
+            # stub at the end of the plate that faces the middle channel
+            set y0 [unit_y $r]
+            set ys [expr {$r < 2 ? $y0 + 1.0 : $y0 + $unit_h - 1.0}]
+            lassign [top_plate $c] px1 px2
+            if {$c == $k - 1} {
+                hwire metal4 [expr {$px2 - 0.5}] [expr {$xt + $column_track/2}] $ys
+            } else {
+                hwire metal4 [expr {$xt - $column_track/2}] [expr {$px1 + 0.5}] $ys
+            }
+            vwire metal4 $xt $ys $yt
+            via3_at $xt $yt
+        }
+    }
+}
+
+# Top-plate trunks
+# Every trunk spans ch1 to ch3 whether or not its net drops at both ends, so all four have
+# the same length; p leaves on the left, n on the right.
+set left_edge 0.0
+set right_edge [expr {[unit_x 4] + $unit_w}]
+set trunk_x1 [expr {[col_track 1 1] - $track/2}]
+set trunk_x2 [expr {[col_track 3 8] + $track/2}]
+foreach {net port side} {A csp_top l B csn_top r C chp_top l D chn_top r} {
+    set yt [row_track 2 $top_trunk_pos($net)]
+    if {$side eq "l"} {
+        hwire metal3 $left_edge $trunk_x2 $yt
+        pin $port metal3 $left_edge [expr {$yt - $track/2}] [expr {$left_edge + 1.0}] [expr {$yt + $track/2}]
+    } else {
+        hwire metal3 $trunk_x1 $right_edge $yt
+        pin $port metal3 [expr {$right_edge - 1.0}] [expr {$yt - $track/2}] $right_edge [expr {$yt + $track/2}]
+    }
+}
+
+# Bottom-plate tracks
+# Rows 0 and 1 leave upwards, rows 2 and 3 downwards, columns 0 and 1 to the trunks in ch0 and
+# columns 2 and 3 to those in ch4. The column nearer its trunk takes the inner track.
+array set bottom_trunk_pos {0,A 1 0,B 2 0,C 3 0,D 4 4,C 5 4,D 6 4,A 7 4,B 8}
+array set bottom_channel {0 0 1 1 2 3 3 4}
+set bottom_top [dict create]
+for {set r 0} {$r < 4} {incr r} {
+    set k $bottom_channel($r)
+    for {set c 0} {$c < 4} {incr c} {
+        set net [lindex $placement $r $c]
+        set inner [expr {$c == 0 || $c == 3}]
+        if {$r < 2} {
+            set p [expr {$inner ? 1 : 2}]
+        } else {
+            set p [expr {$inner ? 4 : 3}]
+        }
+        set yt [row_track $k $p]
+        set xs [expr {[unit_x $c] + $unit_w / 2}]
+        set side [expr {$c < 2 ? 0 : 4}]
+        set xt [col_track $side $bottom_trunk_pos($side,$net)]
+        set y0 [unit_y $r]
+        if {$r < 2} {
+            wire metal3 [expr {$xs - 0.5}] [expr {$y0 + $unit_h - 0.2}] [expr {$xs + 0.5}] [expr {$yt + $track/2}]
+        } else {
+            wire metal3 [expr {$xs - 0.5}] [expr {$yt - $track/2}] [expr {$xs + 0.5}] [expr {$y0 + 0.2}]
+        }
+        hwire metal3 [expr {min($xs, $xt) - $track/2}] [expr {max($xs, $xt) + $track/2}] $yt
+        via3_at $xt $yt
+        set key $side,$net
+        if {![dict exists $bottom_top $key] || [dict get $bottom_top $key] < $yt} {
+            dict set bottom_top $key $yt
+        }
+    }
+}
+
+# Bottom-plate trunks and joins
+# The trunks run down through the dummy row and each pair is joined below the array.
+set join_y {A -1.9 B -3.5 C -5.1 D -6.7}
+foreach {net port} {A csp_bottom B csn_bottom C chp_bottom D chn_bottom} {
+    set yj [dict get $join_y $net]
+    set xl [col_track 0 $bottom_trunk_pos(0,$net)]
+    set xr [col_track 4 $bottom_trunk_pos(4,$net)]
+    foreach {side x} [list 0 $xl 4 $xr] {
+        vwire metal4 $x [expr {$yj - $track/2}] [expr {[dict get $bottom_top $side,$net] + $track/2}]
+        via3_at $x $yj
+    }
+    hwire metal3 [expr {$xl - $track/2}] [expr {$xr + $track/2}] $yj
+    set xm [expr {($xl + $xr) / 2}]
+    pin $port metal3 [expr {$xm - 1.0}] [expr {$yj - $track/2}] [expr {$xm + 1.0}] [expr {$yj + $track/2}]
+}
+
+# Dummy ties
+# Each dummy's top plate is joined to its own bottom-plate strip on metal4.
+foreach d $dummies {
+    lassign $d c r
+    set y0 [unit_y $r]
+    lassign [top_plate $c] px1 px2
+    lassign [strip $c] sx1 sx2
+    if {[flipped $c]} {
+        wire metal4 $sx1 [expr {$y0 + 0.395}] [expr {$px1 + 0.5}] [expr {$y0 + 17.505}]
+    } else {
+        wire metal4 [expr {$px2 - 0.5}] [expr {$y0 + 0.395}] $sx2 [expr {$y0 + 17.505}]
+    }
+}
+
+# Dummy ring links
+# Metal3 between neighbouring plates, except across the middle row channel, where the top-plate
+# trunks leave on metal3 and the link runs on the metal4 strips instead.
+foreach r {-1 4} {
+    set yc [expr {[unit_y $r] + $unit_h / 2}]
+    for {set k 0} {$k <= 4} {incr k} {
+        wire metal3 [expr {[unit_x [expr {$k - 1}]] + $unit_w - 0.5}] [expr {$yc - 1.0}] \
+            [expr {[unit_x $k] + 0.5}] [expr {$yc + 1.0}]
+    }
+}
+foreach c {-1 4} {
+    set xc [expr {[unit_x $c] + $unit_w / 2}]
+    for {set k 0} {$k <= 4} {incr k} {
+        set y1 [expr {[unit_y $k] + $unit_h - 0.5}]
+        set y2 [expr {[unit_y [expr {$k - 1}]] + 0.5}]
+        if {$k == 2} {
+            lassign [strip $c] sx1 sx2
+            wire metal4 $sx1 $y1 $sx2 $y2
+        } else {
+            wire metal3 [expr {$xc - 1.0}] $y1 [expr {$xc + 1.0}] $y2
+        }
+    }
+}
+
+set yc [expr {[unit_y -1] + $unit_h / 2}]
+pin vss metal3 [expr {[unit_x 1] + $unit_w}] [expr {$yc - 1.0}] [expr {[unit_x 2]}] [expr {$yc + 1.0}]
