@@ -7,11 +7,11 @@
 set unit_w 19.36
 set unit_h 17.9
 set channel_x 11.0
-set channel_y 8.6
+set channel_y 11.9
 set pitch_x [expr {$unit_w + $channel_x}]
 set pitch_y [expr {$unit_h + $channel_y}]
-set track 0.8
-set track_pitch 1.6
+set track 0.7
+set track_pitch 1.1
 set column_track 0.6
 set column_pitch 1.2
 
@@ -22,8 +22,8 @@ proc flipped {c} { expr {$c in {-1 0 2}} }
 
 # Track p (1 to 8) of column channel k (between columns k-1 and k), from the left
 proc col_track {k p} { expr {[unit_x [expr {$k - 1}]] + $::unit_w + 1.3 + ($p - 1) * $::column_pitch} }
-# Track p of row channel k (between rows k-1 and k), from the bottom
-proc row_track {k p} { expr {[unit_y $k] + $::unit_h + 1.9 + ($p - 1) * $::track_pitch} }
+# Track p (1 to 9) of row channel k (between rows k-1 and k), from the bottom
+proc row_track {k p} { expr {[unit_y $k] + $::unit_h + 1.55 + ($p - 1) * $::track_pitch} }
 
 # Top plate and strip x ranges of a unit, in block coordinates
 proc top_plate {c} {
@@ -87,7 +87,7 @@ set top_track {
     3 {upper {A C D B} lower {D B A C}}
 }
 array set track_positions {upper {1 2 7 8} lower {3 4 5 6}}
-array set top_trunk_pos {D 1 B 2 A 3 C 4}
+array set top_trunk_pos {D 2 B 4 A 6 C 8}
 
 foreach {k halves} $top_track {
     foreach r {0 1 2 3} {
@@ -131,10 +131,22 @@ foreach {net port side} {A csp_top l B csn_top r C chp_top l D chn_top r} {
     }
 }
 
+# Trunk shields
+# vss lines between the trunks and on both sides of them, so that no trunk sees a plate or
+# another trunk. They end on the dummy links in the side columns.
+set shield_x1 [expr {[lindex [strip -1] 0] + 0.5}]
+set shield_x2 [expr {[lindex [strip 4] 1] - 0.5}]
+foreach p {1 3 5 7 9} {
+    set y [row_track 2 $p]
+    hwire metal3 $shield_x1 $shield_x2 $y
+    via3_at $shield_x1 $y
+    via3_at $shield_x2 $y
+}
+
 # Bottom-plate tracks
 # Rows 0 and 1 leave upwards, rows 2 and 3 downwards, columns 0 and 1 to the trunks in ch0 and
 # columns 2 and 3 to those in ch4. The column nearer its trunk takes the inner track.
-array set bottom_trunk_pos {0,A 1 0,B 2 0,C 3 0,D 4 4,C 5 4,D 6 4,A 7 4,B 8}
+array set bottom_trunk_pos {0,A 1 0,B 3 0,C 5 0,D 7 4,C 2 4,D 4 4,A 6 4,B 8}
 array set bottom_channel {0 0 1 1 2 3 3 4}
 set bottom_top [dict create]
 for {set r 0} {$r < 4} {incr r} {
@@ -143,9 +155,9 @@ for {set r 0} {$r < 4} {incr r} {
         set net [lindex $placement $r $c]
         set inner [expr {$c == 0 || $c == 3}]
         if {$r < 2} {
-            set p [expr {$inner ? 1 : 2}]
+            set p [expr {$inner ? 1 : 3}]
         } else {
-            set p [expr {$inner ? 4 : 3}]
+            set p [expr {$inner ? 9 : 7}]
         }
         set yt [row_track $k $p]
         set xs [expr {[unit_x $c] + $unit_w / 2}]
@@ -168,7 +180,7 @@ for {set r 0} {$r < 4} {incr r} {
 
 # Bottom-plate trunks and joins
 # The trunks run down through the dummy row and each pair is joined below the array.
-set join_y {A -1.9 B -3.5 C -5.1 D -6.7}
+set join_y {A -3.0 B -5.2 C -7.4 D -9.6}
 foreach {net port} {A csp_bottom B csn_bottom C chp_bottom D chn_bottom} {
     set yj [dict get $join_y $net]
     set xl [col_track 0 $bottom_trunk_pos(0,$net)]
@@ -180,6 +192,17 @@ foreach {net port} {A csp_bottom B csn_bottom C chp_bottom D chn_bottom} {
     hwire metal3 [expr {$xl - $track/2}] [expr {$xr + $track/2}] $yj
     set xm [expr {($xl + $xr) / 2}]
     pin $port metal3 [expr {$xm - 1.0}] [expr {$yj - $track/2}] [expr {$xm + 1.0}] [expr {$yj + $track/2}]
+}
+
+# Join shields
+# vss lines between the joins, tied to the corner dummies' plates by a metal3 bar at each end
+set bar_left [expr {[unit_x -1] + 17.0}]
+set bar_right [expr {[unit_x 4] + $unit_w - 17.0}]
+foreach y {-1.9 -4.1 -6.3 -8.5 -10.7} {
+    hwire metal3 [expr {$bar_left - 0.5}] [expr {$bar_right + 0.5}] $y
+}
+foreach x [list $bar_left $bar_right] {
+    wire metal3 [expr {$x - 0.5}] [expr {-10.7 - $track/2}] [expr {$x + 0.5}] 0.5
 }
 
 # Dummy ties
@@ -212,7 +235,9 @@ foreach c {-1 4} {
         set y1 [expr {[unit_y $k] + $unit_h - 0.5}]
         set y2 [expr {[unit_y [expr {$k - 1}]] + 0.5}]
         if {$k == 2} {
+            # wide enough to take the shields' via3
             lassign [strip $c] sx1 sx2
+            if {[flipped $c]} { set sx2 [expr {$sx1 + 1.0}] } else { set sx1 [expr {$sx2 - 1.0}] }
             wire metal4 $sx1 $y1 $sx2 $y2
         } else {
             wire metal3 [expr {$xc - 1.0}] $y1 [expr {$xc + 1.0}] $y2
