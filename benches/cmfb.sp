@@ -113,10 +113,12 @@ meas tran kick_low pp v(diff_low) from=19010n to=20000n
 meas tran kick_high pp v(diff_high) from=19010n to=20000n
 
 * start-up, the last phase end more than 1 mV from the settled value
+* Taken as the last time point above 1 mV rather than by a measure, which finds nothing when a
+* loop starts within 1 mV of its settled value and would void the run.
 let start_low = abs(v(cm_low_held) - cm_low_phi2)
 let start_high = abs(v(cm_high_held) - cm_high_phi2)
-meas tran start_low_time when start_low=1m fall=last
-meas tran start_high_time when start_high=1m fall=last
+let start_low_time = vecmax(time*(start_low gt 1m))
+let start_high_time = vecmax(time*(start_high gt 1m))
 
 * figures
 define larger(x, y) (x + y + abs(x - y))/2

@@ -65,11 +65,4 @@ xinit_inv_p init_b init vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xinit_n vbias init cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same gate as the bank switches on cmfb
 xinit_p vbias init_b cmfb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same gate as the bank switches on cmfb
 
-* Estimated bottom-plate loads
-* Plain capacitors until the block is drawn: metal3 area and fringe of a 3.4 um plate, plus its strap.
-cw_bank1_p bank1_p_bottom vss 3f
-cw_bank1_n bank1_n_bottom vss 3f
-cw_bank2_p bank2_p_bottom vss 3f
-cw_bank2_n bank2_n_bottom vss 3f
-
 .ends ermhold_cmfb
