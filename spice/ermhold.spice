@@ -27,27 +27,27 @@ xcmfb1 b_p b_n vcm1 vbcm1 cmfb1 phi1 phi1b phi2 phi2b vss vdd vss ermhold_cmfb
 xcmfb2 outp outn vcm vbcm2 cmfb2 phi1 phi1b phi2 phi2b vss vdd vss ermhold_cmfb
 
 * Estimated wire loads
-* MIM bottom plates: four 17.5 um units on metal3 over substrate, area and fringe, plus the strap.
-cw_xp x_p vss 50f
-cw_xn x_n vss 50f
-cw_outp outp vss 70f
-cw_outn outn vss 70f
-* MIM top plates and the short nets to OTA and switch terminals.
-cw_ap a_p vss 15f
-cw_an a_n vss 15f
+* Nets between blocks only: each drawn block's own wiring, MIM plates and S_in's gate straps
+* come with its extracted netlist. x and out run from the capacitor array to the switches,
+* and out on to the CMFB and the pin.
+cw_xp x_p vss 10f
+cw_xn x_n vss 10f
+cw_outp outp vss 15f
+cw_outn outn vss 15f
+cw_ap a_p vss 10f
+cw_an a_n vss 10f
 cw_bp b_p vss 25f
 cw_bn b_n vss 25f
-cw_cp c_p vss 15f
-cw_cn c_n vss 15f
+cw_cp c_p vss 10f
+cw_cn c_n vss 10f
 * Input pins to the S_in switches.
 cw_inp inp vss 20f
 cw_inn inn vss 20f
-* Clock lines across the switch array and both CMFBs. phi1d and phi1db also run along the gate
-* straps of S_in's fingers, about 35 um and 30 um more.
+* Clock lines from the clock generator to the switch array and both CMFBs
 cw_phi1 phi1 vss 30f
 cw_phi1b phi1b vss 30f
-cw_phi1d phi1d vss 30f
-cw_phi1db phi1db vss 30f
+cw_phi1d phi1d vss 20f
+cw_phi1db phi1db vss 20f
 cw_phi2 phi2 vss 30f
 cw_phi2b phi2b vss 30f
 cw_phi2d phi2d vss 25f
