@@ -19,9 +19,8 @@ test:
 # file with Magic's device generators. A Tcl error leaves no GDS, so the rule fails.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := ermhold_caps ermhold_ota1 ermhold_ota2 ermhold_switches ermhold_cmfb
-DRAWN := $(foreach b,$(CORE),$(if $(wildcard layout/$(b).tcl),$(b)))
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(CORE:%=build/gds/%.gds) $(CORE:%=build/merged/%.spice)
 
 build/gds/%.gds: layout/%.tcl layout/core.tcl
 	@rm -rf build/layout/$* $@; mkdir -p build/layout/$*
@@ -30,6 +29,13 @@ build/gds/%.gds: layout/%.tcl layout/core.tcl
 	if [ ! -s $(CURDIR)/$@ ] || grep -q '^Error' ../$*.log; then \
 	  grep -i error ../$*.log; echo "layout of $* failed: build/layout/$*.log"; rm -f $(CURDIR)/$@; exit 1; fi
 	@echo "drew $@"
+
+# The netlist that the whole-circuit benches simulate: Magic's extraction through the block's
+# own configuration, with its fingers joined
+build/merged/%.spice: build/gds/%.gds layout/merge.py
+	@mkdir -p $(@D)
+	@signoff extract signoff/$*.toml > build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
+	@$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
 # The picture of the core in the README, outside CI
 picture: layout

@@ -15,6 +15,7 @@ def main(gds_dir="build/gds", out="doc/layout.png"):
     core.dbu = 0.001
     top = core.create_cell("ermhold_core")
     x = 0.0
+    places = []
     for name in BLOCKS:
         path = os.path.join(gds_dir, name + ".gds")
         block = db.Layout()
@@ -26,15 +27,18 @@ def main(gds_dir="build/gds", out="doc/layout.png"):
         target.copy_tree(cell)
         box = target.dbbox()
         top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        places.append((name, x))
         x += box.width() + 10.0
 
-    # caption under the blocks: what drew them and what drew the picture
+    # block names under the blocks, and what drew them and the picture
     caption = core.layer(68, 5)
-    names = "   ".join(BLOCKS)
     size = x / 90
-    text = db.DText(f"{names}    GDS from layout/core.tcl, picture by layout/plot.py", db.DTrans(0, -2 * size))
-    text.size = size
-    top.shapes(caption).insert(text)
+    lines = [(name, place, -2 * size) for name, place in places]
+    lines.append(("GDS from layout/core.tcl, picture by layout/plot.py", 0.0, -4 * size))
+    for string, left, y in lines:
+        text = db.DText(string, db.DTrans(left, y))
+        text.size = size
+        top.shapes(caption).insert(text)
 
     merged = out + ".gds"
     core.write(merged)
