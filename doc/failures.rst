@@ -260,3 +260,36 @@ Newton nothing to hold. The ties now sit at 1 TOhm during the transient,
 which leaves them open for its 5 us and gives the operating point a DC
 path. The same stab and noise runs then converged without the fallback, and
 the margins moved by at most 2.4 degrees (the autozero loop at ss_cold).
+
+Droop from the drawn top plates
+-------------------------------
+
+The first run of every row on the extracted core (``signoff run
+signoff/ermhold.toml`` at commit "Top level simulates the whole extracted
+core; estimated loads keep only the nets between blocks") missed droop at
+every corner, 792 uV to 849 uV against 200 uV, where the schematic gave
+43 uV at tt. The held output recovered over about 150 ns after phi1 rose, so
+the 500 ns window from the first decision saw the tail. Runs of the droop
+bench at tt with one drawn block at a time gave 1136 uV with only the
+capacitor array, 307 uV with only the switch array and 44 to 53 uV with only
+an OTA or the CMFB. In the hold phase OTA1 autozeros, and ``a`` swings back
+by up to 1.1 V differentially and ``b`` by about 0.6 V. The array coupled
+each Ch top plate to the Cs top plate of the other side through 4.2 fF and
+to its own side's through 0.6 fF, and S_casc, which is crossed, couples
+``b_p`` to ``c_n`` through 1.9 fF of its own strips. Both put a
+differential charge on ``c``, the virtual ground of the hold loop, that
+follows ``a`` and ``b`` as they settle. A copy of the top level with
+capacitors added to balance both couplings read 74 uV at tt.
+
+Whole-circuit runs 2.5 times slower on the extracted core
+---------------------------------------------------------
+
+The same run took 2023 s in its spec check against 772 s on the schematic,
+which put CI past its 30 minutes. Magic extracts one device a finger, so the
+drawn OTAs and switches simulated 677 MOSFETs where the schematic has about
+300, and a 2 us piece of the offset deck took 10 s of analysis against 4 s.
+``layout/merge.py`` now joins the parallel fingers of each extraction into
+multi-finger devices (summed width, junction areas and perimeters, nf set
+to the count) and keeps every wiring capacitance. The dc bench at tt read
+0.01461% FS on the joined netlists and 0.01458% FS on Magic's, and took
+52 s against 104 s with both runs sharing the machine.
