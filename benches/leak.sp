@@ -17,8 +17,9 @@ vphi2db phi2db 0 {vdd}
 
 * levels
 * The swept level drives one side and its mirror about vcm1 the other, as a differential kick
-* arrives. Each metered node faces one switch alone, so its current is that switch plus the
-* node's own junction.
+* arrives. A metered a node faces one switch alone, so its current is that switch plus the
+* node's own junction. A c node faces S_casc from one b and its dummy from the other, with
+* both junctions.
 vhold hold 0 {vcm1}
 vmove move 0 {vcm1}
 emirror mirror hold hold move 1
@@ -56,8 +57,9 @@ meas dc kick_c_0v2_pa find casc_diff at=-0.2
 meas dc kick_c_0v3_pa find casc_diff at=-0.3
 meas dc kick_a_0v2_pa find az_diff at=-0.2
 meas dc kick_a_0v3_pa find az_diff at=-0.3
-* lowest kick that costs under 300 uV in 50 ns (12 nA)
-meas dc kick_c_limit_v when casc_diff=12e3
+* Lowest kick that costs under 300 uV in 50 ns (12 nA), for a only. The S_casc dummies take a
+* kick on b into c_p and c_n alike, so the differential current at c never reaches the budget
+* and a measure of it would fail the run.
 meas dc kick_a_limit_v when az_diff=12e3
 let kick_c_0v2_fc = kick_c_0v2_pa*50e-9*1e3
 let kick_c_0v3_fc = kick_c_0v3_pa*50e-9*1e3
@@ -72,6 +74,6 @@ print leak_c_one_pa leak_c_diff_pa leak_c_junction_pa leak_a_one_pa leak_a_diff_
 print kick_c_0v2_pa kick_c_0v3_pa kick_a_0v2_pa kick_a_0v3_pa
 print kick_c_0v2_fc kick_c_0v3_fc kick_a_0v2_fc kick_a_0v3_fc
 print kick_c_0v2_uv kick_c_0v3_uv kick_a_0v2_uv kick_a_0v3_uv
-print kick_c_limit_v kick_a_limit_v
+print kick_a_limit_v
 .endc
 .end

@@ -50,8 +50,10 @@ marked "first sizes" come from the same benches run on the switches and
 clock generator of commit "Name the run behind every recorded figure, note
 the missing bench failures, and check the fixture's latch ties". The
 leakage and kick figures come from ``benches/leak.sp`` at commit "Bias
-network, both OTAs and the CMFB as first cuts". S_az and S_casc have not
-changed since, and S_in takes no part in those figures.
+network, both OTAs and the CMFB as first cuts". S_az has not changed
+since, and S_in takes no part in those figures. The ``c`` figures changed
+when S_casc got its dummies (see Layout), and the Off leakage and
+Phase-change kicks sections say where.
 
 On-resistance
 -------------
@@ -383,7 +385,8 @@ halves.
 
 During a hold the far side stays between 0.6 V and 1.0 V, so the gate sits
 at least 0.6 V below both terminals and the channel is far off. What is left
-is the junction of the held node, which is the same on both halves.
+is the junction of the held node, which is the same on both halves. A ``c``
+node carries two, those of S_casc and of its dummy.
 
 .. list-table:: Leakage at the hold node, far side in 0.6 V to 1.0 V
    :header-rows: 1
@@ -393,21 +396,21 @@ is the junction of the held node, which is the same on both halves.
      - Differential at ``c`` (pA)
      - Differential at ``a`` (pA)
    * - tt
-     - 0.81
+     - 1.62
      - under 0.001
      - 0.40
    * - ss_hot
-     - 109
+     - 218
      - under 0.001
      - 0.40
    * - ff_hot
-     - 109
+     - 218
      - under 0.001
      - 0.40
 
 The droop target of 0.4 nA differential at ``c`` is met by a wide margin.
-The 109 pA of each junction is common mode and moves each side by about
-27 uV over 500 ns on 2 pF. The 0.4 pA at ``a`` does not change with corner.
+The 218 pA at each ``c`` node is common mode and moves each side by about
+54 uV over 500 ns on 2 pF. The 0.4 pA at ``a`` does not change with corner.
 It is the simulator's gmin across the two junctions, which sit at different
 levels there.
 
@@ -420,6 +423,12 @@ nfet then sees a positive gate drive from its lower terminal and conducts.
 For S_az the kicked node is the held one, so the figure also holds its own
 forward-biased junction. The bench holds each kick for 50 ns and converts
 the charge to an error on 2 pF.
+
+The S_casc columns below were taken before its dummies were added. Now a
+kick on one side of ``b`` turns on S_casc and the dummy on that side alike,
+so ``c_p`` and ``c_n`` take the same charge and the bench finds no
+differential current at ``c``. The charge in the table then arrives as
+common mode.
 
 .. list-table:: Differential leakage during a 50 ns kick
    :header-rows: 1
@@ -468,9 +477,9 @@ the charge to an error on 2 pF.
      - 28360
 
 The error budget allows 0.3 mV for this term, which is 12 nA held for 50 ns.
-The bench also prints the lowest kick that stays within it. At ff_hot this
-is -0.16 V for S_casc and -0.15 V for S_az, and at ss_hot -0.18 V and
--0.16 V. A kick to -0.2 V is thus already over budget at both hot corners,
+The bench also prints the lowest kick on ``a`` that stays within it, which
+is -0.15 V at ff_hot and -0.16 V at ss_hot. Before its dummies, S_casc
+allowed -0.16 V and -0.18 V. A kick to -0.2 V is thus already over budget at both hot corners,
 and -0.3 V is far over.
 
 Geometry does not fix this. In a small deck outside the benches, with 0.8 V
@@ -548,6 +557,39 @@ distance from the centre. S_fb is drawn in fingers of 12 um (nfet) and
 10 um (pfet), and its odd finger counts give ``x`` and ``out`` equal strips.
 Every other device keeps the schematic's fingers.
 
+S_casc is crossed and off in hold, while OTA1 autozeros and its outputs
+swing differentially by up to 0.7 V. Its off-state coupling, mostly between
+its two 10 um metal1 strips, would put that swing on the hold node as a
+differential charge. Two dummy switches of the same size (``xcascdummy_p``
+and ``xcascdummy_n``) have their gates on vss and join each ``b`` to the
+``c`` of its own side, so every ``c`` sees ``b_p`` and ``b_n`` through the
+same coupling and the swing arrives as common mode, as does the leakage of
+the off switches. Each dummy is placed just outside S_casc with the rings
+abutting, in the same orientation and with the same bars. Its ``c`` bar
+reaches the local ``c`` run as S_casc's does. Because S_casc is crossed, the
+``b`` run of the other half is the one it needs, so its ``b`` bar crosses
+the centre line. The two crossing bars are 1 um high at 7.3 um and 8.8 um,
+and both ``b`` runs rise to 9.8 um so that each passes over the other's bar.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Through
+     - Extracted (fF)
+   * - ``b_p``, ``c_n``
+     - S_casc
+     - 1.945
+   * - ``b_p``, ``c_p``
+     - dummy
+     - 1.934
+   * - ``b_n``, ``c_p``
+     - S_casc
+     - 1.945
+   * - ``b_n``, ``c_n``
+     - dummy
+     - 1.940
+
 Sources and drains are joined by metal2 bars across the fingers, and metal3
 runs join the nfet and pfet rows. ``x`` is one run between S_in and S_fb
 with 1 um bars, while ``in`` and ``out`` get 2 um bars and run to the top
@@ -580,12 +622,17 @@ give separate fingers a little more resistance than one device of the same
 fingers. At tt the two agree. A scratch copy of the schematic with only the
 pfet split into 19 instances gives 0.291 ns.
 
-The extraction holds 472 fF of wiring. ``x_p`` carries 113 fF, of which
+The extraction holds 487 fF of wiring. ``x_p`` carries 113 fF, of which
 67 fF couples to ``in_p`` and 22 fF to ``out_p``, mostly between the
 interleaved strips of S_in and S_fb themselves. Narrowing the bars of the S_in
 nfet from 2 um to 0.5 um saved only 4 fF. In phi2 this coupling loads ``out`` through
-S_fb, next to one Cs. Both halves extract to the same figures, and each
-clock couples equally into the two halves.
+S_fb, next to one Cs. The halves extract to the same figures and each clock
+couples equally into both, except where the two crossing bars differ in
+height. ``b_p`` carries 6.20 fF to vss against 6.00 fF on ``b_n``, and
+``a_n`` sees 2.044 fF and 0.123 fF to ``b_p`` and ``b_n`` where ``a_p``
+sees 2.066 fF and 0.101 fF to ``b_n`` and ``b_p``. Each ``a`` node has the
+same total to the two ``b`` nodes, so a differential swing on ``b`` leaves
+only a 0.02 fF share on ``a`` as common mode.
 
 Running the benches
 -------------------

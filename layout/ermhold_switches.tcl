@@ -217,6 +217,31 @@ foreach side {p n} {
     run_pin c_$other $side $c_wire $bottom [expr {$bottom + 0.6}]
 }
 
+# S_casc dummies, always off and uncrossed
+# Each copies S_casc's strips and bars, so every c node sees b_p and b_n
+# through the same off-switch coupling and b's swing in hold reaches c as
+# common mode. The left one joins c_n on its own side to b_n across the centre
+# line, so the two crossing bars need their own heights.
+pair dummy nfet_01v8 inner [outer casc_n] 0 w 10 l 0.15 nf 1 viagr 100
+set cross_bar(p) {7.3 8.3}
+set cross_bar(n) {8.8 9.8}
+set cross_top [lindex $cross_bar(n) 1]
+
+foreach side {p n} {
+    set other [expr {$side eq "p" ? "n" : "p"}]
+    set name dummy_$side
+    land $side $c_wire [bar $name $side outer $a_bar [lindex $c_wire 1]]
+    land $other $b_wire [bar $name $side inner $cross_bar($side) [expr {-[lindex $b_wire 1]}]]
+    lassign [lindex $::D($name,gbot) 0] x1 y1 x2 y2
+    drop $x1 $x2 $y1 $vss_bus
+    top_pad $name
+    ring_drop $name $vss_bus
+
+    # Both b runs rise past both bars, so each crosses the other's bar once
+    # and the halves keep equal loads.
+    vertical $side $b_wire [lindex $b_bar 1] $cross_top
+}
+
 # buses across both halves
 foreach {net bus} [list vss $vss_bus phi1d $phi1d_bus phi2d $phi2d_bus phi1 $phi1_bus phi2 $phi2_bus \
         vdd $vdd_bus phi1db $phi1db_bus phi2db $phi2db_bus] {

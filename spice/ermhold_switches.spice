@@ -25,4 +25,7 @@ xfb_pn out_n phi2db x_n vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=9 ad=14.5
 xcasc_p b_p phi2 c_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10/0.15: same as S_az, a few kOhm in series with Ch at every corner
 xcasc_n b_n phi2 c_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xcasc_p
 
+* S_casc dummies, always off and uncrossed
+xcascdummy_p b_p vss c_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gives c_p the off-state coupling to b_p that xcasc_n gives it to b_n, so b's differential swing in hold reaches c_p and c_n alike, and so does the leakage
+xcascdummy_n b_n vss c_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xcascdummy_p for c_n
 .ends ermhold_switches
