@@ -14,14 +14,18 @@ set track 0.7
 set track_pitch 1.1
 set column_track 0.6
 set column_pitch 1.2
+set line_width 0.4
+set line_pitch 0.74
 
 # Column c and row r run from -1 to 4; row -1 is the top dummy row
 proc unit_x {c} { expr {($c + 1) * $::pitch_x} }
 proc unit_y {r} { expr {(4 - $r) * $::pitch_y} }
 proc flipped {c} { expr {$c in {-1 0 2}} }
 
-# Track p (1 to 8) of column channel k (between columns k-1 and k), from the left
+# Bottom-plate track p (1 to 8) of column channel k (between columns k-1 and k), from the left
 proc col_track {k p} { expr {[unit_x [expr {$k - 1}]] + $::unit_w + 1.3 + ($p - 1) * $::column_pitch} }
+# Line m (0 to 14) of column channel k, from the left, for the top plates
+proc channel_line {k m} { expr {[unit_x $k] - $::channel_x / 2 + ($m - 7) * $::line_pitch} }
 # Track p (1 to 9) of row channel k (between rows k-1 and k), from the bottom
 proc row_track {k p} { expr {[unit_y $k] + $::unit_h + 1.55 + ($p - 1) * $::track_pitch} }
 
@@ -47,8 +51,17 @@ proc unit {name c r} {
 }
 
 proc hwire {layer x1 x2 y} { wire $layer $x1 [expr {$y - $::track/2}] $x2 [expr {$y + $::track/2}] }
-proc vwire {layer x y1 y2} { wire $layer [expr {$x - $::column_track/2}] $y1 [expr {$x + $::column_track/2}] $y2 }
-proc via3_at {x y} { via via3 $x $y 0.5 0.5 }
+proc vwire {layer x y1 y2 {width {}}} {
+    if {$width eq {}} { set width $::column_track }
+    wire $layer [expr {$x - $width/2}] $y1 [expr {$x + $width/2}] $y2
+}
+proc via3_at {x y {width 0.5}} { via via3 $x $y $width 0.5 }
+
+# Top-plate stub of a unit in row r, at the end of the plate that faces the middle channel
+proc stub_y {r} {
+    set y0 [unit_y $r]
+    expr {$r < 2 ? $y0 + 1.0 : $y0 + $::unit_h - 1.0}
+}
 
 # Core placement
 # A = Cs_p, B = Cs_n, C = Ch_p, D = Ch_n; every capacitor has one unit in each row and column.
@@ -77,49 +90,67 @@ for {set r -1} {$r <= 4} {incr r} {
 }
 
 # Top-plate tracks
-# Units in columns 0 and 1 drop into ch1, those in columns 2 and 3 into ch3, and every track
-# runs to its trunk in the middle row channel. Rows 0 and 1 take the outer four tracks and
-# rows 2 and 3 the inner four, since an upper and a lower track on one x would overlap in the
-# trunk channel. Within each half the nearer row takes the track nearer its units, so no stub
-# crosses a track, and p and n sit mirrored about the channel centre.
-set top_track {
-    1 {upper {C A B D} lower {B D C A}}
-    3 {upper {A C D B} lower {D B A C}}
-}
-array set track_positions {upper {1 2 7 8} lower {3 4 5 6}}
-array set top_trunk_pos {D 2 B 4 A 6 C 8}
+# Each of ch1 and ch3 holds fifteen metal4 lines, eight tracks with a vss shield between every
+# two, so a track sees only vss and its own plate. This matters because the Cs top plates slew
+# during the hold phase, and any coupling from them that is not the same for both Ch plates
+# moves the held output. track_line gives the line of a row's left-hand unit, and the right-hand
+# unit takes 14 minus that. Short tracks (rows 1 and 2) lie outside the long ones, so no stub
+# crosses a track.
+array set track_line {1 0 2 2 0 4 3 6}
+array set top_trunk_pos {C 2 A 4 B 6 D 8}
 
-foreach {k halves} $top_track {
+foreach k {1 3} {
     foreach r {0 1 2 3} {
-        set half [expr {$r < 2 ? "upper" : "lower"}]
-        set order [dict get $halves $half]
         foreach c [list [expr {$k - 1}] $k] {
             set net [lindex $placement $r $c]
-            set p [lindex $track_positions($half) [lsearch $order $net]]
-            set xt [col_track $k $p]
+            set m $track_line($r)
+            if {$c == $k} { set m [expr {14 - $m}] }
+            set xt [channel_line $k $m]
             set yt [row_track 2 $top_trunk_pos($net)]
-            # stub at the end of the plate that faces the middle channel
-            set y0 [unit_y $r]
-            set ys [expr {$r < 2 ? $y0 + 1.0 : $y0 + $unit_h - 1.0}]
+            set ys [stub_y $r]
             lassign [top_plate $c] px1 px2
             if {$c == $k - 1} {
-                hwire metal4 [expr {$px2 - 0.5}] [expr {$xt + $column_track/2}] $ys
+                hwire metal4 [expr {$px2 - 0.5}] [expr {$xt + $line_width/2}] $ys
             } else {
-                hwire metal4 [expr {$xt - $column_track/2}] [expr {$px1 + 0.5}] $ys
+                hwire metal4 [expr {$xt - $line_width/2}] [expr {$px1 + 0.5}] $ys
             }
-            vwire metal4 $xt $ys $yt
-            via3_at $xt $yt
+            vwire metal4 $xt $ys $yt $line_width
+            via3_at $xt $yt $line_width
+        }
+    }
+}
+
+# Column shields
+# A shield stops 0.5 um short of every stub that crosses its line. All of them cross the middle
+# channel and land on its vss lines.
+set stub_gap [expr {$track/2 + 0.5}]
+set shield_top [expr {[stub_y 0] - $stub_gap}]
+set shield_bottom [expr {[stub_y 3] + $stub_gap}]
+set shield_ends [list \
+    1 [expr {[stub_y 2] + $stub_gap}] $shield_top \
+    3 $shield_bottom $shield_top \
+    5 $shield_bottom [expr {[stub_y 0] + $stub_gap}] \
+    7 [expr {[stub_y 3] - $stub_gap}] [expr {[stub_y 0] + $stub_gap}]]
+foreach k {1 3} {
+    foreach {m y1 y2} $shield_ends {
+        foreach line [lsort -unique [list $m [expr {14 - $m}]]] {
+            set x [channel_line $k $line]
+            vwire metal4 $x $y1 $y2 $line_width
+            foreach p {1 3 5 7 9} { via3_at $x [row_track 2 $p] $line_width }
         }
     }
 }
 
 # Top-plate trunks
-# Every trunk spans ch1 to ch3 whether or not its net drops at both ends, so all four have
-# the same length; p leaves on the left, n on the right.
+# Every trunk spans the four core columns, and p goes on to the left edge and n to the right,
+# so all four have the same length. A trunk that ended at the outer track of ch1 or ch3 would
+# reach that track's fringe on one side only. The Ch trunks take the two outer places, where the
+# plates of rows 1 and 2 still reach them past the shields, since each row has one plate of
+# every net and so couples a Ch trunk to Cs_p and Cs_n alike.
 set left_edge 0.0
 set right_edge [expr {[unit_x 4] + $unit_w}]
-set trunk_x1 [expr {[col_track 1 1] - $track/2}]
-set trunk_x2 [expr {[col_track 3 8] + $track/2}]
+set trunk_x1 [unit_x 0]
+set trunk_x2 [expr {[unit_x 3] + $unit_w}]
 foreach {net port side} {A csp_top l B csn_top r C chp_top l D chn_top r} {
     set yt [row_track 2 $top_trunk_pos($net)]
     if {$side eq "l"} {
@@ -243,6 +274,35 @@ foreach c {-1 4} {
             wire metal3 [expr {$xc - 1.0}] $y1 [expr {$xc + 1.0}] $y2
         }
     }
+}
+
+# Substrate tie
+# p-tap ring under the middle of the dummy ring, tied up to the metal3 dummy links
+proc substrate_tie {x y} {
+    wire locali [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via mcon $x $y 0.3 0.3
+    via via1 $x $y 0.4 0.4
+    via via2 $x $y 0.4 0.4
+}
+
+set ring_x1 [expr {[unit_x -1] + $unit_w / 2}]
+set ring_x2 [expr {[unit_x 4] + $unit_w / 2}]
+set ring_y1 [expr {[unit_y 4] + $unit_h / 2}]
+set ring_y2 [expr {[unit_y -1] + $unit_h / 2}]
+foreach {x1 y1 x2 y2} [list $ring_x1 $ring_y1 $ring_x2 $ring_y1  $ring_x1 $ring_y2 $ring_x2 $ring_y2 \
+        $ring_x1 $ring_y1 $ring_x1 $ring_y2  $ring_x2 $ring_y1 $ring_x2 $ring_y2] {
+    foreach {layer half} {psubdiff 0.3 locali 0.17 psc 0.085} {
+        wire $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+}
+for {set k 0} {$k <= 4} {incr k} {
+    set x [expr {[unit_x $k] - $channel_x / 2}]
+    substrate_tie $x $ring_y1
+    substrate_tie $x $ring_y2
+    if {$k == 2} continue
+    set y [expr {[unit_y $k] + $unit_h + $channel_y / 2}]
+    substrate_tie $ring_x1 $y
+    substrate_tie $ring_x2 $y
 }
 
 set yc [expr {[unit_y -1] + $unit_h / 2}]
