@@ -37,10 +37,11 @@ Matching
        of Cs_p, Cs_n, Ch_p and Ch_n in every row and column about a common
        centre, inside a ring of 20 dummy units with both plates on vss.
        The whole array is a mirror image about its vertical centre line.
-       The top plates run on metal4 to four metal3 trunks of equal length
-       in the middle channel, with vss shields between the trunks. The
-       bottom plates (metal3, ``x`` and ``out``) leave through metal4
-       trunks in the outer channels.
+       The top plates run on metal4 tracks, each between two vss shields,
+       to four metal3 trunks of equal length in the middle channel, with
+       vss shields between the trunks. The bottom plates (metal3, ``x`` and
+       ``out``) leave through metal4 trunks in the outer channels. A p-tap
+       ring under the dummy ring ties the substrate to vss.
    * - ermhold_ota1, ermhold_ota2
      - Each matched row is one multi-finger device whose fingers are wired
        to different nets. The input pair is two rows in common centroid
@@ -90,10 +91,10 @@ simulates the extracted netlists of the five blocks.
      - Worst
    * - ermhold_caps
      - 30458
-     - 1197
+     - 1025
      - ratio error of Cs to Ch
      - ≤ 0.05 %
-     - 0.00043 % (ff_hot)
+     - 0.0000 % (every corner)
    * - ermhold_ota1
      - 6600
      - 372
