@@ -103,22 +103,22 @@ vtie_run tie_run tie_run_r dc 0
 rtie_run tie_run_r vdd 1e12
 
 * Estimated wire loads, as in the top level
-cw_xp x_p 0 50f
-cw_xn x_n 0 50f
-cw_outp outp 0 70f
-cw_outn outn 0 70f
-cw_ap a_p 0 15f
-cw_an a_n 0 15f
+cw_xp x_p 0 10f
+cw_xn x_n 0 10f
+cw_outp outp 0 15f
+cw_outn outn 0 15f
+cw_ap a_p 0 10f
+cw_an a_n 0 10f
 cw_bp b_p 0 25f
 cw_bn b_n 0 25f
-cw_cp c_p 0 15f
-cw_cn c_n 0 15f
+cw_cp c_p 0 10f
+cw_cn c_n 0 10f
 cw_inp inp 0 20f
 cw_inn inn 0 20f
 cw_phi1 phi1 0 30f
 cw_phi1b phi1b 0 30f
-cw_phi1d phi1d 0 30f
-cw_phi1db phi1db 0 30f
+cw_phi1d phi1d 0 20f
+cw_phi1db phi1db 0 20f
 cw_phi2 phi2 0 30f
 cw_phi2b phi2b 0 30f
 cw_phi2d phi2d 0 25f

@@ -160,7 +160,7 @@ to 8).
      - medium
      - The crossings are run once on the schematic and once on the
        extracted core; a miss becomes a row or a listed case.
-     - ``doc/crossings.rst``.
+     - ``doc/crossings.rst``, both passes.
    * - 4
      - Cs and Ch at 5 pF cut each kT/C-like term by only the square root of
        two, and the hold term does not move with Ch at all.
@@ -179,7 +179,8 @@ to 8).
        the specification's 2 pF.
      - high
      - Cs and Ch stay at 2.5 pF.
-     - ``spice/ermhold_caps.spice``.
+     - ``spice/ermhold_caps.spice`` and its layout, whose own configuration
+       holds the ratio of Cs to Ch on the extracted array.
    * - 7
      - An acquisition budget of 0.6 ns reaches only about 67 dB.
      - medium

@@ -88,12 +88,15 @@ come with the sequencer; until then en drives the blocks' enables directly.
 
 ## Use
 
-The project needs ngspice, Python 3 with NumPy and pytest, and `signoff`, the project's
-sign-off command, on the PATH. signoff supplies the SKY130 models from `$PDK_ROOT`.
+The project needs ngspice, Magic, Python 3 with NumPy and pytest, and `signoff`, the
+project's sign-off command, on the PATH. signoff supplies the SKY130 models from `$PDK_ROOT`,
+and Magic draws the core with the kit's device generators from the same place.
 
 ```
 make                    # func bench at tt: each held sample against its input, and the error
-make check              # tests, then signoff run on every configuration, then signoff/pending
+make layout             # the five core blocks as GDS, and their extracted netlists, under build/
+make check              # tests, layout, then signoff run on every configuration, then signoff/pending
+make picture            # doc/layout.png from the GDS (needs klayout's Python module)
 make ron                # S_in and S_fb on-resistance at ss_cold, and Cs·ΔRon of S_in
 make sine CORNER=tt     # 64 held samples of a 484 kHz sine: SFDR, third harmonic, worst error
 make blocks CORNER=tt   # block benches (bias, cmfb, clkgen, leak, ron, lag) at one corner
@@ -113,6 +116,7 @@ part of CI, and their last results are recorded in Signal switches.
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
 | `ermhold/noise.py` | the three-term noise estimate from the noise bench's spectra |
 | `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | `core.tcl`, the layout script, and one file a drawn block; `merge.py` joins the extracted fingers; `plot.py` draws the picture of the core |
+| `signoff/` | the configuration, one configuration a drawn block, the locked limits and the pending list |
 | `doc/` | design review table, failure notes, records of the bias, switch and noise benches and of the corner crossings, benchmark |
-| `tests/` | tests of the measurement code and of the small-signal fixture |
+| `tests/` | tests of the measurement code, the small-signal fixture and the finger merge; `faults/` holds the planted faults |
