@@ -1,60 +1,72 @@
 Benchmark
 =========
 
-CPU time of each bench at tt, read with ``/usr/bin/time`` around
-``signoff sim signoff/ermhold.toml BENCH --corner tt`` on one core of the
-8-core build machine, at commit "CMFB refresh banks equal to the sense
-capacitors" (2026-12-25), and offset again at commit "Offset bench warms up
-for three samples". The figures are a record, not a test.
+CPU time of each bench at tt, read with ``/usr/bin/time`` (user plus system)
+around ``signoff sim signoff/ermhold.toml BENCH --corner tt``. The extracted
+column is from commit "Small-signal fixture keeps the top level's new wire
+loads; README for the drawn core" (2026-12-25), with the drawn core as the
+whole-circuit benches simulate it (Magic's extraction, fingers joined by
+``layout/merge.py``), the nine benches run at once on the 8-core build
+machine and offset run for two mismatch samples. The schematic column is the
+earlier record, at commit "CMFB refresh banks equal to the sense capacitors"
+(offset at commit "Offset bench warms up for three samples"), one bench at a
+time. The figures are a record, not a test.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - CPU time (s)
+     - Schematic CPU (s)
+     - Extracted CPU (s)
    * - func
      - 16 us transient
      - 45
+     - 83
    * - dc
      - 7 us transient
      - 18
+     - 50
    * - offset
-     - 6 us transient, 30 mismatch samples
-     - 475 (15.8 a sample)
+     - 6 us transient, a mismatch sample
+     - 15.8
+     - 27.3
    * - settle
      - 6 us transient
      - 20
+     - 39
    * - droop
      - 8 us transient
      - 21
+     - 45
    * - stab
      - three 5 us transients, 42 .ac runs
      - 48
+     - 84
    * - noise
      - one 5 us transient, three .noise runs
      - 14
+     - 31
    * - power
      - 6 us transient
      - 16
+     - 34
    * - startup
      - 30 us transient
      - 67
+     - 142
 
-A whole-circuit transient costs about 2.8 s of CPU per simulated microsecond
-at tt, so func stays under a minute and only startup, with its 10 us supply
-ramp and 30 us in all, goes over.
+The extracted core costs about 1.8 times the schematic's CPU, part of it from
+sharing the machine. Before the fingers were joined, Magic's one device a
+finger put 677 MOSFETs in the circuit against about 300, and the whole spec
+check took 2023 s (Design failures).
 
-The whole CI run (``.ci/run`` in a fresh clone with an empty HOME, on 8
-cores) took 6 min 57 s of wall time and 50 min of CPU at commit "Offset bench
-warms up for three samples", almost all of it in ``signoff run
-signoff/ermhold.toml`` at the four corners.
+The CI run of that commit (``.ci/run`` in a fresh clone with an empty HOME,
+alone on 8 cores) took 13 min 18 s of wall time. Its ``signoff run
+signoff/ermhold.toml`` reported 681 s for the spec checks and 56 s for the
+circuit fault. The tests, the layout and the five block configurations took
+the rest.
 
-At commit "S_in pfet at 190 um, and block benches through signoff's corner
-setup" the CI run took 13 min 44 s of wall time, and signoff reported
-814 s for its spec checks. Two sine records (``make sine``, one thread
-each) shared the machine for part of that run, so the figure is high. The
-CPU times in the table above were not measured again for the new circuit.
-The CI run at commit "README: the crossings meet the rows that were run
-there", alone on the machine, took 12 min 59 s of wall time (signoff
-reported 772 s for its spec checks).
+Earlier records, on the schematic: the CI run took 6 min 57 s at commit
+"Offset bench warms up for three samples" and 12 min 59 s at commit "README:
+the crossings meet the rows that were run there" (772 s of spec checks).

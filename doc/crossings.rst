@@ -511,6 +511,244 @@ whole-circuit rows at both corners hold (func 0.013% and 0.012% FS).
 The Makefile's wrapper of that time stopped at this bench at ss_cold, whose
 transient aborted with "timestep too small" at 481 ns.
 
+Extracted core
+--------------
+
+The second pass ran once the five core blocks were drawn, at commit "Small-signal
+fixture keeps the top level's new wire loads; README for the drawn core", on
+2026-12-25. Every figure comes from ``signoff sim benches/blocks.toml BENCH
+--corner NAME``, run eight at a time. The whole-circuit benches simulate the
+extracted core as CI does: the drawn blocks as Magic extracted them (capacitance
+only, fingers joined) and the clock generator, the bias network and the
+top-level wiring as schematic with the estimated loads between blocks. The
+references are the four locked corners of the CI run of the same commit.
+
+.. list-table:: Whole-circuit benches, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - func (% FS)
+     - dc (% FS)
+     - settle (ns)
+     - pm_transfer (deg)
+     - pm_autozero (deg)
+     - pm_hold (deg)
+     - pm_cm (deg)
+     - noise (uVrms)
+   * - limit
+     - ≤ 0.1
+     - ≤ 0.1
+     - ≤ 400
+     - ≥ 55
+     - ≥ 55
+     - ≥ 55
+     - ≥ 45
+     - ≤ 200
+   * - ss_cold_1v98
+     - 0.01291
+     - 0.01202
+     - 211.24
+     - 68.2
+     - 96.8
+     - 75.8
+     - 85.0
+     - 109.3
+   * - ff_hot_1v62
+     - 0.04100
+     - 0.01669
+     - 241.72
+     - 55.8
+     - 87.8
+     - 79.2
+     - 88.0
+     - 180.9
+   * - ff_cold
+     - 0.00150
+     - 0.00039
+     - 178.22
+     - 64.1
+     - 93.8
+     - 75.8
+     - 87.4
+     - 127.4
+   * - ss_cold_low_rc
+     - 0.01815
+     - 0.01040
+     - 177.71
+     - 66.2
+     - 94.2
+     - 73.0
+     - 91.1
+     - 129.3
+   * - ss_hot_low_rc
+     - 0.05721
+     - 0.00861
+     - 218.74
+     - 59.2
+     - 89.4
+     - 76.4
+     - 85.5
+     - 180.5
+   * - ff_hot_high_rc
+     - 0.00137
+     - 0.00066
+     - 323.78
+     - 62.1
+     - 91.8
+     - 80.3
+     - 89.1
+     - 154.1
+   * - ff_hot_1v62_high_rc
+     - 0.03625
+     - 0.01348
+     - 274.22
+     - 57.5
+     - 88.9
+     - 80.6
+     - 87.6
+     - 154.8
+   * - tt (reference)
+     - 0.01558
+     - 0.01442
+     - 201.09
+     - 64.2
+     - 93.6
+     - 77.1
+     - 84.8
+     - 138.7
+   * - ss_cold (reference)
+     - 0.01942
+     - 0.01228
+     - 221.22
+     - 68.4
+     - 96.5
+     - 75.0
+     - 91.5
+     - 111.2
+   * - ss_hot (reference)
+     - 0.05054
+     - 0.01539
+     - 255.24
+     - 61.3
+     - 90.8
+     - 78.0
+     - 85.7
+     - 154.6
+   * - ff_hot (reference)
+     - 0.00153
+     - 0.00083
+     - 285.28
+     - 59.9
+     - 90.3
+     - 78.6
+     - 89.4
+     - 179.7
+
+Every crossing still meets every limit in the table, and the stab runs'
+operating points agree with their transients within 0.03 mV. Extraction
+took the most from pm_transfer at the low-supply, hot crossings: 55.8 deg at
+ff_hot_1v62 against 59.0 deg on the schematic, 0.8 deg inside the limit and
+the least margin of this pass. func at ss_hot_low_rc rose from 0.035% to
+0.057% FS, and ss_hot from 0.032% to 0.051% FS. In both the worst sample is
+again the first judged one, at the end of start-up (see the findings
+below). Settling at ff_hot_1v62_high_rc fell from 350 ns to 274 ns, while
+ff_hot_high_rc kept its untraced 324 ns.
+
+The block benches went through the same configuration. ron and lag
+simulate the extracted switch array. ``benches/bias.sp`` reads each OTA
+device's operating point by name, which the extraction renumbers, so it ran
+with ``--schematic`` and its columns are the schematic's (with the finger
+counts and junction areas of the drawn OTAs). clkgen is not drawn, and it
+reads as in the first pass.
+
+.. list-table:: Block benches at the crossings, second pass
+   :header-rows: 1
+
+   * - Corner
+     - vcm1 (V)
+     - Smallest OTA device margin (mV)
+     - A1 (dB)
+     - A1·A2 (dB)
+     - Least clock gap (ns)
+     - Worst complement skew (ns)
+     - phi2 width (ns)
+     - S_in Cs·ΔRon (ns)
+     - Worst even lag spread (ns)
+   * - ss_cold_1v98
+     - 0.815
+     - 82.1, OTA2 sink
+     - 67.5
+     - 134.1
+     - 5.80
+     - 0.086
+     - 487.8
+     - 0.095
+     - 0.186
+   * - ff_hot_1v62
+     - 0.875
+     - 4.2, OTA2 cm sink
+     - 53.3
+     - 108.7
+     - 8.58
+     - 0.119
+     - 482.3
+     - 0.073
+     - 0.132
+   * - ff_cold
+     - 0.907
+     - 38.9, OTA2 cm sink
+     - 66.6
+     - 130.5
+     - 4.75
+     - 0.082
+     - 490.0
+     - 0.045
+     - 0.254
+   * - ss_cold_low_rc
+     - 0.596
+     - 69.4, OTA2 sink
+     - 60.7
+     - 124.9
+     - 11.37
+     - 0.188
+     - 476.4
+     - 0.225
+     - 0.084
+   * - ss_hot_low_rc
+     - 0.776
+     - 75.5, OTA2 sink
+     - 57.5
+     - 114.6
+     - 12.07
+     - 0.107
+     - 475.1
+     - 0.112
+     - 0.210
+   * - ff_hot_high_rc
+     - 1.097
+     - 16.6, OTA2 cm sink
+     - 62.3
+     - 122.7
+     - 5.81
+     - 0.108
+     - 487.9
+     - 0.059
+     - 0.045
+   * - ff_hot_1v62_high_rc
+     - 0.886
+     - 4.5, OTA2 cm sink
+     - 52.3
+     - 107.7
+     - 8.58
+     - 0.119
+     - 482.3
+     - 0.094
+     - 0.129
+
+S_in's Cs·ΔRon on the extracted switch array stays under 0.3 ns at every
+crossing (0.225 ns at ss_cold_low_rc). The even lag spread is at most
+0.254 ns (ff_cold), against 0.241 ns at tt.
+
 Not run
 -------
 
@@ -525,5 +763,6 @@ Not run
   -40 C, where no kick of the sweep reaches the budget, and signoff voids a
   run whose measure fails. The other figures that it prints are in the run
   logs.
-- The extracted core. Nothing is drawn yet, so the second pass of the
-  review's case, on the extracted core, is still to come.
+- offset, droop, power and startup on the extracted core at the crossings,
+  for the same reasons as in the first pass, and leak and cmfb, whose
+  extracted blocks have their own configurations.

@@ -34,37 +34,48 @@ section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
 
 ## Results
 
-Figures from `signoff run signoff/ermhold.toml` in the CI run of 2026-12-25 at 11:12 UTC
-(commit "S_in pfet at 190 um, and block benches through signoff's corner setup"), on the
-schematic with kit models, junction areas and estimated wire loads. The worst corner is
-given for each row. Nothing is extracted yet, so no figure is from a layout.
+Figures from `signoff run signoff/ermhold.toml` in the CI run of 2026-12-25 at 13:25 UTC
+(commit "Small-signal fixture keeps the top level's new wire loads; README for the drawn
+core"). Every whole-circuit bench simulated the extracted core: the five drawn blocks as
+Magic extracted them (capacitance only, fingers joined), with the clock generator, the bias
+network and the top-level wiring as schematic with estimated loads. Such figures are tagged
+extracted here. signoff's own table says "met on the schematic" for them, because two of
+the seven cells have no layout. The worst corner is given for each row.
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| function_tt | ≤ 0.1 % FS | 0.017 % FS | tt | met |
-| function | ≤ 0.1 % FS | 0.032 % FS | ss_hot | met |
-| dc_error | ≤ 0.1 % FS | 0.017 % FS | tt | met |
-| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.156 mV | ss_cold | met |
-| offset_stretch (stretch) | ±0.75 mV | 0.156 mV | ss_cold | met |
-| settling | ≤ 400 ns | 313 ns | ff_hot | met |
-| droop | ≤ 200 uV over 500 ns at 125 C | 67 uV | ss, 1.62 V, 125 C | met |
-| pm_transfer | ≥ 55 deg | 61.8 deg | ff_hot | met |
-| pm_autozero | ≥ 55 deg | 91.2 deg | ff_hot | met |
-| pm_hold | ≥ 55 deg | 73.4 deg | ss_cold | met |
-| pm_cm | ≥ 45 deg | 82.2 deg | tt | met |
-| noise (estimate) | ≤ 200 uVrms | 184 uVrms | ff_hot | met (142 at tt) |
-| power | ≤ 2.6 mW at tt | 1.33 mW | tt | met |
-| startup | ≤ 20 us | 2.57 us | ss_hot | met |
-| model_agreement | ≤ 0.02 % FS | not built | | pending |
-| sfdr (stretch) | ≥ 80 dB | not built | | pending |
-| logic_bench, logic_reset | no failure, no unknown output | not built | | pending |
-| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | | pending |
+| Row | Limit | Worst figure | Corner | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt | ≤ 0.1 % FS | 0.016 % FS | tt | extracted | met |
+| function | ≤ 0.1 % FS | 0.051 % FS | ss_hot | extracted | met |
+| dc_error | ≤ 0.1 % FS | 0.015 % FS | ss_hot | extracted | met |
+| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.098 mV | ss_cold | extracted | met |
+| offset_stretch (stretch) | ±0.75 mV | 0.098 mV | ss_cold | extracted | met |
+| settling | ≤ 400 ns | 285 ns | ff_hot | extracted | met |
+| droop | ≤ 200 uV over 500 ns at 125 C | 130 uV | ss, 1.62 V, 125 C | extracted | met |
+| pm_transfer | ≥ 55 deg | 59.9 deg | ff_hot | extracted | met |
+| pm_autozero | ≥ 55 deg | 90.3 deg | ff_hot | extracted | met |
+| pm_hold | ≥ 55 deg | 75.0 deg | ss_cold | extracted | met |
+| pm_cm | ≥ 45 deg | 84.8 deg | tt | extracted | met |
+| noise (estimate) | ≤ 200 uVrms | 180 uVrms | ff_hot | extracted | met (139 at tt) |
+| power | ≤ 2.6 mW at tt | 1.33 mW | tt | extracted | met |
+| startup | ≤ 20 us | 2.57 us | ss_hot | extracted | met |
+| model_agreement | ≤ 0.02 % FS | not built | | | pending |
+| sfdr (stretch) | ≥ 80 dB | not built | | | pending |
+| logic_bench, logic_reset | no failure, no unknown output | not built | | | pending |
+| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | | | pending |
+
+Each drawn block also passes its own configuration (DRC, LVS, extraction and one row at
+the four corners) in the same run, and both planted faults are caught: a unit of Cs_p
+strapped to the Cs_n plate by LVS of the capacitor array, and S_az clocked by phi1d by
+dc_error (Layout of the core).
+
+![The drawn core](doc/layout.png)
+
+The picture is made from the GDS by `layout/plot.py` (`make picture`).
 
 The noise figure is an estimate from a .noise run of each phase (Output noise). Outside
 CI, `make sine` gives a third harmonic of -71.4 dBc at tt, -77.5 dBc at ss_cold and
--82.9 dBc at ff_hot for a 484 kHz sine at 99% of full scale (Signal switches), and the
-crossings of the corner ranges meet every row that was run there, on the schematic
-(Corner crossings).
+-82.9 dBc at ff_hot for a 484 kHz sine at 99% of full scale, on the schematic (Signal
+switches). The crossings of the corner ranges are recorded in Corner crossings.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
