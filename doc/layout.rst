@@ -77,8 +77,20 @@ with the four corners and one row on that block alone. ``signoff run`` on
 it runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic
 extracts, netgen compares), the capacitance extraction and the row at
 every corner. In ``signoff/ermhold.toml`` each drawn block has its
-``layout`` and ``parasitics = "c"``, so every whole-circuit bench
-simulates the extracted netlists of the five blocks.
+``layout``, ``parasitics = "c"`` and ``extracted``, so every whole-circuit
+bench simulates the extracted netlists of the five blocks.
+
+Magic extracts one device a finger. With 677 MOSFETs in the circuit against
+about 300 on the schematic, the whole-circuit benches ran about 2.5 times
+slower and CI went past its 30 minutes. ``make layout`` therefore runs
+``signoff extract`` on each block's configuration and passes the netlist
+through ``layout/merge.py``, which joins fingers of one width on the same
+gate, body, length and source and drain nets into one device. Widths,
+junction areas and perimeters add up, nf is the number of fingers, and
+every extracted wiring capacitance stays. The result goes to
+``build/merged/``, and signoff checks that it matches the schematic and
+holds Magic's capacitance before it simulates it. The dc bench at tt gives
+0.01461% FS on the joined netlists and 0.01458% FS on Magic's own.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +121,7 @@ simulates the extracted netlists of the five blocks.
      - 57.3 dB (ss_hot)
    * - ermhold_switches
      - 2439
-     - 472
+     - 487
      - Cs·ΔRon of S_in, 0.3 V to 1.35 V
      - ≤ 0.3 ns
      - 0.2935 ns (ss_cold)
@@ -157,6 +169,20 @@ on the schematic. The sweep is DC and only capacitance is extracted, but
 Magic extracts one device a finger, and at ss the kit's models give
 separate fingers slightly more resistance than one many-finger device. A
 schematic with only the pfet split into 19 instances gave 0.2906 ns.
+
+Two couplings cost the droop row about 800 uV before they were mended. In
+the hold phase OTA1 autozeros, and ``a`` and ``b`` swing back by up to
+1.1 V and 0.6 V differentially while ``c`` is the virtual ground of the hold
+loop, so any coupling that a differential swing on ``a`` or ``b`` leaves
+differential on ``c`` moves the held output. In the array each Ch top plate
+saw the other side's Cs top plate through 4.2 fF and its own side's through
+0.6 fF. The top-plate tracks now run between vss shields, which leaves
+every top-to-top coupling between 0.35 fF and 0.38 fF and the difference
+that matters under 0.01 fF. S_casc is crossed, so its own 1.9 fF between
+``b_p`` and ``c_n`` is differential. Two dummy copies of S_casc, gate on
+vss, now join ``b_p`` to ``c_p`` and ``b_n`` to ``c_n`` with the same
+coupling to within 0.01 fF. Droop at 125 C now reads 130 uV at worst
+(ss_cold's process and supply), against 67 uV on the schematic.
 
 The CMFB's common-mode error in its block bench rose from 0.023 mV to
 0.81 mV at tt (1.47 mV at ff_hot), most likely from the extra plate
