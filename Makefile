@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/runs
 
-.PHONY: all func check test layout picture signoff blocks ron sine clean
+.PHONY: all func check test layout picture plots signoff blocks ron sine clean
 
 all: func
 
@@ -40,6 +40,13 @@ build/merged/%.spice: build/gds/%.gds layout/merge.py
 # The picture of the core in the README, outside CI
 picture: layout
 	$(PYTHON_EXE) layout/plot.py build/gds doc/layout.png
+
+# Datasheet plots, outside CI: the runs behind them go to build/plots
+plots: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	signoff sim signoff/ermhold.toml func noise --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/plots/corners
+	signoff sim signoff/ermhold.toml settle stab --corner tt -j 2 --out build/plots/typical
+	$(PYTHON) -m ermhold.plots build/plots doc
 
 # Every configuration, whole; SIGNOFF OPEN passes, FAIL and ERROR stop
 signoff:

@@ -160,6 +160,13 @@ foreach level -0.8 0 0.8
       let loopgain = (tvv * ti - 1) / (tvv + ti + 2)
       let gain_db = db(loopgain)
       let phase_deg = 180 / pi * cph(loopgain)
+      if $loop = 1
+        if $level = 0
+          set wr_singlescale
+          set wr_vecnames
+          wrdata transfer_loop.dat gain_db phase_deg
+        end
+      end
       let fu = -1
       meas ac fu when gain_db=0 cross=last
       if fu > 0
