@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/runs
 
-.PHONY: all func check test layout picture signoff blocks ron sine clean
+.PHONY: all func check test layout picture signoff blocks ron sine seq seqwave flow clean
 
 all: func
 
@@ -72,6 +72,31 @@ ron:
 # Near-Nyquist sine through the whole circuit, outside CI: make sine CORNER=ss_cold
 sine: $(RUNS)/$(CORNER)/sine.log
 	cat $(RUNS)/$(CORNER)/sine/spec/sine/$(CORNER)/post.log
+
+# The sequencer as kit cells for the whole-circuit runs: the flow's own synthesis step, written
+# as SPICE in the kit cells' pin order with explicit vdd and vss
+SEQ := build/seq
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+
+seq: $(SEQ)/ermhold_seq.spice
+
+$(SEQ)/ermhold_seq.spice: rtl/ermhold_seq.sv flow/config.mk flow/constraint.sdc flow/spice.py
+	@rm -rf $(SEQ); mkdir -p $(SEQ)
+	@$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(SEQ)/orfs ERMHOLD_ROOT=$(CURDIR) synth > $(SEQ)/synth.log 2>&1 \
+	  || { tail -n 20 $(SEQ)/synth.log; echo "synthesis failed: $(SEQ)/synth.log"; exit 1; }
+	@yosys -q -p "read_liberty -lib $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
+	  read_verilog $(SEQ)/orfs/results/sky130hd/ermhold_seq/base/1_2_yosys.v; \
+	  hierarchy -check -top ermhold_seq; write_json $(SEQ)/ermhold_seq.json"
+	@$(PYTHON) flow/spice.py $(SEQ)/ermhold_seq.json $@ --kit $(HD)/spice/sky130_fd_sc_hd.spice
+
+# The kit-cell sequencer clocked in ngspice at one corner, outside CI: make seqwave CORNER=ss_hot
+seqwave: seq
+	signoff sim benches/seq.toml seq --corner $(CORNER)
+
+# Place and route of the sequencer with its figures; the flow bench runs the same script
+flow:
+	flow/flow.sh
 
 clean:
 	rm -rf build

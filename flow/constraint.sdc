@@ -5,9 +5,8 @@ set period 1000.0
 create_clock -name clk -period $period [get_ports clk]
 
 # Inputs and outputs
-# en and rst_n are asynchronous; the budget of 20% of the period bounds their recovery and
-# removal paths. run is read by the clock generator at the falling clk edge, so every output
-# is given half a period.
+# en and rst_n are asynchronous, and 20% of the period bounds their recovery and removal paths.
+# The clock generator latches run at the falling clk edge, so every output is given half a period.
 set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {en rst_n}]
 set_output_delay [expr {0.5 * $period}] -clock clk [get_ports {run init valid}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {en rst_n}]

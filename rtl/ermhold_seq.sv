@@ -1,11 +1,9 @@
-// Power-up sequencer of the Ermhold sample-and-hold.
-//
-// While en is low or rst_n is asserted every register is cleared, so run, init and valid are low
-// at once. When both are released, en passes a two-stage synchroniser whose second stage is run
-// itself, so run rises on the second rising clk edge, half a period away from the falling edge at
-// which the clock generator samples its enable. init then stays high for INIT_CYCLES cycles, and
-// valid rises on the rising edge VALID_CYCLES cycles after run, when a settled sample taken after
-// the restart is held.
+// ermhold_seq powers the sample-and-hold up and flags its held output as valid. While en is low
+// or rst_n is asserted every register is cleared, so run, init and valid drop at once. Once both
+// are released, en passes a two-stage synchroniser whose second stage is run itself, so run rises
+// on a rising clk edge, half a period from the falling edge at which the clock generator samples
+// its enable. init then stays high for INIT_CYCLES cycles, and valid rises on the rising edge
+// VALID_CYCLES cycles after run, when a settled sample taken after the restart is held.
 module ermhold_seq #(
     parameter int INIT_CYCLES = 3,
 
