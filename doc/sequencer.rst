@@ -1,0 +1,203 @@
+Sequencer
+=========
+
+ermhold_seq (``rtl/ermhold_seq.sv``) powers the sample-and-hold up and down
+and tells the ADC when the held output can be used. Its output ``run`` is
+meant to drive the ``en`` pins of ermhold_bias and ermhold_clkgen, ``init``
+precharges the CMFB while the loops start, and ``valid`` flags the held
+samples. It is clocked by the same 1 MHz ``clk`` as the clock generator, so a
+rising edge of clk starts phi1, in which a new held sample appears, and a
+falling edge starts phi2, the transfer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 1 MHz sampling clock, high in phi1
+   * - rst_n
+     - input
+     - reset, asserted low, asynchronous
+   * - en
+     - input
+     - enable of the sample-and-hold, asynchronous
+   * - run
+     - output
+     - powers the bias network and the clock generator
+   * - init
+     - output
+     - CMFB precharge, high for the first cycles after run rises
+   * - valid
+     - output
+     - the held output is a settled sample taken after the last start
+
+Operation
+---------
+
+The logic is one bank of flip-flops, all clocked on the rising edge of clk and
+all cleared asynchronously by the AND of ``rst_n`` and ``en``. When both are
+high, a constant 1 passes a two-stage synchroniser whose second stage is
+``run`` itself, so run rises on the second rising edge after the release.
+That edge is half a period away from the falling edge at which the clock
+generator latches its own enable, which then starts with a whole phi2. A
+counter of the cycles since run rose sets the other two outputs. We call the
+rising edge on which run rises R0 and count the rising edges after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Event
+   * - R0
+     - run and init rise
+   * - falling edge after R0
+     - the clock generator starts, with phi2
+   * - R1
+     - the first held value appears, still the sample taken before the power-down
+   * - R2
+     - the first sample taken after the start is held
+   * - R3
+     - init falls (INIT_CYCLES = 3)
+   * - R6
+     - valid rises (VALID_CYCLES = 6)
+
+When en falls or rst_n is asserted, run, init and valid all fall at once,
+without waiting for a clock edge, and the clock generator stops with run.
+
+The first value held after a start is not a new sample. Cs keeps its charge
+through a power-down, so the first transfer moves the sample taken before en
+fell. With en low for 3 us, that value is 4 us old. valid must therefore wait
+at least until R2, and in practice the count is set by the start-up of the
+analog blocks.
+
+Valid count
+-----------
+
+The startup row measures the time from the supply at 90% to the first held
+sample within 0.1% of full scale, with the clock running. Its slowest figure
+is 2.57 us at ss_hot on the extracted core, from ``signoff run
+signoff/ermhold.toml`` in the CI run of 2026-12-25 at 13:25 UTC (commit
+"Small-signal fixture keeps the top level's new wire loads; README for the
+drawn core"). VALID_CYCLES = 6 puts valid 6 us after run rises, a margin of
+3.4 us over that figure, and four held samples after the first new one.
+
+Note that the startup bench ties en to the supply, so its blocks start during
+the supply ramp. With the sequencer in place the blocks start from run on a
+settled supply, and the startup row of the whole circuit will show whether the
+margin holds from there.
+
+Verification
+------------
+
+The testbench ``rtl/tb_ermhold_seq.sv`` drives directed cases and 20,000
+random cycles of en and rst_n (fixed seed) and compares run, init and valid
+with its own reference model after every clock edge, after every input change
+and just before every rising edge. The model counts the rising edges since en
+and rst_n were last both high, and expects run from the second, init from the
+second to the fourth and valid from the eighth. The directed cases are a reset
+released with en high, a 3 us power-down, en falling during init and one cycle
+before valid, 20 ns and 250 ns low pulses of en, a reset pulse while valid, en
+rising during reset, and an en pulse that spans a single rising edge. Inputs
+change only away from the rising edge, because the synchroniser's metastable
+window is not modelled in RTL.
+
+The reset test ``rtl/tb_ermhold_seq_reset.sv`` starts with every input
+unknown, asserts rst_n with en unknown, high and low, and then runs and resets
+the sequencer again. Once rst_n is asserted it counts every unknown output,
+and every time run is not low during reset, at both clock edges and at every
+input change.
+
+``rtl/logic.sh`` runs both in Icarus Verilog and is the ``logic`` bench of
+``signoff/ermhold.toml``. The figures below come from ``signoff sim
+signoff/ermhold.toml logic --corner tt`` at commit dfa4706 ("Kit-cell SPICE
+netlist of the sequencer (make seq) and its ngspice bench; pending rows for
+the logic and flow removed").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - comparisons of the testbench
+     - 100,650
+   * - rising edges of valid seen
+     - 258
+   * - failures (logic_bench)
+     - 0
+   * - run high during reset
+     - 0
+   * - unknown outputs after reset (logic_reset)
+     - 0
+
+The planted fault ``tests/faults/count_from_armed.patch`` enables the counter
+from the synchroniser's first stage instead of run, so init falls and valid
+rises one cycle early. The logic bench then reports 4,081 failures.
+
+Layout flow
+-----------
+
+``flow/flow.sh`` takes the sequencer through the stock OpenROAD flow scripts
+on sky130hd, with its configuration in ``flow/config.mk`` and its constraints
+in ``flow/constraint.sdc``, and works in ``build/flow``. It is the ``flow``
+bench of ``signoff/ermhold.toml`` and takes about one minute. The flow times
+the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners of the kit
+together, repairs hold with a margin of 0.1 ns, and derates cells and nets by
+5% early and late. The inputs en and rst_n are given 20% of the period, and
+the outputs half a period into 50 fF, because the clock generator latches run
+at the falling edge. The die is 60 um square, so that the stock power grid has
+a strap on met4 and met5.
+
+The bench reads the worst slack from the flow's final report, times the
+routed database again at each corner on its own, and takes the worse of the
+two. Route violations are the last count of the detailed router and the
+markers in its report. The figures come from ``signoff sim
+signoff/ermhold.toml flow --corner tt`` at commit dfa4706.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - worst setup slack (ns)
+     - 497.66
+     - 499.13
+   * - worst hold slack (ns)
+     - 0.721
+     - 0.220
+   * - route violations
+     - 0
+     -
+
+The routed block holds 64 cells, of which 30 are taps, with 418 um² of
+standard cells. The flow's ``make lvs`` fails as installed and is not run.
+
+Kit-cell netlist
+----------------
+
+``make seq`` runs the synthesis step of the same flow and writes
+``build/seq/ermhold_seq.spice``, a subcircuit ``ermhold_seq clk rst_n en run
+init valid vdd vss`` of 25 sky130_fd_sc_hd cells (7 of them dfrtp_1) for the
+whole-circuit runs. ``flow/spice.py`` writes each instance with the pins in
+the order of the kit's own subcircuit and ties VPWR and VPB to vdd and VGND
+and VNB to vss. We don't use Yosys's ``write_spice`` for this, because it
+takes the pins in Liberty order and leaves the supplies out. The netlist has
+neither the input buffers nor the hold cells that the flow adds during place
+and route.
+
+The netlist names kit cells without including them. When a configuration
+lists ermhold_seq as a cell with this file as its schematic, signoff finds
+every sky130_fd_sc_hd subcircuit that it uses in the kit's netlists and adds
+it, so no ``.include`` and no ``[spice] include`` are needed.
+
+``benches/seq.sp`` clocks the netlist in ngspice through
+``benches/seq.toml`` (``make seqwave CORNER=...``, outside CI). The enable
+rises at 2 us and falls from 14 us to 16 us, and clk rises at 0.5 us and then
+every 1 us. At tt at commit dfa4706, run rises at 3.501 us, init falls at
+6.501 us, valid rises at 9.501 us, run and valid fall at 14.001 us, and run
+rises again at 17.501 us. Each output follows its clk edge by 0.7 ns. The
+ss_cold, ss_hot and ff_hot runs of the same bench differ from these by at
+most 1 ns.

@@ -99,8 +99,9 @@ come with the sequencer; until then en drives the blocks' enables directly.
 
 ## Use
 
-The project needs ngspice, Magic, Python 3 with NumPy and pytest, and `signoff`, the
-project's sign-off command, on the PATH. signoff supplies the SKY130 models from `$PDK_ROOT`,
+The project needs ngspice, Magic, Python 3 with NumPy and pytest, Icarus Verilog, Yosys,
+OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, and `signoff`, the project's
+sign-off command, on the PATH. signoff supplies the SKY130 models from `$PDK_ROOT`,
 and Magic draws the core with the kit's device generators from the same place.
 
 ```
@@ -111,6 +112,9 @@ make picture            # doc/layout.png from the GDS (needs klayout's Python mo
 make ron                # S_in and S_fb on-resistance at ss_cold, and Cs·ΔRon of S_in
 make sine CORNER=tt     # 64 held samples of a 484 kHz sine: SFDR, third harmonic, worst error
 make blocks CORNER=tt   # block benches (bias, cmfb, clkgen, leak, ron, lag) at one corner
+make seq                # the sequencer as kit cells, build/seq/ermhold_seq.spice
+make seqwave CORNER=tt  # that netlist clocked in ngspice: run, init and valid after en rises
+make flow               # the sequencer through the OpenROAD flow, with its slack and route violations
 ```
 
 `make ron` sweeps the on-resistance of S_in and S_fb over 0.3 V to 1.35 V at ss_cold
@@ -127,7 +131,9 @@ part of CI, and their last results are recorded in Signal switches.
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
 | `ermhold/noise.py` | the three-term noise estimate from the noise bench's spectra |
 | `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
+| `rtl/` | the sequencer `ermhold_seq.sv`, its testbench and reset test, and `logic.sh`, which runs both in Icarus |
+| `flow/` | the sequencer's flow configuration and constraints, `flow.sh` with its figures, and `spice.py`, which writes the kit-cell netlist |
 | `layout/` | `core.tcl`, the layout script, and one file a drawn block; `merge.py` joins the extracted fingers; `plot.py` draws the picture of the core |
 | `signoff/` | the configuration, one configuration a drawn block, the locked limits and the pending list |
-| `doc/` | design review table, failure notes, records of the bias, switch and noise benches and of the corner crossings, benchmark |
-| `tests/` | tests of the measurement code, the small-signal fixture and the finger merge; `faults/` holds the planted faults |
+| `doc/` | design review table, failure notes, records of the bias, switch and noise benches and of the corner crossings, benchmark, the sequencer |
+| `tests/` | tests of the measurement code, the small-signal fixture, the finger merge and the kit-cell netlist writer; `faults/` holds the planted faults |
