@@ -57,7 +57,7 @@ signoff:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: test layout signoff
+check: test layout seq signoff
 
 # Block benches at one corner, outside CI: make blocks CORNER=ss_cold
 # benches/blocks.toml gives them signoff's corner setup (process, passives, supply, temperature and

@@ -7,7 +7,8 @@ vvdd vdd 0 {vdd}
 ven en 0 {vdd}
 
 * Clock
-* Five normal periods of warm-up, then two sampling phases of 1 us that hold -0.8 V and +0.8 V.
+* Five normal periods of warm-up, so valid rises at 5.5 us, then two sampling phases of 1 us
+* that hold -0.8 V and +0.8 V.
 vclk clk_src 0 pwl(0 0
 + 0.5u 0 0.501u {vdd} 1.0u {vdd} 1.001u 0
 + 1.5u 0 1.501u {vdd} 2.0u {vdd} 2.001u 0
@@ -25,13 +26,13 @@ binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
 .option interp
 .control
-save v(outp) v(outn) v(xdut.phi1) v(vdd)
+save v(outp) v(outn) v(xdut.phi1) v(vdd) v(valid)
 tran 1n 8.05u
 let outd = v(outp) - v(outn)
 let phi1 = v(xdut.phi1)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata held.dat outd phi1 supply
+wrdata held.dat outd phi1 supply valid
 .endc
 .end

@@ -24,6 +24,10 @@ iibias vdd ibias 10u
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 rclk clk_src clk 100
+vrst_unit rst_unit 0 pwl(0 0 0.1u 0 0.101u 1)
+brst rst_src 0 v = v(vdd) * v(rst_unit)
+rrst rst_src rst_n 100
+cvalid valid 0 2f
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
@@ -35,9 +39,10 @@ vdiff diff 0 dc 0 ac 0
 binp inp_src 0 v = v(vdd)/2 + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
-* Bias and clocks
-xbias ibias en vbp vbpc vbn vbnc vbn1 vbnc1 vcm1 vbcm1 vbcm2 vdd 0 ermhold_bias
-xclk clk en phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_clkgen
+* Sequencer, bias and clocks
+xseq clk rst_n en run init valid vdd 0 ermhold_seq
+xbias ibias run vbp vbpc vbn vbnc vbn1 vbnc1 vcm1 vbcm1 vbcm2 vdd 0 ermhold_bias
+xclk clk run phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_clkgen
 
 * Signal path, cut at S_fb (fb), at S_az and S_casc (bz) and at Ch (h)
 xsw inp inn x_p x_n a_p a_n bz_p bz_n c_p c_n fb_p fb_n
@@ -47,8 +52,8 @@ xota1 a_p a_n b_p b_n cmfb1_in vbp vbpc vbn1 vbnc1 vdd 0 ermhold_ota1
 xota2 c_p c_n outp outn cmfb2_in vbp vbpc vbn vbnc vdd 0 ermhold_ota2
 
 * Common-mode feedback, cut at each OTA's cmfb pin
-xcmfb1 b_p b_n vcm1 vbcm1 cmfb1 phi1 phi1b phi2 phi2b 0 vdd 0 ermhold_cmfb
-xcmfb2 outp outn vcm vbcm2 cmfb2 phi1 phi1b phi2 phi2b 0 vdd 0 ermhold_cmfb
+xcmfb1 b_p b_n vcm1 vbcm1 cmfb1 phi1 phi1b phi2 phi2b init vdd 0 ermhold_cmfb
+xcmfb2 outp outn vcm vbcm2 cmfb2 phi1 phi1b phi2 phi2b init vdd 0 ermhold_cmfb
 
 * Probes
 vinj_t_p fb_p outp dc 0 ac 0
@@ -102,6 +107,14 @@ ltie_run xclk.run tie_run 1e9
 vtie_run tie_run tie_run_r dc 0
 rtie_run tie_run_r vdd 1e12
 
+* The sequencer's registers hold their state by feedback too: .op gets run high and init low
+ltie_seqrun run tie_seqrun 1e9
+vtie_seqrun tie_seqrun tie_seqrun_r dc 0
+rtie_seqrun tie_seqrun_r vdd 1e12
+ltie_seqinit init tie_seqinit 1e9
+vtie_seqinit tie_seqinit tie_seqinit_r dc 0
+rtie_seqinit tie_seqinit_r 0 1e12
+
 * Estimated wire loads, as in the top level
 cw_xp x_p 0 10f
 cw_xn x_n 0 10f
@@ -135,6 +148,9 @@ cw_vbcm2 vbcm2 0 15f
 cw_vcm vcm 0 15f
 cw_cmfb1 cmfb1 0 10f
 cw_cmfb2 cmfb2 0 10f
+cw_run run 0 15f
+cw_init init 0 15f
+cw_valid valid 0 5f
 
 * Noise references: the voltage across Cs and across Ch, one Cs built as in the array, and
 * the die temperature

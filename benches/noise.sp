@@ -11,22 +11,22 @@ let op_check_mv = 0
 * Transient with the ties open, clock running, input at 0 V
 alter vdiff dc = 0
 alter @vclk[dc] = 0
-foreach tie csp csn chp chn c1p c1n c2p c2n master run
+foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
   alter rtie_{$tie} = 1e12
   alter vtie_{$tie} dc = 0
 end
 save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
-tran 1n 4.96u 0 1n
+tran 1n 5.96u 0 1n
 set tranplot = $curplot
 delete all
 
-* Phase 2 (transfer) ends at 4.45 us, phase 1 (hold) at 4.95 us
+* Phase 2 (transfer) ends at 5.45 us, phase 1 (hold) at 5.95 us
 foreach phase 2 1
   setplot $tranplot
   if $phase = 2
-    let tend = 4.45u
+    let tend = 5.45u
   else
-    let tend = 4.95u
+    let tend = 5.95u
   end
   meas tran ap find v(a_p) at=tend
   meas tran an find v(a_n) at=tend
@@ -50,7 +50,7 @@ foreach phase 2 1
   alter vtie_c1n dc = m1 - bn
   alter vtie_c2p dc = m2 - op
   alter vtie_c2n dc = m2 - on
-  foreach tie csp csn chp chn c1p c1n c2p c2n master run
+  foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
     alter rtie_{$tie} = 1
   end
   if $phase = 2

@@ -12,14 +12,14 @@ binn inn_src 0 v = v(vdd)/2
 
 .option interp
 .control
-save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd)
-tran 1n 6.02u
+save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd) v(valid)
+tran 1n 7.02u
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
 let phi1 = v(xdut.phi1)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata held.dat outd ind phi1 supply
+wrdata held.dat outd ind phi1 supply valid
 .endc
 .end

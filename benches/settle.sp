@@ -7,29 +7,33 @@ vvdd vdd 0 {vdd}
 ven en 0 {vdd}
 
 * Clock
-* Two normal periods, then two with a 1 us transfer phase. The output at the
-* end of each long phase is the final value that its settling is judged by.
+* Normal periods until valid rises at 5.5 us, then two with a 1 us transfer phase. The
+* output at the end of each long phase is the final value that its settling is judged by.
 vclk clk_src 0 pwl(0 0
 + 0.5u 0 0.501u {vdd} 1.0u {vdd} 1.001u 0
 + 1.5u 0 1.501u {vdd} 2.0u {vdd} 2.001u 0
 + 2.5u 0 2.501u {vdd} 3.0u {vdd} 3.001u 0
-+ 4.0u 0 4.001u {vdd} 4.5u {vdd} 4.501u 0
-+ 5.5u 0 5.501u {vdd})
++ 3.5u 0 3.501u {vdd} 4.0u {vdd} 4.001u 0
++ 4.5u 0 4.501u {vdd} 5.0u {vdd} 5.001u 0
++ 5.5u 0 5.501u {vdd} 6.0u {vdd} 6.001u 0
++ 7.0u 0 7.001u {vdd} 7.5u {vdd} 7.501u 0
++ 8.5u 0 8.501u {vdd})
 
 * Input alternating between +0.8 V and -0.8 V, stepped 10 ns after clk falls
-vdiff diff 0 pwl(0 0.8 1.010u 0.8 1.015u -0.8 2.010u -0.8 2.015u 0.8 3.010u 0.8 3.015u -0.8)
+vdiff diff 0 pwl(0 0.8 1.010u 0.8 1.015u -0.8 2.010u -0.8 2.015u 0.8 3.010u 0.8 3.015u -0.8
++ 4.010u -0.8 4.015u 0.8 5.010u 0.8 5.015u -0.8 6.010u -0.8 6.015u 0.8)
 binp inp_src 0 v = v(vdd)/2 + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
 .option interp
 .control
-save v(outp) v(outn) v(xdut.phi2) v(vdd)
-tran 0.5n 5.6u
+save v(outp) v(outn) v(xdut.phi2) v(vdd) v(valid)
+tran 0.5n 8.6u
 let outd = v(outp) - v(outn)
 let phi2 = v(xdut.phi2)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata held.dat outd phi2 supply
+wrdata held.dat outd phi2 supply valid
 .endc
 .end

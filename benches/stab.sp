@@ -15,22 +15,22 @@ foreach level -0.8 0 0.8
   * Transient with the ties open, clock running, input held at the level
   alter vdiff dc = $level
   alter @vclk[dc] = 0
-  foreach tie csp csn chp chn c1p c1n c2p c2n master run
+  foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
     alter rtie_{$tie} = 1e12
     alter vtie_{$tie} dc = 0
   end
   save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
-  tran 1n 4.96u 0 1n
+  tran 1n 5.96u 0 1n
   set tranplot = $curplot
   delete all
 
-  * Phase 2 (transfer) ends at 4.45 us, phase 1 (hold) at 4.95 us
+  * Phase 2 (transfer) ends at 5.45 us, phase 1 (hold) at 5.95 us
   foreach phase 2 1
     setplot $tranplot
     if $phase = 2
-      let tend = 4.45u
+      let tend = 5.45u
     else
-      let tend = 4.95u
+      let tend = 5.95u
     end
     meas tran ap find v(a_p) at=tend
     meas tran an find v(a_n) at=tend
@@ -54,7 +54,7 @@ foreach level -0.8 0 0.8
     alter vtie_c1n dc = m1 - bn
     alter vtie_c2p dc = m2 - op
     alter vtie_c2n dc = m2 - on
-    foreach tie csp csn chp chn c1p c1n c2p c2n master run
+    foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
       alter rtie_{$tie} = 1
     end
     if $phase = 2

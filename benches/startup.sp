@@ -1,13 +1,16 @@
-* Ermhold startup: supply ramp of 10 us with the clock running
+* Ermhold startup: supply ramp of 10 us with the clock running, then a power-down by en
 .include ../spice/ermhold.spice
 .include fixture.spice
 .param vdd=1.8
 
-* Supply, enable and clock rise together
+* Supply and clock rise together; rst_n is released 1 us after the ramp, as a power-on
+* reset would, and en is low from 20.2 us to 23.2 us.
+.param rst_release=11u
 vvdd vdd 0 pwl(0 0 10u {vdd})
-ben en 0 v = v(vdd)
 vunit clk_unit 0 pulse(0 1 0.5u 1n 1n 499n 1u)
 bclk clk_src 0 v = v(vdd) * v(clk_unit)
+ven_unit en_unit 0 pwl(0 1 20.2u 1 20.201u 0 23.2u 0 23.201u 1)
+ben en 0 v = v(vdd) * v(en_unit)
 
 * Input alternating between +0.8 V and -0.8 V from the start
 vdiff diff 0 pulse(0.8 -0.8 1.010u 5n 5n 995n 2u)
@@ -16,14 +19,14 @@ binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
 .option interp
 .control
-save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd)
-tran 1n 30.02u
+save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd) v(valid) v(en)
+tran 1n 32.02u
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
 let phi1 = v(xdut.phi1)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata held.dat outd ind phi1 supply
+wrdata held.dat outd ind phi1 supply valid en
 .endc
 .end

@@ -2,10 +2,11 @@ Sequencer
 =========
 
 ermhold_seq (``rtl/ermhold_seq.sv``) powers the sample-and-hold up and down
-and tells the ADC when the held output can be used. Its output ``run`` is
-meant to drive the ``en`` pins of ermhold_bias and ermhold_clkgen, ``init``
-precharges the CMFB while the loops start, and ``valid`` flags the held
-samples. It is clocked by the same 1 MHz ``clk`` as the clock generator, so a
+and tells the ADC when the held output can be used. Its output ``run``
+drives the ``en`` pins of ermhold_bias and ermhold_clkgen, ``init``
+precharges both CMFBs while the loops start, and ``valid`` flags the held
+samples. In every whole-circuit run it is simulated as the kit-cell netlist
+that ``make seq`` synthesises from the RTL. It is clocked by the same 1 MHz ``clk`` as the clock generator, so a
 rising edge of clk starts phi1, in which a new held sample appears, and a
 falling edge starts phi2, the transfer.
 
@@ -56,13 +57,12 @@ rising edge on which run rises R0 and count the rising edges after it:
    * - falling edge after R0
      - the clock generator starts, with phi2
    * - R1
-     - the first held value appears, still the sample taken before the power-down
+     - init falls (INIT_CYCLES = 1); the first held value appears, still the
+       sample taken before the power-down
    * - R2
      - the first sample taken after the start is held
-   * - R3
-     - init falls (INIT_CYCLES = 3)
-   * - R6
-     - valid rises (VALID_CYCLES = 6)
+   * - R4
+     - valid rises (VALID_CYCLES = 4)
 
 When en falls or rst_n is asserted, run, init and valid all fall at once,
 without waiting for a clock edge, and the clock generator stops with run.
@@ -76,18 +76,19 @@ analog blocks.
 Valid count
 -----------
 
-The startup row measures the time from the supply at 90% to the first held
-sample within 0.1% of full scale, with the clock running. Its slowest figure
-is 2.57 us at ss_hot on the extracted core, from ``signoff run
-signoff/ermhold.toml`` in the CI run of 2026-12-25 at 13:25 UTC (commit
-"Small-signal fixture keeps the top level's new wire loads; README for the
-drawn core"). VALID_CYCLES = 6 puts valid 6 us after run rises, a margin of
-3.4 us over that figure, and four held samples after the first new one.
+The count comes from the start-up of the whole circuit with the sequencer in
+it. func at tt, ss_cold, ss_hot and ff_hot, with the kit-cell sequencer and the
+extracted core, holds its first sample within 0.1% of full scale at R3 at tt
+and ss_hot, and at R2 at ss_cold and ff_hot. The samples held at R2 read
+4.4 mV (tt) and 3.7 mV (ss_hot) off, against 1.6 mV. VALID_CYCLES = 4 puts
+valid one whole sample later than the slowest of them. The startup bench
+checks the count at each corner: it fails if any sample flagged valid is off
+by more than 0.1%, after the supply ramp and after a 3 us power-down by en.
 
-Note that the startup bench ties en to the supply, so its blocks start during
-the supply ramp. With the sequencer in place the blocks start from run on a
-settled supply, and the startup row of the whole circuit will show whether the
-margin holds from there.
+A longer precharge costs start-up. With INIT_CYCLES = 3 the CMFB controls
+stayed at the bias level for two cycles after the clock generator started,
+and the sample held at R4 at tt read 2.8 mV off. One cycle covers the time
+from run to the first phi1.
 
 Verification
 ------------
@@ -96,8 +97,8 @@ The testbench ``rtl/tb_ermhold_seq.sv`` drives directed cases and 20,000
 random cycles of en and rst_n (fixed seed) and compares run, init and valid
 with its own reference model after every clock edge, after every input change
 and just before every rising edge. The model counts the rising edges since en
-and rst_n were last both high, and expects run from the second, init from the
-second to the fourth and valid from the eighth. The directed cases are a reset
+and rst_n were last both high, and expects run from the second, init on the
+second alone and valid from the sixth. The directed cases are a reset
 released with en high, a 3 us power-down, en falling during init and one cycle
 before valid, 20 ns and 250 ns low pulses of en, a reset pulse while valid, en
 rising during reset, and an en pulse that spans a single rising edge. Inputs
@@ -112,9 +113,9 @@ input change.
 
 ``rtl/logic.sh`` runs both in Icarus Verilog and is the ``logic`` bench of
 ``signoff/ermhold.toml``. The figures below come from ``signoff sim
-signoff/ermhold.toml logic --corner tt`` at commit dfa4706 ("Kit-cell SPICE
-netlist of the sequencer (make seq) and its ngspice bench; pending rows for
-the logic and flow removed").
+signoff/ermhold.toml logic --corner tt`` with INIT_CYCLES = 1 and
+VALID_CYCLES = 4, in the working tree before commit "Sequencer in every
+whole-circuit run; warm-up counted from valid".
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +123,9 @@ the logic and flow removed").
    * - Figure
      - Value
    * - comparisons of the testbench
-     - 100,650
+     - 100,640
    * - rising edges of valid seen
-     - 258
+     - 379
    * - failures (logic_bench)
      - 0
    * - run high during reset

@@ -12,6 +12,7 @@ FULL_SCALE = 1.6          # V, differential
 FIRST_DECISION = 40e-9    # s after phi1 rises, when the ADC takes its first bit
 SETTLE_TOLERANCE = 0.0005 * FULL_SCALE
 HOLD_TIME = 500e-9        # s of hold judged by the droop row
+STARTUP_LIMIT = 20e-6     # s from the supply at 90% to the first rise of valid
 
 
 class MeasureError(Exception):
@@ -93,19 +94,45 @@ def held_samples(time, output, source, clock, supply):
     return samples
 
 
+def supply_up(time, supply):
+    """When the supply first reaches 90% of its final value."""
+    risen = np.nonzero(supply >= 0.9 * supply[-1])[0]
+    if not len(risen):
+        raise MeasureError("the supply never reaches 90% of its final value")
+    return time[risen[0]]
+
+
+def valid_rises(time, valid, supply, limit=STARTUP_LIMIT):
+    """Rising edges of valid; the first must come within the start-up limit of the supply."""
+    rises = crossings(time, valid, supply / 2, True)
+    up = supply_up(time, supply)
+    if not len(rises):
+        raise MeasureError("valid never rises")
+    if rises[0] - up > limit:
+        raise MeasureError(f"valid first rises {(rises[0] - up) * 1e6:.2f} us after the supply, "
+                           f"later than the start-up limit of {limit * 1e6:.0f} us")
+    return rises
+
+
+def flagged(samples, time, valid, supply):
+    """The samples that valid marks: high at the first decision."""
+    return [sample for sample in samples if at(time, valid, sample.start) > at(time, supply, sample.start) / 2]
+
+
 def error_pct(samples):
     if not samples:
         raise MeasureError("no held sample to judge")
     return max(abs(sample.worst) for sample in samples) / FULL_SCALE * 100
 
 
-def settling_times(time, output, clock, supply, tolerance=SETTLE_TOLERANCE):
-    """Settling time of every transfer phase at least twice as long as the shortest."""
+def settling_times(time, output, clock, supply, tolerance=SETTLE_TOLERANCE, judged=lambda rise: True):
+    """Settling time of every transfer phase at least twice as long as the shortest,
+    among those that `judged` accepts by their start."""
     intervals = phases(time, clock, supply)
     if not intervals:
         raise MeasureError("no complete transfer phase")
     shortest = min(fall - rise for rise, fall in intervals)
-    long = [interval for interval in intervals if interval[1] - interval[0] >= 1.8 * shortest]
+    long = [interval for interval in intervals if interval[1] - interval[0] >= 1.8 * shortest and judged(interval[0])]
     if not long:
         raise MeasureError("no transfer phase twice as long as the others, so there is no final value")
     found = []
@@ -117,10 +144,13 @@ def settling_times(time, output, clock, supply, tolerance=SETTLE_TOLERANCE):
     return found
 
 
-def droops(time, output, clock, supply, hold=HOLD_TIME):
-    """Change of the output over `hold` from the first decision, in every hold phase long enough."""
+def droops(time, output, clock, supply, hold=HOLD_TIME, judged=lambda rise: True):
+    """Change of the output over `hold` from the first decision, in every hold phase long enough
+    that `judged` accepts by its start."""
     found = []
     for rise, fall in phases(time, clock, supply):
+        if not judged(rise):
+            continue
         start = rise + FIRST_DECISION
         if start + hold <= fall:
             found.append(abs(at(time, output, start + hold) - at(time, output, start)))
@@ -132,11 +162,7 @@ def droops(time, output, clock, supply, hold=HOLD_TIME):
 def startup_time(time, supply, samples, limit=0.001 * FULL_SCALE):
     """From the supply at 90% of its final value to the first held sample that is,
     with every sample after it, within the limit."""
-    target = supply[-1]
-    risen = np.nonzero(supply >= 0.9 * target)[0]
-    if not len(risen):
-        raise MeasureError("the supply never reaches 90% of its final value")
-    t90 = time[risen[0]]
+    t90 = supply_up(time, supply)
     good = [abs(sample.worst) <= limit for sample in samples]
     if not good or not good[-1]:
         raise MeasureError("the last held sample is not within 0.1% of full scale, so the circuit never started")
@@ -146,40 +172,58 @@ def startup_time(time, supply, samples, limit=0.001 * FULL_SCALE):
     return samples[first].start - t90
 
 
-def print_samples(samples, skip):
+def print_samples(samples, judged):
     print("  sample   input V    error mV (worst)   error mV (mean)")
     for number, sample in enumerate(samples):
-        mark = " warm-up" if number < skip else ""
+        mark = "" if sample in judged else " not valid"
         print(f"  {number:6d}  {sample.expected:+8.4f}  {sample.worst * 1e3:+12.4f}   {sample.mean * 1e3:+12.4f}{mark}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("figure", choices=["held", "dc", "offset", "settle", "droop", "startup"])
-    parser.add_argument("--skip", type=int, default=0, help="held samples of warm-up, not judged")
     parser.add_argument("--file", default=None, help="waveform file (default: held.dat in $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
     path = options.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "held.dat"
     try:
         data = read(path)
-        time, supply = data["time"], data["supply"]
+        time, supply, valid = data["time"], data["supply"], data["valid"]
+        valid_rises(time, valid, supply)
+
+        def judged(moment):
+            return at(time, valid, moment + FIRST_DECISION) > at(time, supply, moment) / 2
+
         if options.figure == "settle":
-            times = settling_times(time, data["outd"], data["phi2"], supply)
+            times = settling_times(time, data["outd"], data["phi2"], supply, judged=judged)
             print(f"time_ns = {max(times) * 1e9:.2f}")
             return 0
         if options.figure == "droop":
-            print(f"droop_uv = {max(droops(time, data['outd'], data['phi1'], supply)) * 1e6:.3f}")
+            print(f"droop_uv = {max(droops(time, data['outd'], data['phi1'], supply, judged=judged)) * 1e6:.3f}")
             return 0
         samples = held_samples(time, data["outd"], data["ind"], data["phi1"], supply)
-        print_samples(samples, options.skip)
+        judged = flagged(samples, time, valid, supply)
+        print_samples(samples, judged)
         if options.figure == "startup":
-            print(f"time_us = {startup_time(time, supply, samples) * 1e6:.3f}")
+            enable = data["en"]
+            falls = crossings(time, enable, supply / 2, False)
+            for rise in crossings(time, enable, supply / 2, True):
+                after = crossings(time, valid, supply / 2, True)
+                after = after[after > rise]
+                if not len(after) or after[0] - rise > STARTUP_LIMIT:
+                    raise MeasureError(f"valid does not rise within {STARTUP_LIMIT * 1e6:.0f} us of en rising "
+                                       f"at {rise * 1e6:.3f} us")
+            before = [sample for sample in samples if not len(falls) or sample.end < falls[0]]
+            wrong = [sample for sample in judged if abs(sample.worst) > 0.001 * FULL_SCALE]
+            if wrong:
+                raise MeasureError(f"{len(wrong)} samples flagged valid are off by more than 0.1% of full scale, "
+                                   f"the first held from {wrong[0].start * 1e6:.3f} us")
+            print(f"valid_samples = {len(judged)}")
+            print(f"time_us = {startup_time(time, supply, before) * 1e6:.3f}")
             return 0
-        judged = samples[options.skip:]
         if options.figure == "dc":
             # only samples whose input equals the one before, so no step is in them
-            judged = [now for before, now in zip(samples[options.skip:], samples[options.skip + 1:])
-                      if abs(now.expected - before.expected) < 1e-6]
+            judged = [now for before, now in zip(samples, samples[1:])
+                      if now in judged and abs(now.expected - before.expected) < 1e-6]
         if options.figure == "offset":
             if not judged:
                 raise MeasureError("no held sample to judge")

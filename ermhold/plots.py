@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from ermhold.measure import FULL_SCALE, SETTLE_TOLERANCE, held_samples, phases, read  # noqa: E402
+from ermhold.measure import FULL_SCALE, SETTLE_TOLERANCE, flagged, held_samples, phases, read  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 NETLIST = "extracted core (drawn blocks from Magic, bias and clocks schematic)"
@@ -49,7 +49,8 @@ def held_error(runs, out, source):
     figure, axes = plt.subplots(figsize=(6.4, 4))
     for corner in CORNERS:
         data = read(run_file(runs, "func", corner, "held.dat"))
-        samples = held_samples(data["time"], data["outd"], data["ind"], data["phi1"], data["supply"])[3:]
+        samples = held_samples(data["time"], data["outd"], data["ind"], data["phi1"], data["supply"])
+        samples = flagged(samples, data["time"], data["valid"], data["supply"])
         levels = [sample.expected for sample in samples]
         errors = [sample.worst / FULL_SCALE * 100 for sample in samples]
         axes.plot(levels, errors, "o", label=corner)

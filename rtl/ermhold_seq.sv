@@ -5,11 +5,14 @@
 // its enable. init then stays high for INIT_CYCLES cycles, and valid rises on the rising edge
 // VALID_CYCLES cycles after run, when a settled sample taken after the restart is held.
 module ermhold_seq #(
-    parameter int INIT_CYCLES = 3,
+    // One cycle of CMFB precharge, from run rising to the first phi1. Longer holds the CMFB
+    // controls at the bias level after the clock generator starts, and start-up grows with it.
+    parameter int INIT_CYCLES = 1,
 
-    // The slowest start-up measured (startup row, ss_hot) is 2.57 us to the first held sample
-    // within 0.1%. Six cycles give 6 us after run rises, a margin of 3.4 us (2.3 times).
-    parameter int VALID_CYCLES = 6
+    // The first held sample within 0.1% of full scale comes at most 3 cycles after run at every
+    // corner (func at tt, ss_cold, ss_hot and ff_hot with the kit-cell sequencer), so valid at 4
+    // cycles leaves one whole sample of margin.
+    parameter int VALID_CYCLES = 4
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -9,8 +9,8 @@ module tb_ermhold_seq;
 
     // Reference model: rising edges counted since en and rst_n were last both high
     localparam int RUN_EDGES = 2;
-    localparam int INIT_EDGES = 3;
-    localparam int VALID_EDGES = 6;
+    localparam int INIT_EDGES = 1;
+    localparam int VALID_EDGES = 4;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;

@@ -7,12 +7,13 @@
 .include ermhold_ota2.spice
 .include ermhold_cmfb.spice
 
-.subckt ermhold inp inn outp outn vcm ibias clk en vdd vss
+.subckt ermhold inp inn outp outn vcm ibias clk en rst_n valid vdd vss
 
-* Bias and clocks
-* The sequencer's run output will drive these two en pins; until then the pin en does.
-xbias ibias en vbp vbpc vbn vbnc vbn1 vbnc1 vcm1 vbcm1 vbcm2 vdd vss ermhold_bias
-xclk clk en phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss ermhold_clkgen
+* Sequencer, bias and clocks
+* ermhold_seq is the kit-cell netlist that make seq synthesises from rtl/ermhold_seq.sv.
+xseq clk rst_n en run init valid vdd vss ermhold_seq
+xbias ibias run vbp vbpc vbn vbnc vbn1 vbnc1 vcm1 vbcm1 vbcm2 vdd vss ermhold_bias
+xclk clk run phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss ermhold_clkgen
 
 * Signal path
 xsw inp inn x_p x_n a_p a_n b_p b_n c_p c_n outp outn
@@ -21,10 +22,9 @@ xcaps a_p x_p a_n x_n c_n outp c_p outn vss ermhold_caps
 xota1 a_p a_n b_p b_n cmfb1 vbp vbpc vbn1 vbnc1 vdd vss ermhold_ota1
 xota2 c_p c_n outp outn cmfb2 vbp vbpc vbn vbnc vdd vss ermhold_ota2
 
-* Common-mode feedback
-* init stays low until the sequencer exists, so both loops start by themselves.
-xcmfb1 b_p b_n vcm1 vbcm1 cmfb1 phi1 phi1b phi2 phi2b vss vdd vss ermhold_cmfb
-xcmfb2 outp outn vcm vbcm2 cmfb2 phi1 phi1b phi2 phi2b vss vdd vss ermhold_cmfb
+* Common-mode feedback, precharged by init after each enable
+xcmfb1 b_p b_n vcm1 vbcm1 cmfb1 phi1 phi1b phi2 phi2b init vdd vss ermhold_cmfb
+xcmfb2 outp outn vcm vbcm2 cmfb2 phi1 phi1b phi2 phi2b init vdd vss ermhold_cmfb
 
 * Estimated wire loads
 * Nets between blocks only: each drawn block's own wiring, MIM plates and S_in's gate straps
@@ -65,4 +65,8 @@ cw_vbcm2 vbcm2 vss 15f
 cw_vcm vcm vss 15f
 cw_cmfb1 cmfb1 vss 10f
 cw_cmfb2 cmfb2 vss 10f
+* Sequencer outputs to the bias network, the clock generator and both CMFBs
+cw_run run vss 15f
+cw_init init vss 15f
+cw_valid valid vss 5f
 .ends ermhold

@@ -33,6 +33,10 @@ def held_record(levels, errors, spike=None):
     return time, output, source, phi1, np.full_like(time, VDD)
 
 
+def valid_from(time, moment):
+    return np.where(time >= moment, VDD, 0.0)
+
+
 def write(path, columns):
     names = list(columns)
     rows = np.array([columns[name] for name in names]).T
@@ -108,14 +112,62 @@ def test_startup_that_never_settles_fails():
 
 def test_command_prints_error(tmp_path, capsys):
     time, output, source, phi1, supply = held_record([0.0, 0.8, -0.8, 0.8], [0.0, 0.16e-3, -0.32e-3])
-    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply})
-    assert measure.main(["held", "--skip", "1", "--file", str(tmp_path / "held.dat")]) == 0
+    valid = valid_from(time, 2.4e-6)
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                  "valid": valid})
+    assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 0
     assert "error_pct = 0.02000" in capsys.readouterr().out
+
+
+def test_samples_before_valid_are_not_judged(tmp_path, capsys):
+    # the 5 mV sample is held from 1.54 us, before valid rises at 2.4 us
+    time, output, source, phi1, supply = held_record([0.0, 0.8, -0.8, 0.8], [5e-3, 0.16e-3, -0.32e-3])
+    for moment, expected in [(2.4e-6, "error_pct = 0.02000"), (1.4e-6, "error_pct = 0.31250")]:
+        write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                      "valid": valid_from(time, moment)})
+        assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 0
+        assert expected in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("moment", [None, 21e-6])
+def test_valid_missing_or_late_fails(tmp_path, moment):
+    time, output, source, phi1, supply = held_record([0.8] * 24, [0.0] * 23)
+    valid = np.zeros_like(time) if moment is None else valid_from(time, moment)
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                  "valid": valid})
+    assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 1
+
+
+def test_startup_fails_on_a_bad_sample_flagged_valid(tmp_path):
+    # after a power-down the first held value is stale; valid must still be low there
+    levels = [0.8, -0.8] * 5
+    errors = [0.0] * 6 + [40e-3, 0.0, 0.0]
+    time, output, source, phi1, supply = held_record(levels, errors)
+    valid = valid_from(time, 2.4e-6) * ((time < 6.3e-6) | (time > 8.3e-6))
+    enable = np.where((time > 6.3e-6) & (time < 8.2e-6), 0.0, VDD)
+    columns = {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply, "valid": valid,
+               "en": enable}
+    write(tmp_path / "held.dat", columns)
+    assert measure.main(["startup", "--file", str(tmp_path / "held.dat")]) == 0
+    columns["valid"] = valid_from(time, 2.4e-6)
+    write(tmp_path / "held.dat", columns)
+    assert measure.main(["startup", "--file", str(tmp_path / "held.dat")]) == 1
+
+
+def test_startup_fails_when_valid_stays_low_after_enable(tmp_path):
+    levels = [0.8, -0.8] * 20
+    time, output, source, phi1, supply = held_record(levels, [0.0] * 39)
+    enable = np.where((time > 6.3e-6) & (time < 8.2e-6), 0.0, VDD)
+    valid = valid_from(time, 2.4e-6) * (time < 6.3e-6)
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                  "valid": valid, "en": enable})
+    assert measure.main(["startup", "--file", str(tmp_path / "held.dat")]) == 1
 
 
 def test_offset_is_signed_mean(tmp_path, capsys):
     time, output, source, phi1, supply = held_record([0.0] * 4, [-0.7e-3] * 3)
-    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply})
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                  "valid": valid_from(time, 0.1e-6)})
     assert measure.main(["offset", "--file", str(tmp_path / "held.dat")]) == 0
     assert "offset_mv = -0.7000" in capsys.readouterr().out
 
@@ -123,7 +175,8 @@ def test_offset_is_signed_mean(tmp_path, capsys):
 def test_dc_judges_only_repeated_inputs(tmp_path, capsys):
     # the 3 mV error follows a step, so the dc figure leaves it out
     time, output, source, phi1, supply = held_record([0.8, 0.8, -0.8, -0.8, 0.0], [0.1e-3, 0.2e-3, 3e-3, -0.4e-3])
-    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply})
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                  "valid": valid_from(time, 0.1e-6)})
     assert measure.main(["dc", "--file", str(tmp_path / "held.dat")]) == 0
     assert "error_pct = 0.02500" in capsys.readouterr().out
 
