@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, and a second reading of the
 plan added four cases. Each row gives the failing case, its severity, the fix
-and the test or run that covers it. Rows 6 and 7 concern the sequencer, so
-their tests come with it and stand in ``signoff/pending`` until then.
+and the test or run that covers it. Rows 6 and 7 concern the sequencer, and
+their tests came with it.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,9 @@ their tests come with it and stand in ``signoff/pending`` until then.
        normal operation would turn bias and clocks off.
      - medium
      - The sequencer's output is ``run``, active high, into both ``en`` pins.
-     - Not built yet: the reset test will check ``run`` is low in reset.
+     - The logic bench's reset test counts every time ``run`` is not low in
+       reset (``logic_reset``), and every whole-circuit bench runs the
+       kit-cell sequencer with ``run`` into both ``en`` pins.
    * - 7
      - Transient benches could read samples during the CMFB precharge,
        before the circuit is valid.
@@ -71,8 +73,10 @@ their tests come with it and stand in ``signoff/pending`` until then.
      - Once the sequencer exists, transient benches count their warm-up from
        the first rising edge of ``valid`` and fail if it has not risen by the
        start-up limit.
-     - Not built yet: until then a fixed warm-up of three samples, longer
-       than the measured start-up, serves.
+     - ``ermhold/measure.py`` judges only samples flagged by ``valid`` and
+       fails if it has not risen within 20 us of the supply; startup also
+       fails on any flagged sample off by more than 0.1%, after the ramp and
+       after a power-down by ``en``.
 
 Second reading of the plan
 --------------------------

@@ -91,11 +91,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run end
 | ibias | input | 10 uA bias current from the chip, into the pin |
 | clk | input | 1 MHz sample clock, 50% duty; high is phi1 |
 | en | input | enable; low powers every block down |
+| rst_n | input | reset, asserted low; powers every block down like en |
+| valid | output | high while the held output is a settled sample taken after the last start |
 
 The held sample is valid on the outputs from 40 ns after phi1 rises to the end of phi1,
 so the ADC's first decision may fall 40 ns after phi1 rises, and not earlier. func and dc
-judge the largest error over exactly that window. The sequencer's pins rst_n and valid
-come with the sequencer; until then en drives the blocks' enables directly.
+judge the largest error over exactly that window, and only in samples that valid flags.
+valid rises four cycles after the sequencer starts the blocks, which is two cycles after
+en and rst_n are both high (Sequencer).
 
 ## Use
 
