@@ -97,8 +97,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run end
 The held sample is valid on the outputs from 40 ns after phi1 rises to the end of phi1,
 so the ADC's first decision may fall 40 ns after phi1 rises, and not earlier. func and dc
 judge the largest error over exactly that window, and only in samples that valid flags.
-valid rises four cycles after the sequencer starts the blocks, which is two cycles after
-en and rst_n are both high (Sequencer).
+valid rises on the sixth rising edge of clk after en and rst_n are both high. The
+sequencer starts the blocks on the second, and valid follows four cycles later (Sequencer).
 
 ## Use
 
