@@ -1,0 +1,168 @@
+"""Behavioural model of the sample-and-hold, one held sample at a time."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+FULL_SCALE = 1.6          # V, differential
+SAMPLE_PERIOD = 1e-6      # s
+SOURCE_RESISTANCE = 1e3   # Ohm a side, as in the benches
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class Amplifiers:
+    """Both OTAs at the operating points of three held levels, and the transfer loop's feedback factor."""
+    levels: np.ndarray    # V, differential output at each operating point
+    gain1: np.ndarray
+    gain2: np.ndarray
+    offset1: np.ndarray   # V, input-referred
+    offset2: np.ndarray
+    beta: float
+
+    def at(self, level):
+        def curve(values):
+            return float(np.interp(level, self.levels, values))
+        return curve(self.gain1), curve(self.gain2), curve(self.offset1), curve(self.offset2)
+
+
+@dataclass
+class Injection:
+    """Output-referred differential error that the switches leave, on a grid of (previous, present) samples."""
+    levels: np.ndarray    # V
+    table: np.ndarray     # V, table[previous, present]
+
+    def at(self, present, previous):
+        present = float(np.clip(present, self.levels[0], self.levels[-1]))
+        previous = float(np.clip(previous, self.levels[0], self.levels[-1]))
+        row = [np.interp(present, self.levels, line) for line in self.table]
+        return float(np.interp(previous, self.levels, row))
+
+
+@dataclass
+class Acquisition:
+    """S_in's on-resistance on each side against the level of that side."""
+    levels: np.ndarray    # V, single-ended
+    ron_p: np.ndarray     # Ohm
+    ron_n: np.ndarray
+    cs: float             # F
+    behind_a: float       # s, OTA1's share of the lag in the sampling phase, the same at every level
+
+    def lag(self, level, side):
+        ron = np.interp(level, self.levels, self.ron_p if side == "p" else self.ron_n)
+        return (SOURCE_RESISTANCE + ron) * self.cs + self.behind_a
+
+    def spread(self, low, high):
+        """Largest less smallest lag of one side over a range of levels, in s."""
+        inside = (self.levels >= low) & (self.levels <= high)
+        lags = [(SOURCE_RESISTANCE + ron) * self.cs for ron in (self.ron_p[inside], self.ron_n[inside])]
+        return max(float(lag.max() - lag.min()) for lag in lags)
+
+
+@dataclass
+class Transfer:
+    slew: float           # V/s, differential
+    tau: float            # s, single pole after slewing
+    window: float         # s, from the start of the move to the end of phi2
+
+
+@dataclass
+class Noise:
+    sampled: float        # V rms, held on Cs at the end of phi1
+    frozen: float         # V rms, held on Ch at the end of phi2
+    hold: float           # V rms, at the output while the ADC converts
+
+    @property
+    def total(self):
+        return float(np.sqrt(self.sampled ** 2 + self.frozen ** 2 + self.hold ** 2))
+
+
+@dataclass
+class Parameters:
+    amplifiers: Amplifiers
+    injection: Injection
+    acquisition: Acquisition
+    transfer: Transfer
+    noise: Noise
+    common_mode: float    # V, input and output common mode (vcm)
+
+
+def sampled(parameters, source, moment):
+    """The input difference that Cs holds when S_az opens at `moment`.
+
+    Each side reaches x through the source resistor and S_in, so it lags by (Rsource + Ron(v))·Cs
+    at its own level, plus OTA1's share behind a."""
+    acquisition, vcm = parameters.acquisition, parameters.common_mode
+    now = source(moment)
+    lag_p = acquisition.lag(vcm + now / 2, "p")
+    lag_n = acquisition.lag(vcm - now / 2, "n")
+    return (vcm + source(moment - lag_p) / 2) - (vcm - source(moment - lag_n) / 2)
+
+
+def settled(parameters, sample):
+    """Where the transfer loop settles: finite loop gain, and the offsets that autozero leaves."""
+    gain1, gain2, offset1, offset2 = parameters.amplifiers.at(sample)
+    loop = parameters.amplifiers.beta * gain1 * gain2
+    return (sample - offset2 / gain1 - offset1 / (1 + gain1)) / (1 + 1 / loop)
+
+
+def transferred(parameters, previous, target):
+    """The output at the end of phi2: slewing from the previous sample, then a single pole."""
+    transfer = parameters.transfer
+    step = target - previous
+    linear = transfer.slew * transfer.tau
+    if abs(step) <= linear:
+        remaining = step * np.exp(-transfer.window / transfer.tau)
+    else:
+        slewing = (abs(step) - linear) / transfer.slew
+        if slewing >= transfer.window:
+            remaining = np.sign(step) * (abs(step) - transfer.slew * transfer.window)
+        else:
+            remaining = np.sign(step) * linear * np.exp(-(transfer.window - slewing) / transfer.tau)
+    return target - remaining
+
+
+def held(parameters, previous, sample):
+    """One held sample from the sample before it and what Cs took."""
+    target = settled(parameters, sample) + parameters.injection.at(sample, previous)
+    return transferred(parameters, previous, target)
+
+
+def record(parameters, source, moments, first=0.0, seed=None):
+    """Held samples for a source function of time, sampled at `moments`.
+
+    With a seed, each sample also gets the three noise terms, drawn afresh every time."""
+    random = np.random.default_rng(seed) if seed is not None else None
+    noise = parameters.noise
+    values, previous = [], first
+    for moment in moments:
+        sample = sampled(parameters, source, moment)
+        if random is not None:
+            sample += random.normal(0, noise.sampled)
+        value = held(parameters, previous, sample)
+        if random is not None:
+            value += random.normal(0, noise.frozen)
+        previous = value
+        if random is not None:
+            value += random.normal(0, noise.hold)
+        values.append(value)
+    return np.array(values)
+
+
+def hold_error_pct(parameters, levels, skip=0):
+    """DC hold error as the dc bench judges it: the worst sample whose input equals the one before."""
+    moments = np.arange(len(levels)) * SAMPLE_PERIOD
+
+    def source(moment):
+        index = int(np.clip(np.round(moment / SAMPLE_PERIOD), 0, len(levels) - 1))
+        return levels[index]
+
+    values = record(parameters, source, moments, first=levels[0])
+    errors = [values[index] - levels[index] for index in range(max(skip, 1), len(levels))
+              if abs(levels[index] - levels[index - 1]) < 1e-9]
+    if not errors:
+        raise ModelError("no sample whose input equals the one before")
+    return max(abs(error) for error in errors) / FULL_SCALE * 100, values

@@ -1,0 +1,406 @@
+"""Model bench: block simulations at one corner, the model built from them, and the model against the transistors."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from ermhold import model, noise, spectrum
+from ermhold.measure import MeasureError, held_samples, phases, read
+from ermhold.model import FULL_SCALE, SAMPLE_PERIOD
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+OP_CHECK_MV = 5
+LONG_RECORD = 4096
+LONG_CYCLES = 2007        # 489.99 kHz at 1 MS/s
+SHORT_RECORD = 100
+SHORT_CYCLES = 49         # 490 kHz
+SHORT_SKIP = 4
+AMPLITUDE = 0.792         # V, 99% of full scale
+DC_SKIP = 3
+SEED = 1
+
+
+class BenchError(Exception):
+    pass
+
+
+# Decks
+
+def compose(path, top=True):
+    """The lines of a deck with its fixtures read in. The cells' own files are left out,
+    since the netlist that signoff hands over holds them, and so is the deck's vdd."""
+    lines = path.read_text().splitlines()
+    kept = []
+    for line in lines:
+        include = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if include:
+            target = (path.parent / include[1]).resolve()
+            if target.parent.name == "spice" and target.name != "ermhold.spice":
+                continue
+            kept += compose(target, top=False)
+        elif re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
+            continue
+        elif not top and line.strip().lower() == ".end":
+            continue
+        else:
+            kept.append(line)
+    return kept
+
+
+def deck(path, header, netlist, params=None):
+    lines = compose(path)
+    title, body = lines[0], lines[1:]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    extra = [f".param {name}={value:.6g}" for name, value in (params or {}).items()]
+    return "\n".join([title, f'.include "{netlist}"', f'.include "{header}"', *body, *extra, ".end", ""])
+
+
+FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
+                    r"no such vector|Unable to open|failed!|is not a valid .* line", re.M)
+
+
+def simulate(name, path, folder, header, netlist, params=None, outputs=()):
+    """Runs one deck with ngspice in its own folder, and fails on any error or missing output."""
+    folder = folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(path, header, netlist, params))
+    start = time.time()
+    done = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder,
+                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+    bad = [line.strip() for line in log.splitlines() if FAILED.search(line)]
+    if done.returncode or bad:
+        raise BenchError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {done.returncode}'}); see {folder}/run.log")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise BenchError(f"{name}: ngspice wrote no {', '.join(missing)}; see {folder}/run.log")
+    return folder, time.time() - start
+
+
+def table(path, least=1):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    first = path.read_text().split("\n", 1)[0].split()
+    if not first:
+        raise MeasureError(f"{path} has no header line")
+    return read(path, scale=first[0], least=least)
+
+
+def scalar(data, name):
+    return float(data[name][0])
+
+
+# Parameters from the block runs
+
+def amplifiers(folder):
+    """Gains and offsets of both OTAs from the sampling phase, where OTA1 autozeros and OTA2 holds.
+
+    OTA2 is far from linear at full scale, so its gain there is the chord from 0 V to the level,
+    the ratio that sets where the transfer loop settles. OTA1's input stays within a few uV of its
+    autozero level in either phase, so its small-signal gain serves."""
+    rest = table(folder / "amp_0.dat")
+    gain1_rest, gain2_rest = scalar(rest, "gain1"), scalar(rest, "gain2")
+    # b = A1·(a + Vos1), out = A2·(c + Vos2)
+    offset1 = scalar(rest, "b_d") / gain1_rest - scalar(rest, "a_d")
+    offset2 = scalar(rest, "out_d") / gain2_rest - scalar(rest, "c_d")
+    levels, gain1, gain2 = [], [], []
+    for level in ("-0.8", "0", "0.8"):
+        data = table(folder / f"amp_{level}.dat")
+        if scalar(data, "op_check_mv") > OP_CHECK_MV:
+            raise BenchError(f"the operating point at {level} V is {scalar(data, 'op_check_mv'):.2f} mV off the transient")
+        small1, small2 = scalar(data, "gain1"), scalar(data, "gain2")
+        if small1 < 10 or small2 < 10:
+            raise BenchError(f"OTA gains of {small1:.3g} and {small2:.3g} at {level} V are no amplifier's")
+        out, inside = scalar(data, "out_d"), scalar(data, "c_d")
+        chord = (out - scalar(rest, "out_d")) / (inside - scalar(rest, "c_d")) if level != "0" else gain2_rest
+        levels.append(out)
+        gain1.append(small1)
+        gain2.append(chord)
+    transfer = table(folder / "transfer.dat")
+    if scalar(transfer, "op_check_mv") > OP_CHECK_MV:
+        raise BenchError(f"the transfer phase's operating point is {scalar(transfer, 'op_check_mv'):.2f} mV off the transient")
+    beta = scalar(transfer, "beta")
+    if not 0.5 < beta <= 1.0:
+        raise BenchError(f"a feedback factor of {beta:.3g} is not this circuit's")
+    order = np.argsort(levels)
+    pick = lambda values: np.array(values)[order]
+    return model.Amplifiers(pick(levels), pick(gain1), pick(gain2), np.full(3, offset1), np.full(3, offset2), beta)
+
+
+def small_gain2(folder):
+    return min(scalar(table(folder / f"amp_{level}.dat"), "gain2") for level in ("-0.8", "0.8"))
+
+
+def lag_at_rest(folder):
+    data = table(folder / "amp_0.dat")
+    return scalar(data, "lag")
+
+
+def acquisition(folder, behind, vcm):
+    data = table(folder / "ron.dat", least=20)
+    levels = data[next(iter(data))]
+    cs = scalar(table(folder / "cs.dat"), "cs")
+    if not 1e-13 < cs < 1e-10:
+        raise BenchError(f"Cs of {cs:.3g} F is not a capacitor on a die")
+    ron_p, ron_n = data["ron_p"], data["ron_n"]
+    if not np.all(np.isfinite(ron_p)) or not np.all(np.isfinite(ron_n)):
+        raise BenchError("S_in's on-resistance holds a value that is not a number")
+    at_rest = (model.SOURCE_RESISTANCE + float(np.interp(vcm, levels, (ron_p + ron_n) / 2))) * cs
+    return model.Acquisition(levels, ron_p, ron_n, cs, behind - at_rest)
+
+
+def injection(folder, beta):
+    """Output-referred error left by the switches, for each (previous, present) pair of the run.
+
+    a floats in phi2 with x on the new sample, so its drift from the autozero level is charge that
+    the loop must cancel with -1/beta of it at the output. Ch is crossed, so a drift of c in hold
+    moves the output by the same amount and sign."""
+    data = read(folder / "inject.dat")
+    time, supply = data["time"], data["supply"]
+    ones = phases(time, data["phi1"], supply)
+    twos = phases(time, data["phi2"], supply)
+    before = 2e-9
+
+    def value(name, moment):
+        return float(np.interp(moment, time, data[name]))
+
+    found = {}
+    for (rise, fall), (_, next_fall) in list(zip(ones, ones[1:]))[2:]:
+        transfer = [phase for phase in twos if fall < phase[0] < next_fall]
+        if not transfer:
+            continue
+        end = transfer[0][1]
+        present = round(value("present", fall), 3)
+        previous = round(value("output", rise + 100e-9), 3)
+        drift_a = value("a_d", end - before) - value("a_d", fall - before)
+        drift_c = value("c_d", next_fall - before) - value("c_d", end - before)
+        found[(previous, present)] = -drift_a / beta + drift_c
+    levels = sorted({present for _, present in found})
+    if len(levels) < 3 or len(found) != len(levels) ** 2:
+        raise BenchError(f"the injection run gave {len(found)} pairs of {len(levels)} levels, not every pair")
+    grid = np.array([[found[(previous, present)] for present in levels] for previous in levels])
+    return model.Injection(np.array(levels), grid)
+
+
+def transfer_figures(data):
+    """Slew rate, pole and the time left in phi2, from the full-scale reversal of the dc run.
+
+    The slew rate is the mean slope from 30% to 70% of the step. The loop rings after slewing,
+    so the pole is the one that, after that slewing, settles to 0.05% of full scale exactly when
+    the transistors do."""
+    time, output, supply = data["time"], data["outd"], data["supply"]
+    ones = phases(time, data["phi1"], supply)
+    for (_, fall), (rise, _) in zip(ones, ones[1:]):
+        start, end = np.interp(fall, time, output), np.interp(rise - 10e-9, time, output)
+        step = end - start
+        if abs(step) < 1.0:
+            continue
+        inside = (time >= fall) & (time <= rise - 10e-9)
+        t, v = time[inside], output[inside]
+        progress = (v - start) / step
+        early = t[np.nonzero(progress < 0.3)[0][-1]]
+        late = t[np.nonzero(progress < 0.7)[0][-1]]
+        slew = 0.4 * abs(step) / (late - early)
+        # the move starts where the output first leaves its old level by 2%, less the slewing to get there
+        begin = t[np.nonzero(np.abs(progress) > 0.02)[0][0]] - 0.02 * abs(step) / slew
+        tolerance = 0.0005 * FULL_SCALE
+        outside = np.nonzero(np.abs(v - end) > tolerance)[0]
+        settling = t[outside[-1]] - begin
+
+        def excess(tau):
+            linear = slew * tau
+            return (abs(step) - linear) / slew + tau * np.log(linear / tolerance) - settling
+
+        low, high = tolerance / slew, abs(step) / slew
+        if excess(low) >= 0:
+            return model.Transfer(slew, low, float(rise - begin))
+        if excess(high) <= 0:
+            raise BenchError("the reversal settles more slowly than any single pole after slewing")
+        for _ in range(100):
+            middle = (low + high) / 2
+            low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+        return model.Transfer(slew, float(low), float(rise - begin))
+    raise BenchError("the dc run holds no full-scale reversal")
+
+
+def noise_terms(folder):
+    capacitor = table(folder / "capacitor.dat")
+    checks = [scalar(table(path), "op_check_mv") for path in sorted(folder.glob("amp_*.dat")) + [folder / "transfer.dat"]]
+    (folder / "conditions.dat").write_text(
+        "cs kelvin op_check_mv\n"
+        f"{scalar(capacitor, 'cs'):.10e} {scalar(capacitor, 'kelvin'):.6f} {max(checks):.6f}\n")
+    terms, floor, _, _ = noise.estimate(folder)
+    return model.Noise(terms["sampled"], terms["frozen"], terms["hold"]), floor
+
+
+# Records
+
+def sine(frequency, amplitude=AMPLITUDE, phase=0.0):
+    return lambda moment: amplitude * np.sin(2 * np.pi * frequency * moment + phase)
+
+
+def transistor_dc(folder):
+    data = read(folder / "held.dat")
+    samples = held_samples(data["time"], data["outd"], data["ind"], data["phi1"], data["supply"])
+    judged = [now for before, now in zip(samples[DC_SKIP:], samples[DC_SKIP + 1:])
+              if abs(now.expected - before.expected) < 1e-6]
+    if not judged:
+        raise MeasureError("the dc run has no held sample to judge")
+    return data, samples, max(abs(sample.worst) for sample in judged) / FULL_SCALE * 100
+
+
+def transistor_sine(folder):
+    data = read(folder / "held.dat")
+    samples = held_samples(data["time"], data["outd"], data["ind"], data["phi1"], data["supply"])
+    judged = samples[SHORT_SKIP:SHORT_SKIP + SHORT_RECORD]
+    if len(judged) < SHORT_RECORD:
+        raise MeasureError(f"the sine run holds {len(samples)} samples, fewer than {SHORT_SKIP + SHORT_RECORD}")
+    ones = phases(data["time"], data["phi1"], data["supply"])
+    moments = np.array([fall for _, fall in ones[SHORT_SKIP:SHORT_SKIP + SHORT_RECORD]])
+    values = [sample.expected + sample.mean for sample in judged]
+    expected = [sample.expected for sample in judged]
+    return moments, spectrum.analyse(values, expected, SHORT_CYCLES)
+
+
+def long_record(parameters, seed=None):
+    frequency = LONG_CYCLES / (LONG_RECORD * SAMPLE_PERIOD)
+    moments = np.arange(LONG_RECORD) * SAMPLE_PERIOD
+    source = sine(frequency)
+    values = model.record(parameters, source, moments, seed=seed)
+    return values, np.array([source(moment) for moment in moments])
+
+
+# The bench
+
+def run(folder, header, netlist, corner, sine_run, reuse=False):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vcm = vdd / 2
+    runs = {}
+
+    def block(name, path, outputs, params=None):
+        if reuse and all((folder / name / output).is_file() for output in outputs):
+            return folder / name
+        result, seconds = simulate(name, path, folder, header, netlist, params, outputs)
+        runs[name] = seconds
+        return result
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        sine_job = pool.submit(block, "sine", BENCHES / "model_sine.sp", ["held.dat"]) if sine_run else None
+        loops_job = pool.submit(block, "loops", BENCHES / "model_loops.sp",
+                                ["amp_0.dat", "amp_-0.8.dat", "amp_0.8.dat", "transfer.dat", "capacitor.dat",
+                                 "sampled.dat", "frozen.dat", "hold.dat"])
+        dc_job = pool.submit(block, "dc", BENCHES / "dc.sp", ["held.dat"])
+        ron_folder = block("ron", BENCHES / "model_ron.sp", ["ron.dat", "cs.dat"])
+        loops_folder = loops_job.result()
+        b_level = scalar(table(loops_folder / "amp_0.dat"), "b_cm")
+        inject_folder = block("inject", BENCHES / "model_inject.sp", ["inject.dat"], {"vb": b_level})
+        dc_folder = dc_job.result()
+        sine_folder = sine_job.result() if sine_job else None
+
+    amps = amplifiers(loops_folder)
+    acquisition_terms = acquisition(ron_folder, lag_at_rest(loops_folder), vcm)
+    dc_data, dc_samples, transistor_pct = transistor_dc(dc_folder)
+    noise_figures, floor = noise_terms(loops_folder)
+    parameters = model.Parameters(amps, injection(inject_folder, amps.beta), acquisition_terms,
+                                  transfer_figures(dc_data), noise_figures, vcm)
+
+    print("model of Ermhold at corner", corner, "from block runs of the extracted core")
+    print(f"gain1_db = {20 * np.log10(amps.gain1.min()):.2f}")
+    print(f"gain2_db = {20 * np.log10(amps.gain2.min()):.2f}")
+    print(f"gain2_small_signal_db = {20 * np.log10(small_gain2(loops_folder)):.2f}")
+    print(f"loop_gain_db = {20 * np.log10(amps.beta * (amps.gain1 * amps.gain2).min()):.2f}")
+    print(f"beta = {amps.beta:.4f}")
+    print(f"offset1_uv = {np.abs(amps.offset1).max() * 1e6:.3f}")
+    print(f"offset2_uv = {np.abs(amps.offset2).max() * 1e6:.3f}")
+    print(f"injection_worst_uv = {np.abs(parameters.injection.table).max() * 1e6:.2f}")
+    print(f"injection_spread_uv = {np.ptp(parameters.injection.table) * 1e6:.2f}")
+    print(f"slew_v_per_us = {parameters.transfer.slew * 1e-6:.2f}")
+    print(f"pole_tau_ns = {parameters.transfer.tau * 1e9:.3f}")
+    print(f"cs_pf = {acquisition_terms.cs * 1e12:.4f}")
+    low, high = vcm - 0.5, vcm + 0.5
+    print(f"ron_in_worst_ohm = {max(acquisition_terms.ron_p.max(), acquisition_terms.ron_n.max()):.1f}")
+    print(f"acq_lag_spread_ns = {acquisition_terms.spread(low, high) * 1e9:.4f}")
+    print(f"acq_lag_behind_a_ns = {acquisition_terms.behind_a * 1e9:.3f}")
+
+    # DC hold error against the transistors
+    levels = [s.expected for s in dc_samples]
+    model_pct, model_values = model.hold_error_pct(parameters, levels, DC_SKIP)
+    print("  sample   input V   transistor mean mV   model mV")
+    worst_mean = 0.0
+    for number, (sample, value) in enumerate(zip(dc_samples, model_values)):
+        mark = " warm-up" if number < DC_SKIP else ""
+        print(f"  {number:6d}  {sample.expected:+8.4f}  {sample.mean * 1e3:+14.4f}  {(value - sample.expected) * 1e3:+12.4f}{mark}")
+        if number >= DC_SKIP:
+            worst_mean = max(worst_mean, abs(sample.mean - (value - sample.expected)))
+    print(f"dc_transistor_pct = {transistor_pct:.5f}")
+    print(f"dc_model_pct = {model_pct:.5f}")
+    print(f"dc_agree_pct = {abs(model_pct - transistor_pct):.5f}")
+    print(f"dc_mean_agree_pct = {worst_mean / FULL_SCALE * 100:.5f}")
+
+    # Long record, then its noise
+    clean, inputs = long_record(parameters)
+    long_figures = spectrum.analyse(clean, inputs, LONG_CYCLES)
+    noisy, _ = long_record(parameters, seed=SEED)
+    held_noise = float(np.std(noisy - clean))
+    print(f"sfdr_db = {long_figures.sfdr_db:.2f}")
+    print(f"h3_dbc = {long_figures.h3_dbc:.2f}")
+    noisy_figures = spectrum.analyse(noisy, inputs, LONG_CYCLES)
+    print(f"sfdr_noisy_db = {noisy_figures.sfdr_db:.2f}")
+    print("noise: three terms of the .noise estimate, drawn afresh for every sample")
+    print(f"noise_sampled_uvrms = {noise_figures.sampled * 1e6:.2f}")
+    print(f"noise_frozen_uvrms = {noise_figures.frozen * 1e6:.2f}")
+    print(f"noise_hold_uvrms = {noise_figures.hold * 1e6:.2f}")
+    print(f"ktc_uvrms = {floor * 1e6:.2f}")
+    print(f"noise_rms_uv = {held_noise * 1e6:.2f}")
+    print(f"snr_db = {20 * np.log10(FULL_SCALE / 2 / np.sqrt(2) / held_noise):.2f}")
+
+    # Short record beside the transistors
+    if sine_folder:
+        moments, transistor = transistor_sine(sine_folder)
+        source = sine(SHORT_CYCLES / (SHORT_RECORD * SAMPLE_PERIOD))
+        short = model.record(parameters, source, moments)
+        inputs = [source(moment) for moment in moments]
+        figures = spectrum.analyse(short, inputs, SHORT_CYCLES)
+        print(f"sfdr_transistor_db = {transistor.sfdr_db:.2f}")
+        print(f"sfdr_model_short_db = {figures.sfdr_db:.2f}")
+        print(f"h3_transistor_dbc = {transistor.h3_dbc:.2f}")
+        print(f"h3_model_short_dbc = {figures.h3_dbc:.2f}")
+        print(f"lag_transistor_ns = {transistor.lag * 1e9:.3f}")
+        print(f"lag_model_short_ns = {figures.lag * 1e9:.3f}")
+    print("block runs, wall time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in runs.items()))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sine", choices=["tt", "always", "never"], default="tt",
+                        help="when to run the transistor sine record (default: at tt only)")
+    parser.add_argument("--reuse", action="store_true", help="read the block runs already in $SIGNOFF_DIR")
+    options = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    except KeyError as error:
+        print(f"model bench: {error} is not set; run it through signoff", file=sys.stderr)
+        return 1
+    sine_run = options.sine == "always" or options.sine == "tt" and corner == "tt"
+    try:
+        run(folder, header, netlist, corner, sine_run, options.reuse)
+    except (BenchError, MeasureError, model.ModelError, KeyError, IndexError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+import numpy as np
+import pytest
+
+from ermhold import model, model_bench, spectrum
+from ermhold.measure import MeasureError, read
+from test_measure import write
+
+DC_LEVELS = [0.8] * 5 + [-0.8] * 3
+GRID = np.array([-0.8, 0.0, 0.8])
+
+
+def parameters(gain1=np.inf, gain2=np.inf, beta=1.0, injection=None, ron=50.0):
+    """An ideal circuit unless told otherwise: flat on-resistance and a transfer that always settles."""
+    levels = np.linspace(0.2, 1.6, 15)
+    return model.Parameters(
+        amplifiers=model.Amplifiers(GRID, np.full(3, gain1), np.full(3, gain2), np.zeros(3), np.zeros(3), beta),
+        injection=model.Injection(GRID, np.zeros((3, 3)) if injection is None else injection),
+        acquisition=model.Acquisition(levels, np.full(15, ron), np.full(15, ron), 2.5e-12, 10e-9),
+        transfer=model.Transfer(slew=10e6, tau=10e-9, window=480e-9),
+        noise=model.Noise(60e-6, 90e-6, 80e-6),
+        common_mode=0.9)
+
+
+# Spectrum of the long record
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_known_spur(sign):
+    index = np.arange(model_bench.LONG_RECORD)
+    angle = 2 * np.pi * model_bench.LONG_CYCLES * index / model_bench.LONG_RECORD
+    expected = 0.792 * np.sin(angle)
+    spur = sign * 0.792 * 10 ** (-85 / 20) * np.cos(2 * np.pi * 123 * index / model_bench.LONG_RECORD)
+    figures = spectrum.analyse(expected + spur, expected, model_bench.LONG_CYCLES)
+    assert figures.sfdr_db == pytest.approx(85, abs=0.01)
+
+
+# DC hold error
+
+def test_ideal_circuit_holds_exactly():
+    error, values = model.hold_error_pct(parameters(), DC_LEVELS, skip=3)
+    assert error == pytest.approx(0, abs=1e-9)
+    assert values == pytest.approx(DC_LEVELS, abs=1e-12)
+
+
+def test_finite_gain():
+    gain1, gain2, beta = 1000.0, 100.0, 0.9
+    error, values = model.hold_error_pct(parameters(gain1, gain2, beta), DC_LEVELS, skip=3)
+    loop = beta * gain1 * gain2
+    assert values[-1] == pytest.approx(-0.8 * loop / (1 + loop), rel=1e-9)
+    assert error == pytest.approx(0.8 / (1 + loop) / model.FULL_SCALE * 100, rel=1e-6)
+
+
+def test_injection_follows_both_samples():
+    # 10 uV a volt of the present sample, and 5 uV a volt of the previous one
+    table = np.array([[10e-6 * present + 5e-6 * previous for present in GRID] for previous in GRID])
+    _, values = model.hold_error_pct(parameters(injection=table), DC_LEVELS, skip=3)
+    assert values[5] + 0.8 == pytest.approx(-8e-6 + 4e-6, abs=1e-10)
+    assert values[6] + 0.8 == pytest.approx(-8e-6 - 4e-6, abs=1e-10)
+
+
+def test_slewing_leaves_a_residue():
+    fast = parameters()
+    slow = parameters()
+    slow.transfer = model.Transfer(slew=1e6, tau=10e-9, window=480e-9)
+    assert model.transferred(fast, -0.8, 0.8) == pytest.approx(0.8, abs=1e-12)
+    assert model.transferred(slow, -0.8, 0.8) == pytest.approx(-0.8 + 0.48, abs=1e-9)
+
+
+def test_flat_on_resistance_does_not_distort():
+    moments = np.arange(256) * model.SAMPLE_PERIOD
+    source = model_bench.sine(127 / 256 * 1e6)
+    values = model.record(parameters(), source, moments)
+    figures = spectrum.analyse(values, [source(moment) for moment in moments], 127)
+    assert figures.sfdr_db > 200
+
+
+# Parameters from the block runs
+
+def test_missing_block_run(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.amplifiers(tmp_path)
+
+
+def test_garbled_block_run(tmp_path):
+    (tmp_path / "ron.dat").write_text("v-sweep ron_p ron_n\n0.3 12.0 oops\n")
+    with pytest.raises(MeasureError):
+        model_bench.acquisition(tmp_path, 12e-9, 0.9)
+
+
+def test_bench_fails_on_garbled_runs(tmp_path, monkeypatch, capsys):
+    names = {"loops": ["amp_0.dat", "amp_-0.8.dat", "amp_0.8.dat", "transfer.dat", "capacitor.dat",
+                       "sampled.dat", "frozen.dat", "hold.dat"],
+             "dc": ["held.dat"], "ron": ["ron.dat", "cs.dat"], "inject": ["inject.dat"]}
+    for folder, files in names.items():
+        (tmp_path / folder).mkdir()
+        for name in files:
+            (tmp_path / folder / name).write_text("level gain1\n1.0 not-a-number\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert model_bench.main(["--reuse", "--sine", "never"]) == 1
+    assert "dc_agree_pct" not in capsys.readouterr().out
+
+
+def test_bench_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main([]) == 1
+
+
+def test_reversal_gives_slew_and_pole(tmp_path):
+    # +0.8 V to -0.8 V in the second phi2: 10 V/us, then a 5 ns pole from 50 mV out
+    time = np.arange(0, 3.02e-6, 1e-9)
+    phi1 = np.where((time % 1e-6 >= 0.5e-6) & (time % 1e-6 < 0.98e-6), 1.8, 0.0)
+    output = np.full_like(time, 0.8)
+    begin, slew, tau = 2.0e-6, 10e6, 5e-9
+    linear_end = begin + 1.55 / slew
+    moving = (time >= begin) & (time < linear_end)
+    output[moving] = 0.8 - slew * (time[moving] - begin)
+    after = time >= linear_end
+    output[after] = -0.8 + 0.05 * np.exp(-(time[after] - linear_end) / tau)
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": output, "phi1": phi1,
+                                  "supply": np.full_like(time, 1.8)})
+    transfer = model_bench.transfer_figures(read(tmp_path / "held.dat"))
+    assert transfer.slew == pytest.approx(slew, rel=0.01)
+    assert transfer.tau == pytest.approx(tau, rel=0.1)
