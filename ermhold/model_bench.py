@@ -26,6 +26,7 @@ SHORT_SKIP = 4
 AMPLITUDE = 0.792         # V, 99% of full scale
 DC_SKIP = 3
 SEED = 1
+SETTLE_MARGIN = 20e-9     # s before phi1 rises
 
 
 class BenchError(Exception):
@@ -195,24 +196,25 @@ def injection(folder, beta):
 def transfer_figures(data):
     """Slew rate, pole and the time left in phi2, from the full-scale reversal of the dc run.
 
-    The slew rate is the mean slope from 30% to 70% of the step. The loop rings after slewing,
-    so the pole is the one that, after that slewing, settles to 0.05% of full scale exactly when
-    the transistors do."""
+    The slew rate is the mean slope from 30% to 70% of the step, and the move starts where that
+    line leaves the old level. The loop rings after slewing, so the pole is the one that, after
+    that slewing, settles to 0.05% of full scale exactly when the transistors do."""
     time, output, supply = data["time"], data["outd"], data["supply"]
     ones = phases(time, data["phi1"], supply)
     for (_, fall), (rise, _) in zip(ones, ones[1:]):
-        start, end = np.interp(fall, time, output), np.interp(rise - 10e-9, time, output)
+        # S_casc opens some 10 ns before phi1 rises, and its kick must stay out of the final value
+        stop = rise - SETTLE_MARGIN
+        start, end = np.interp(fall, time, output), np.interp(stop, time, output)
         step = end - start
         if abs(step) < 1.0:
             continue
-        inside = (time >= fall) & (time <= rise - 10e-9)
+        inside = (time >= fall) & (time <= stop)
         t, v = time[inside], output[inside]
         progress = (v - start) / step
         early = t[np.nonzero(progress < 0.3)[0][-1]]
         late = t[np.nonzero(progress < 0.7)[0][-1]]
         slew = 0.4 * abs(step) / (late - early)
-        # the move starts where the output first leaves its old level by 2%, less the slewing to get there
-        begin = t[np.nonzero(np.abs(progress) > 0.02)[0][0]] - 0.02 * abs(step) / slew
+        begin = early - 0.3 * abs(step) / slew
         tolerance = 0.0005 * FULL_SCALE
         outside = np.nonzero(np.abs(v - end) > tolerance)[0]
         settling = t[outside[-1]] - begin
@@ -223,13 +225,13 @@ def transfer_figures(data):
 
         low, high = tolerance / slew, abs(step) / slew
         if excess(low) >= 0:
-            return model.Transfer(slew, low, float(rise - begin))
+            return model.Transfer(slew, low, float(stop - begin))
         if excess(high) <= 0:
             raise BenchError("the reversal settles more slowly than any single pole after slewing")
         for _ in range(100):
             middle = (low + high) / 2
             low, high = (middle, high) if excess(middle) < 0 else (low, middle)
-        return model.Transfer(slew, float(low), float(rise - begin))
+        return model.Transfer(slew, float(low), float(stop - begin))
     raise BenchError("the dc run holds no full-scale reversal")
 
 
