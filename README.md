@@ -127,7 +127,9 @@ part of CI, and their last results are recorded in Signal switches.
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
 | `ermhold/noise.py` | the three-term noise estimate from the noise bench's spectra |
 | `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
+| `ermhold/model.py` | the Python model: each held sample from the one before it and the input |
+| `ermhold/model_bench.py` | the model bench: block runs at one corner, the model built from them, and the model against the transistors |
 | `layout/` | `core.tcl`, the layout script, and one file a drawn block; `merge.py` joins the extracted fingers; `plot.py` draws the picture of the core |
 | `signoff/` | the configuration, one configuration a drawn block, the locked limits and the pending list |
-| `doc/` | design review table, failure notes, records of the bias, switch and noise benches and of the corner crossings, benchmark |
+| `doc/` | design review table, failure notes, records of the bias, switch and noise benches, of the corner crossings and of the Python model, benchmark |
 | `tests/` | tests of the measurement code, the small-signal fixture and the finger merge; `faults/` holds the planted faults |
