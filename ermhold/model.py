@@ -44,22 +44,29 @@ class Injection:
 
 @dataclass
 class Acquisition:
-    """S_in's on-resistance on each side against the level of that side."""
+    """The input path in the sampling phase, each side against the level of that side."""
     levels: np.ndarray    # V, single-ended
-    ron_p: np.ndarray     # Ohm
+    ron_p: np.ndarray     # Ohm, S_in
     ron_n: np.ndarray
+    channel_p: np.ndarray  # s, Rsource times S_in's own capacitance, mostly its PMOS channel
+    channel_n: np.ndarray
     cs: float             # F
-    behind_a: float       # s, OTA1's share of the lag in the sampling phase, the same at every level
+    behind_a: float       # s, OTA1's share of the lag, the same at every level
 
     def lag(self, level, side):
         ron = np.interp(level, self.levels, self.ron_p if side == "p" else self.ron_n)
-        return (SOURCE_RESISTANCE + ron) * self.cs + self.behind_a
+        channel = np.interp(level, self.levels, self.channel_p if side == "p" else self.channel_n)
+        return (SOURCE_RESISTANCE + ron) * self.cs + channel + self.behind_a
 
-    def spread(self, low, high):
-        """Largest less smallest lag of one side over a range of levels, in s."""
+    def spread(self, low, high, channel=True):
+        """Largest less smallest lag of one side over a range of levels, in s, with or without
+        the channel term."""
         inside = (self.levels >= low) & (self.levels <= high)
-        lags = [(SOURCE_RESISTANCE + ron) * self.cs for ron in (self.ron_p[inside], self.ron_n[inside])]
-        return max(float(lag.max() - lag.min()) for lag in lags)
+        spreads = []
+        for ron, own in ((self.ron_p, self.channel_p), (self.ron_n, self.channel_n)):
+            lag = (SOURCE_RESISTANCE + ron[inside]) * self.cs + (own[inside] if channel else 0)
+            spreads.append(float(lag.max() - lag.min()))
+        return max(spreads)
 
 
 @dataclass
@@ -94,7 +101,8 @@ def sampled(parameters, source, moment):
     """The input difference that Cs holds when S_az opens at `moment`.
 
     Each side reaches x through the source resistor and S_in, so it lags by (Rsource + Ron(v))·Cs
-    at its own level, plus OTA1's share behind a."""
+    at its own level, plus the source resistor times S_in's own capacitance, plus OTA1's share
+    behind a."""
     acquisition, vcm = parameters.acquisition, parameters.common_mode
     now = source(moment)
     lag_p = acquisition.lag(vcm + now / 2, "p")

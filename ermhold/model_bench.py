@@ -147,17 +147,26 @@ def lag_at_rest(folder):
     return scalar(data, "lag")
 
 
-def acquisition(folder, behind, vcm):
-    data = table(folder / "ron.dat", least=20)
+def acquisition(ron_folder, lag_folder, behind, vcm):
+    """S_in's on-resistance from the dc sweep, and the rest of each input path's lag from the .ac
+    run at each level: what the .ac lag holds beyond (Rsource + Ron)·Cs is the source resistor
+    charging S_in's own capacitance."""
+    data = table(ron_folder / "ron.dat", least=20)
     levels = data[next(iter(data))]
-    cs = scalar(table(folder / "cs.dat"), "cs")
+    cs = scalar(table(ron_folder / "cs.dat"), "cs")
     if not 1e-13 < cs < 1e-10:
         raise BenchError(f"Cs of {cs:.3g} F is not a capacitor on a die")
     ron_p, ron_n = data["ron_p"], data["ron_n"]
-    if not np.all(np.isfinite(ron_p)) or not np.all(np.isfinite(ron_n)):
-        raise BenchError("S_in's on-resistance holds a value that is not a number")
-    at_rest = (model.SOURCE_RESISTANCE + float(np.interp(vcm, levels, (ron_p + ron_n) / 2))) * cs
-    return model.Acquisition(levels, ron_p, ron_n, cs, behind - at_rest)
+    lags = table(lag_folder / "lag.dat", least=20)
+    lag_levels = lags[next(iter(lags))]
+    values = [ron_p, ron_n, lags["lag_p"], lags["lag_n"]]
+    if not all(np.all(np.isfinite(value)) for value in values):
+        raise BenchError("the input path's runs hold a value that is not a number")
+    ron_p, ron_n = (np.interp(lag_levels, levels, ron) for ron in (ron_p, ron_n))
+    channel_p = lags["lag_p"] - (model.SOURCE_RESISTANCE + ron_p) * cs
+    channel_n = lags["lag_n"] - (model.SOURCE_RESISTANCE + ron_n) * cs
+    at_rest = float(np.interp(vcm, lag_levels, (lags["lag_p"] + lags["lag_n"]) / 2))
+    return model.Acquisition(lag_levels, ron_p, ron_n, channel_p, channel_n, cs, behind - at_rest)
 
 
 def injection(folder, beta):
@@ -303,6 +312,7 @@ def run(folder, header, netlist, corner, sine_run, reuse=False):
                                  "sampled.dat", "frozen.dat", "hold.dat"])
         dc_job = pool.submit(block, "dc", BENCHES / "dc.sp", ["held.dat"])
         ron_folder = block("ron", BENCHES / "model_ron.sp", ["ron.dat", "cs.dat"])
+        lag_folder = block("lag", BENCHES / "model_lag.sp", ["lag.dat"])
         loops_folder = loops_job.result()
         b_level = scalar(table(loops_folder / "amp_0.dat"), "b_cm")
         inject_folder = block("inject", BENCHES / "model_inject.sp", ["inject.dat"], {"vb": b_level})
@@ -310,7 +320,7 @@ def run(folder, header, netlist, corner, sine_run, reuse=False):
         sine_folder = sine_job.result() if sine_job else None
 
     amps = amplifiers(loops_folder)
-    acquisition_terms = acquisition(ron_folder, lag_at_rest(loops_folder), vcm)
+    acquisition_terms = acquisition(ron_folder, lag_folder, lag_at_rest(loops_folder), vcm)
     dc_data, dc_samples, transistor_pct = transistor_dc(dc_folder)
     noise_figures, floor = noise_terms(loops_folder)
     parameters = model.Parameters(amps, injection(inject_folder, amps.beta), acquisition_terms,
@@ -331,6 +341,7 @@ def run(folder, header, netlist, corner, sine_run, reuse=False):
     print(f"cs_pf = {acquisition_terms.cs * 1e12:.4f}")
     low, high = vcm - 0.5, vcm + 0.5
     print(f"ron_in_worst_ohm = {max(acquisition_terms.ron_p.max(), acquisition_terms.ron_n.max()):.1f}")
+    print(f"acq_ron_spread_ns = {acquisition_terms.spread(low, high, channel=False) * 1e9:.4f}")
     print(f"acq_lag_spread_ns = {acquisition_terms.spread(low, high) * 1e9:.4f}")
     print(f"acq_lag_behind_a_ns = {acquisition_terms.behind_a * 1e9:.3f}")
 

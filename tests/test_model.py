@@ -15,7 +15,8 @@ def parameters(gain1=np.inf, gain2=np.inf, beta=1.0, injection=None, ron=50.0):
     return model.Parameters(
         amplifiers=model.Amplifiers(GRID, np.full(3, gain1), np.full(3, gain2), np.zeros(3), np.zeros(3), beta),
         injection=model.Injection(GRID, np.zeros((3, 3)) if injection is None else injection),
-        acquisition=model.Acquisition(levels, np.full(15, ron), np.full(15, ron), 2.5e-12, 10e-9),
+        acquisition=model.Acquisition(levels, np.full(15, ron), np.full(15, ron), np.zeros(15), np.zeros(15),
+                                      2.5e-12, 10e-9),
         transfer=model.Transfer(slew=10e6, tau=10e-9, window=480e-9),
         noise=model.Noise(60e-6, 90e-6, 80e-6),
         common_mode=0.9)
@@ -83,13 +84,13 @@ def test_missing_block_run(tmp_path):
 def test_garbled_block_run(tmp_path):
     (tmp_path / "ron.dat").write_text("v-sweep ron_p ron_n\n0.3 12.0 oops\n")
     with pytest.raises(MeasureError):
-        model_bench.acquisition(tmp_path, 12e-9, 0.9)
+        model_bench.acquisition(tmp_path, tmp_path, 12e-9, 0.9)
 
 
 def test_bench_fails_on_garbled_runs(tmp_path, monkeypatch, capsys):
     names = {"loops": ["amp_0.dat", "amp_-0.8.dat", "amp_0.8.dat", "transfer.dat", "capacitor.dat",
                        "sampled.dat", "frozen.dat", "hold.dat"],
-             "dc": ["held.dat"], "ron": ["ron.dat", "cs.dat"], "inject": ["inject.dat"]}
+             "dc": ["held.dat"], "ron": ["ron.dat", "cs.dat"], "lag": ["lag.dat"], "inject": ["inject.dat"]}
     for folder, files in names.items():
         (tmp_path / folder).mkdir()
         for name in files:
