@@ -16,10 +16,16 @@ All voltages are differential unless a side is named, and vcm is half the
 supply. Sample n is taken when S_az opens at time t_n. Each side reaches
 ``x`` through the 1 kOhm source resistor and S_in, so it lags the input by
 
-    τ(v) = (Rsource + Ron(v))·Cs + τa
+    (Rsource + Ron(v))·Cs
 
-at its own level v, where τa is OTA1's share of the lag behind ``a`` and is
-the same at every level. What Cs holds is then
+at its own level v, plus the source resistor charging S_in's own
+capacitance, mostly its PMOS channel, which turns on inside the signal
+range (Signal switches). We write that part τch(v), so
+
+    τ(v) = (Rsource + Ron(v))·Cs + τch(v) + τa,
+
+where τa is OTA1's share of the lag behind ``a`` and is the same at every
+level. What Cs holds is then
 
     s_n = v_p(t_n − τ(v_p)) − v_n(t_n − τ(v_n)).
 
@@ -65,7 +71,7 @@ out the decks' own block files.
      - ``benches/model_loops.sp``
    * - τa
      - the same fixture in phi1 at 0 V: lag of the voltage across Cs behind
-       the input at 490 kHz, less (Rsource + Ron(vcm))·Cs
+       the input at 490 kHz, less the lag of ``x`` at vcm
      - ``benches/model_loops.sp``
    * - Noise terms
      - the noise bench's three .noise runs at the same operating points,
@@ -75,6 +81,11 @@ out the decks' own block files.
      - S_in closed, every other switch open, each side swept from 0.2 V to
        1.6 V with 1 mV across it; one Cs built as in the array
      - ``benches/model_ron.sp``
+   * - τch(v)
+     - switch array and capacitor array in phi1, each side driven through
+       1 kOhm with ``a`` at ac ground: lag of ``x`` at 490 kHz from an .ac
+       run at each level from 0.2 V to 1.6 V, less (Rsource + Ron(v))·Cs
+     - ``benches/model_lag.sp``
    * - e_inj
      - clock generator, switch array and capacitor array with OTA1's output
        held at its operating point and the output moved to each sample in
@@ -104,12 +115,10 @@ cycles in 100 judged samples), and the model on the same sampling edges.
 Results
 -------
 
-Figures from ``signoff sim signoff/ermhold.toml model --corner CORNER``
-(with ``--out`` for the corners other than tt) at commit "Model bench: slew
-line and pole clear of the phase-change kicks; fault note from its runs",
-on the extracted core. The tt column comes from a run of the same bench at
-the commit before, whose block runs ``--reuse`` read again with the final
-code. Only τ moved (10.20 ns to 9.30 ns).
+Figures from ``signoff sim signoff/ermhold.toml model --corner CORNER
+--out build/signoff/model_CORNER`` at commit "Model acquisition term holds
+S_in's own capacitance through the source resistor, from an .ac run of each
+input path", on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -155,20 +164,25 @@ code. Only τ moved (10.20 ns to 9.30 ns).
      - 13.42
      - 12.00
    * - Worst Ron of S_in (Ohm)
-     - 37.1
+     - 37.0
      - 106.5
-     - 57.7
+     - 57.6
      - 27.4
-   * - Spread of (Rsource + Ron)·Cs (ns)
-     - 0.083
+   * - Spread of (Rsource + Ron)·Cs (ns, ``acq_ron_spread_ns``)
+     - 0.082
      - 0.288
      - 0.143
      - 0.050
+   * - Spread of the whole lag of ``x`` (ns, ``acq_lag_spread_ns``)
+     - 0.605
+     - 0.680
+     - 0.641
+     - 0.254
    * - τa (ns)
-     - 10.5
-     - 10.4
-     - 13.3
-     - 10.6
+     - 9.06
+     - 9.24
+     - 11.80
+     - 9.11
    * - DC error, transistors (% FS)
      - 0.01442
      - 0.01228
@@ -184,11 +198,11 @@ code. Only τ moved (10.20 ns to 9.30 ns).
      - 0.01167
      - 0.01413
      - 0.00001
-   * - ``sfdr_db``, 4096 samples
-     - 92.6
-     - 80.3
-     - 94.1
-     - 96.2
+   * - ``sfdr_db``, 4096 samples (stretch, 80)
+     - 73.4
+     - 85.3
+     - 74.5
+     - 91.3
    * - Held noise (uVrms)
      - 136.2
      - 109.3
@@ -200,6 +214,10 @@ code. Only τ moved (10.20 ns to 9.30 ns).
      - 71.4
      - 70.1
 
+OTA2 keeps little gain at full scale at ss_hot (24.5 dB small-signal, 34.5
+dB as a chord), but the loop gain there is still 90 dB, so finite gain
+adds under 1 uV to the held error.
+
 The dc bench takes the worst error over the ADC's window, and at tt and
 the slow corners that worst point is the last one of the window, where the
 phase-change kick of phi1 falling has already begun. The model holds no
@@ -208,9 +226,9 @@ and the row is met because that figure is under 0.02% FS. The bench also
 prints ``dc_mean_agree_pct``, the largest difference between the model and
 the mean error of each transistor sample, which holds no edge. It reads
 0.0007% FS at tt (0.011 mV), 0.0018% FS at ss_cold and 0.0009% FS at
-ff_hot. At ss_hot it reads 0.042% FS, because the transistors are
-still starting up in the first judged sample there (-0.68 mV), which the
-model does not carry.
+ff_hot. At ss_hot it reads 0.042% FS, because the transistors are still
+starting up in the first judged sample there (-0.68 mV), which the model
+does not carry.
 
 Linearity against the transistors
 ---------------------------------
@@ -226,24 +244,22 @@ samples.
      - Model
    * - SFDR (dB)
      - 71.05
-     - 92.52
+     - 73.42
    * - Third harmonic (dBc)
      - -71.05
-     - -92.52
+     - -73.42
    * - Lag of the fundamental (ns)
      - 15.0
-     - 13.1
+     - 13.0
 
-The model reads 21 dB too clean at tt. Its acquisition term holds only
-the on-resistance of S_in, whose spread at tt is small (0.083 ns). The
-record of Signal switches shows that at tt the larger part of the
-signal-dependent lag is the PMOS channel charge of S_in drawn through the
-source resistor, and the lag bench (``benches/lag.sp``), which holds both,
-predicts about -73 dBc there. Until the acquisition term takes the lag
-from an .ac run of the input path at each level instead of Ron·Cs, the
-model's SFDR is not a check of the circuit, and ``sfdr_db`` (a stretch row)
-must be read with this in mind. The transistor record agrees with the
-64-sample sine bench at 484 kHz (-71.4 dBc at tt).
+The model reads 2.4 dB cleaner than the transistors. With the acquisition
+term of R2 alone, (Rsource + Ron)·Cs, an earlier run of this bench read
+92.5 dB on the same record, because at tt the spread of that term is only 0.082 ns and the
+PMOS channel of S_in sets most of the distortion. The transistor record
+agrees with the 64-sample sine bench at 484 kHz (-71.4 dBc at tt). The
+lag of the fundamental differs by 2 ns, so the model leaves out part of
+the constant lag, which does not distort. The stretch row's 80 dB is not
+reached at tt or ss_hot by the model, in line with Signal switches.
 
 Planted fault
 -------------
@@ -251,39 +267,59 @@ Planted fault
 ``tests/faults/sin_pmos_regular_vt.patch`` makes S_in's PMOS half a regular
 pfet_01v8 in both the schematic and the layout, so LVS still passes
 (``signoff run signoff/ermhold_switches.toml --only lvs`` with the patch
-applied) and the extracted netlist carries it. At ss_cold the model bench
-then gives a worst Ron of 20.3 kOhm against 106.5 Ohm, a lag spread of
-57.0 ns against 0.288 ns, and a model SFDR of 33.4 dB against 80.3 dB
-(``signoff sim signoff/ermhold.toml model --corner ss_cold`` in a clone
-with the patch and ``make layout``). ``signoff sim signoff/ermhold.toml
+applied) and the extracted netlist carries it. In a clone with the patch
+and ``make layout``, ``signoff sim signoff/ermhold.toml model --corner
+ss_cold`` gives the figures below, and ``signoff sim signoff/ermhold.toml
 func --corner ss_cold`` gives 0.1587% FS, over the 0.1% of the function
 row, with errors of 1.6 mV and 2.5 mV on the samples at -0.3 V. The
 ``[[fault]]`` entry names the function row.
 
+.. list-table:: Model bench at ss_cold
+   :header-rows: 1
+
+   * - Figure
+     - Design
+     - With the fault
+   * - Worst Ron of S_in (Ohm)
+     - 106.5
+     - 19954
+   * - ``acq_ron_spread_ns``
+     - 0.288
+     - 56.0
+   * - ``acq_lag_spread_ns``
+     - 0.680
+     - 68.0
+   * - ``sfdr_db``
+     - 85.3
+     - 31.9
+   * - Largest e_inj (uV)
+     - 11.0
+     - 132.5
+
 Run time
 --------
 
-.. list-table:: Wall time of the bench (8-core machine, shared)
+.. list-table:: The bench at each corner (8-core machine shared with other runs)
    :header-rows: 1
 
    * - Corner
      - Wall time
      - CPU time
    * - tt
-     - 8 min 24 s
-     - 11 min 2 s
+     - 8 min 43 s
+     - 11 min 3 s
    * - ss_cold
-     - 2 min 15 s
-     - 2 min 44 s
+     - 2 min 7 s
+     - 2 min 49 s
    * - ss_hot
-     - 2 min 8 s
-     - 2 min 37 s
+     - 2 min 19 s
+     - 2 min 41 s
    * - ff_hot
-     - 2 min 6 s
-     - 2 min 36 s
+     - 2 min 18 s
+     - 2 min 43 s
 
 The block runs share three ngspice processes of one thread each. At tt the
-sine record (about 500 s) runs beside the others. The fault reruns only the
+sine record (516 s) runs beside the others. The fault reruns only the
 function row.
 
 Not run
