@@ -40,7 +40,14 @@ binp inp_src 0 v = v(vdd)/2 + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
 * Sequencer, bias and clocks
-xseq clk rst_n en run init valid vdd 0 ermhold_seq
+xseq clk rst_n en run_q init_q valid seq_vdd 0 ermhold_seq
+* The sequencer runs in the transient that sets the operating point. For .op, .ac and .noise
+* the decks cut its outputs and its supply, and the ties below hold run and init, because its
+* registers left powered stop the operating point from converging.
+rseq_run run_q run 1
+rseq_init init_q init 1
+rseq_vdd vdd seq_vdd 1
+rseq_off seq_vdd 0 1e12
 xbias ibias run vbp vbpc vbn vbnc vbn1 vbnc1 vcm1 vbcm1 vbcm2 vdd 0 ermhold_bias
 xclk clk run phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_clkgen
 

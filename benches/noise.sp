@@ -15,6 +15,10 @@ foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
   alter rtie_{$tie} = 1e12
   alter vtie_{$tie} dc = 0
 end
+alter rseq_run = 1
+alter rseq_init = 1
+alter rseq_vdd = 1
+alter rseq_off = 1e12
 save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
 tran 1n 5.96u 0 1n
 set tranplot = $curplot
@@ -53,6 +57,10 @@ foreach phase 2 1
   foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
     alter rtie_{$tie} = 1
   end
+  alter rseq_run = 1e12
+  alter rseq_init = 1e12
+  alter rseq_vdd = 1e12
+  alter rseq_off = 1
   if $phase = 2
     alter @vclk[dc] = 0
   else

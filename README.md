@@ -134,9 +134,12 @@ part of CI, and their last results are recorded in Signal switches.
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
 | `ermhold/noise.py` | the three-term noise estimate from the noise bench's spectra |
 | `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
+| `ermhold/model.py` | the Python model: each held sample from the one before it and the input |
+| `ermhold/model_bench.py` | the model bench: block runs at one corner, the model built from them, and the model against the transistors |
+| `ermhold/plots.py` | the datasheet's plots from the runs of `make plots` |
 | `rtl/` | the sequencer `ermhold_seq.sv`, its testbench and reset test, and `logic.sh`, which runs both in Icarus |
 | `flow/` | the sequencer's flow configuration and constraints, `flow.sh` with its figures, and `spice.py`, which writes the kit-cell netlist |
 | `layout/` | `core.tcl`, the layout script, and one file a drawn block; `merge.py` joins the extracted fingers; `plot.py` draws the picture of the core |
 | `signoff/` | the configuration, one configuration a drawn block, the locked limits and the pending list |
-| `doc/` | design review table, failure notes, records of the bias, switch and noise benches and of the corner crossings, benchmark, the sequencer |
-| `tests/` | tests of the measurement code, the small-signal fixture, the finger merge and the kit-cell netlist writer; `faults/` holds the planted faults |
+| `doc/` | the datasheet, design review table, failure notes, records of the bias, switch and noise benches, of the corner crossings, of the Python model and of the sequencer, benchmark |
+| `tests/` | tests of the measurement code, the small-signal fixture, the finger merge, the kit-cell netlist writer and the model; `faults/` holds the planted faults |
