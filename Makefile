@@ -45,7 +45,7 @@ picture: layout
 plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	signoff sim signoff/ermhold.toml func noise --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/plots/corners
-	signoff sim signoff/ermhold.toml settle stab --corner tt -j 2 --out build/plots/typical
+	signoff sim signoff/ermhold.toml settle stab model --corner tt -j 3 --out build/plots/typical
 	$(PYTHON) -m ermhold.plots build/plots doc
 
 # Every configuration, whole; SIGNOFF OPEN passes, FAIL and ERROR stop

@@ -13,7 +13,7 @@ binn inn_src 0 v = v(vdd)/2
 .option interp
 .control
 save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd) v(valid)
-tran 1n 7.02u
+tran 1n 6.02u
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
 let phi1 = v(xdut.phi1)

@@ -144,7 +144,213 @@ valid stays low until a sample taken after the start is held and settled.
 Performance
 -----------
 
-FIGURES
+Every transistor figure below comes from ``signoff run signoff/ermhold.toml``
+in the CI run of commit "Merge the model, its bench and the model fault; the
+small-signal fixture cuts the sequencer's supply and outputs for .op, .ac and
+.noise" (2026-12-25). Tags: *extracted* is the whole circuit with the five
+drawn blocks as Magic extracted them (capacitance only, fingers joined), the
+clock generator and the bias network as schematic, the sequencer as kit cells
+and the top-level wiring as estimated loads; *model* is the Python model with
+its parameters from block runs of that same circuit at the same corner;
+*RTL* and *routed* are the sequencer's logic bench and its OpenROAD flow.
+The worst figure is over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap
+high), ss_hot (1.62 V, 125 C, res and cap high) and ff_hot (1.98 V, 125 C, res
+and cap low). Samples are judged only while ``valid`` is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Typical (tt)
+     - Worst
+     - At
+     - Tag
+   * - Held error, full-scale sequence at 1 MS/s
+     - ≤ 0.1 % FS
+     - 0.018 % FS
+     - 0.034 % FS
+     - ss_hot
+     - extracted
+   * - DC hold error at ±0.8 V, no mismatch
+     - ≤ 0.1 % FS
+     - 0.018 % FS
+     - 0.021 % FS
+     - ss_hot
+     - extracted
+   * - Output offset before trim, abs(mean) + 3 sigma of 30 samples
+     - ≤ 1.5 mV (0.75 mV stretch)
+     - 0.074 mV
+     - 0.136 mV
+     - ss_cold
+     - extracted, mismatch
+   * - Settling to 0.05% after a 1.6 V step, from the start of phi2
+     - ≤ 400 ns
+     - 212 ns
+     - 255 ns
+     - ss_hot
+     - extracted
+   * - Droop over 500 ns of hold at 125 C
+     - ≤ 200 uV
+     - 52 uV
+     - 134 uV
+     - ss, 1.62 V, 125 C
+     - extracted
+   * - Phase margin, cascaded transfer loop
+     - ≥ 55 deg
+     - 64.0 deg
+     - 59.8 deg
+     - ff_hot
+     - extracted
+   * - Phase margin, OTA1 in autozero
+     - ≥ 55 deg
+     - 93.6 deg
+     - 90.3 deg
+     - ff_hot
+     - extracted
+   * - Phase margin, OTA2 around Ch in hold
+     - ≥ 55 deg
+     - 77.2 deg
+     - 75.0 deg
+     - ss_cold
+     - extracted
+   * - Phase margin, worst common-mode loop
+     - ≥ 45 deg
+     - 85.0 deg
+     - 85.0 deg
+     - tt
+     - extracted
+   * - Output noise, differential (estimate)
+     - ≤ 200 uVrms
+     - 139 uVrms
+     - 180 uVrms
+     - ff_hot
+     - extracted, estimate
+   * - Supply power at 1 MS/s
+     - ≤ 2.6 mW
+     - 1.40 mW
+     - 
+     - tt only
+     - extracted
+   * - Start-up, supply at 90% to the first held sample within 0.1%
+     - ≤ 20 us
+     - 6.56 us
+     - 6.57 us
+     - ss_hot
+     - extracted
+   * - Model against transistors, DC hold error at ±0.8 V
+     - ≤ 0.02 % FS
+     - 0.016 % FS
+     - 
+     - tt only
+     - model
+   * - SFDR, 490 kHz at 1 MS/s, 4096 samples (stretch)
+     - ≥ 80 dB
+     - 73.4 dB
+     - 73.4 dB
+     - tt (stretch, unmet)
+     - model
+   * - Sequencer testbench failures and unknown outputs after reset
+     - 0 and 0
+     - 0 and 0
+     - 
+     - 
+     - RTL
+   * - Sequencer slack at the slow and fast corners, 5% derate
+     - ≥ 0 ns
+     - setup 497.7 ns, hold 0.219 ns
+     - 
+     - fast (hold)
+     - routed
+   * - Sequencer route violations
+     - 0
+     - 0
+     - 
+     - 
+     - routed
+
+The start-up figure counts from the supply at 90% (9 us into a 10 us ramp),
+and ``rst_n`` is released 1 us after the ramp, as a power-on reset would.
+The noise figure is an estimate from a .noise run of each phase plus kT/C,
+because ngspice has no periodic noise analysis (Output noise). The model's
+held noise from the same three terms is 136 uVrms at tt, an SNR of 72.4 dB for a
+full-scale sine (Python model). The stretch SFDR of 80 dB is met at ss_cold
+(85.3 dB) and ff_hot (91.3 dB) and missed at tt (73.4 dB) and ss_hot
+(74.5 dB), where the model's acquisition term, the lag of S_in and of its
+own channel capacitance behind the 1 kOhm source, sets the third harmonic.
+The model's own DC hold error at tt is 0.0007% FS, so the agreement figure
+of 0.016% FS is mostly the transistors' error, which comes from the start of
+the phi1-falling kick at the end of the ADC window that the model leaves
+out (Python model).
+
+Outside CI, ``make sine`` gave a third harmonic of -71.4 dBc at tt, -77.5 dBc
+at ss_cold and -82.9 dBc at ff_hot for a 484 kHz sine on the schematic, before
+the core was drawn (Signal switches). On the extracted core, the model bench's
+100-sample transistor record at 490 kHz reads 71.1 dB SFDR at tt, beside
+73.4 dB from the model on the same samples.
+
+.. list-table:: Drawn blocks, each in its own configuration at the four corners
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - Limit
+     - Worst
+   * - ermhold_caps
+     - ratio error of Cs to Ch, extracted
+     - ≤ 0.05 %
+     - 0.0000 %
+   * - ermhold_ota1
+     - open-loop DC gain
+     - ≥ 50 dB
+     - 56.5 dB (ss_hot)
+   * - ermhold_ota2
+     - open-loop DC gain
+     - ≥ 50 dB
+     - 57.3 dB (ss_hot)
+   * - ermhold_switches
+     - Cs·ΔRon of S_in, 0.3 V to 1.35 V
+     - ≤ 0.3 ns
+     - 0.293 ns (ss_cold)
+   * - ermhold_cmfb
+     - differential error left by both loops
+     - ≤ 100 uV
+     - 31.7 uV (ss_cold)
+
+The core's five blocks take about 50,400 um² (the capacitor array 30,458 um²,
+OTA1 6,600, OTA2 5,738, the switch array 2,439 and each CMFB 2,587), before
+the top-level wiring.
+
+Plots
+-----
+
+Each plot names the run and the netlist it comes from. ``make plots`` remakes
+them, and ``make picture`` remakes the layout.
+
+.. figure:: held_error.png
+
+   Worst held error against input level, func at the four corners.
+
+.. figure:: settling.png
+
+   Settling of a 1.6 V step in a long transfer phase at tt.
+
+.. figure:: transfer_loop.png
+
+   Loop gain and phase of the transfer loop at tt, 0 V output.
+
+.. figure:: noise_terms.png
+
+   The three terms of the noise estimate and their total at each corner.
+
+.. figure:: model_spectrum.png
+
+   The model's 490 kHz record, and the 100-sample transistor record beside
+   the model on the same samples, at tt.
+
+.. figure:: layout.png
+
+   The drawn core, from the GDS of ``make layout``.
 
 Changes from the reference design
 ---------------------------------

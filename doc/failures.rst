@@ -293,3 +293,32 @@ multi-finger devices (summed width, junction areas and perimeters, nf set
 to the count) and keeps every wiring capacitance. The dc bench at tt read
 0.01461% FS on the joined netlists and 0.01458% FS on Magic's, and took
 52 s against 104 s with both runs sharing the machine.
+
+CMFB precharge that held the loops too long
+-------------------------------------------
+
+The first top level with the kit-cell sequencer used its first cut of three
+cycles of ``init``. func at tt (working tree before commit "Sequencer in every
+whole-circuit run; warm-up counted from valid", with valid four cycles after
+run) read 0.173% FS, and the first sample that valid flagged was 2.8 mV off.
+``init`` held both CMFB controls at their bias level for two cycles after the
+clock generator had started, so the common-mode loops only began to settle
+then. One cycle, from run to the first phi1, gave 0.0183% FS, and with
+``init`` tied low the same run read 0.0155% FS. The sequencer now precharges
+for one cycle.
+
+Operating point of the small-signal fixture with the sequencer
+--------------------------------------------------------------
+
+With the kit-cell sequencer in ``benches/loops.spice``, the noise bench's
+operating points failed gmin and source stepping at every corner and fell
+back to a transient operating point that did not finish (CI run at commit
+"Sequencer in every whole-circuit run; warm-up counted from valid", stopped
+by hand after the noise runs had stood still for several minutes). The
+model bench's copy of the fixture stopped the same way at ss_cold. The
+same noise run with run, init and valid from fixed sources converged at
+once, while one with only the sequencer's outputs cut by open resistors,
+its registers still powered, failed as before. The decks now cut the sequencer's outputs and its
+supply for .op, .ac and .noise, where the ties hold run high and init low,
+and power it again for the transient that sets the operating point. noise
+at tt then read 138.75 uVrms, as with the fixed sources.

@@ -288,7 +288,7 @@ def transistor_sine(folder):
     moments = np.array([fall for _, fall in ones[first:first + SHORT_RECORD]])
     values = [sample.expected + sample.mean for sample in judged]
     expected = [sample.expected for sample in judged]
-    return moments, spectrum.analyse(values, expected, SHORT_CYCLES)
+    return moments, values, spectrum.analyse(values, expected, SHORT_CYCLES)
 
 
 def long_record(parameters, seed=None):
@@ -300,6 +300,13 @@ def long_record(parameters, seed=None):
 
 
 # The bench
+
+def write_columns(path, **columns):
+    """A record for the datasheet's plots, one named column a quantity."""
+    names = list(columns)
+    rows = np.array([np.asarray(columns[name], dtype=float) for name in names]).T
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
 
 def run(folder, header, netlist, corner, sine_run, reuse=False):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -371,6 +378,7 @@ def run(folder, header, netlist, corner, sine_run, reuse=False):
     # Long record, then its noise
     clean, inputs = long_record(parameters)
     long_figures = spectrum.analyse(clean, inputs, LONG_CYCLES)
+    write_columns(folder / "long_record.dat", input=inputs, model=clean)
     noisy, _ = long_record(parameters, seed=SEED)
     held_noise = float(np.std(noisy - clean))
     print(f"sfdr_db = {long_figures.sfdr_db:.2f}")
@@ -387,10 +395,11 @@ def run(folder, header, netlist, corner, sine_run, reuse=False):
 
     # Short record beside the transistors
     if sine_folder:
-        moments, transistor = transistor_sine(sine_folder)
+        moments, held, transistor = transistor_sine(sine_folder)
         source = sine(SHORT_CYCLES / (SHORT_RECORD * SAMPLE_PERIOD))
         short = model.record(parameters, source, moments)
         inputs = [source(moment) for moment in moments]
+        write_columns(folder / "short_record.dat", moment=moments, input=inputs, transistor=held, model=short)
         figures = spectrum.analyse(short, inputs, SHORT_CYCLES)
         print(f"sfdr_transistor_db = {transistor.sfdr_db:.2f}")
         print(f"sfdr_model_short_db = {figures.sfdr_db:.2f}")

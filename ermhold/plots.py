@@ -11,6 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from ermhold.spectrum import amplitudes  # noqa: E402
 from ermhold.measure import FULL_SCALE, SETTLE_TOLERANCE, flagged, held_samples, phases, read  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -122,13 +123,42 @@ def noise_terms(runs, out, source):
     figure.savefig(Path(out) / "noise_terms.png", dpi=90)
 
 
+def record_spectrum(values):
+    values = np.asarray(values, dtype=float)
+    found = amplitudes(values)
+    return np.arange(len(found)) / len(values), 20 * np.log10(np.maximum(found, 1e-30) / found.max())
+
+
+def model_spectrum(runs, out, source):
+    long = np.loadtxt(run_file(runs, "model", "tt", "long_record.dat"), skiprows=1)
+    short = np.loadtxt(run_file(runs, "model", "tt", "short_record.dat"), skiprows=1)
+    figure, (whole, beside) = plt.subplots(2, 1, figsize=(6.4, 6))
+    frequency, level = record_spectrum(long[:, 1])
+    whole.plot(frequency * 1e3, level, linewidth=0.8)
+    whole.set_ylim(-140, 5)
+    whole.set_ylabel("dBc")
+    whole.set_title("Model, 4096 samples of a 490 kHz sine at 1 MS/s, tt")
+    for column, name in [(2, "transistors"), (3, "model")]:
+        frequency, level = record_spectrum(short[:, column])
+        beside.plot(frequency * 1e3, level, "o-", markersize=3, linewidth=0.8, label=name)
+    beside.set_ylim(-120, 5)
+    beside.set_xlabel("frequency (kHz)")
+    beside.set_ylabel("dBc")
+    beside.set_title("The same 100 samples, transistors and model")
+    beside.legend()
+    caption(beside, f"model bench at tt, block runs and the transistor record on the {NETLIST}; {source}")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.savefig(Path(out) / "model_spectrum.png", dpi=90)
+
+
 def main(runs="build/plots", out="doc"):
     source = f"make plots at commit {commit()}"
     held_error(runs, out, source)
     settling(runs, out, source)
     transfer_loop(runs, out, source)
     noise_terms(runs, out, source)
-    print(f"wrote held_error, settling, transfer_loop and noise_terms in {out} from {runs}")
+    model_spectrum(runs, out, source)
+    print(f"wrote held_error, settling, transfer_loop, noise_terms and model_spectrum in {out} from {runs}")
 
 
 if __name__ == "__main__":

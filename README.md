@@ -34,48 +34,50 @@ section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
 
 ## Results
 
-Figures from `signoff run signoff/ermhold.toml` in the CI run of 2026-12-25 at 13:25 UTC
-(commit "Small-signal fixture keeps the top level's new wire loads; README for the drawn
-core"). Every whole-circuit bench simulated the extracted core: the five drawn blocks as
-Magic extracted them (capacitance only, fingers joined), with the clock generator, the bias
-network and the top-level wiring as schematic with estimated loads. Such figures are tagged
-extracted here. signoff's own table says "met on the schematic" for them, because two of
-the seven cells have no layout. The worst corner is given for each row.
+Figures from `signoff run signoff/ermhold.toml` in the CI run of commit "Merge the model,
+its bench and the model fault; the small-signal fixture cuts the sequencer's supply and
+outputs for .op, .ac and .noise" (2026-12-25). Transistor figures are tagged extracted: the
+five drawn blocks as Magic extracted them (capacitance only, fingers joined), the clock
+generator and the bias network as schematic, the sequencer as its synthesised kit cells and
+the top-level wiring as estimated loads. signoff's own table says "met on the schematic" for
+them, because three of the eight cells have no layout. Samples count only while valid is
+high. The worst corner is given for each row, and the datasheet (Ermhold datasheet) has the
+typical figures beside them.
 
-| Row | Limit | Worst figure | Corner | Netlist | Status |
+| Row | Limit | Worst figure | Corner | Tag | Status |
 |---|---|---|---|---|---|
-| function_tt | ≤ 0.1 % FS | 0.016 % FS | tt | extracted | met |
-| function | ≤ 0.1 % FS | 0.051 % FS | ss_hot | extracted | met |
-| dc_error | ≤ 0.1 % FS | 0.015 % FS | ss_hot | extracted | met |
-| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.098 mV | ss_cold | extracted | met |
-| offset_stretch (stretch) | ±0.75 mV | 0.098 mV | ss_cold | extracted | met |
-| settling | ≤ 400 ns | 285 ns | ff_hot | extracted | met |
-| droop | ≤ 200 uV over 500 ns at 125 C | 130 uV | ss, 1.62 V, 125 C | extracted | met |
-| pm_transfer | ≥ 55 deg | 59.9 deg | ff_hot | extracted | met |
+| function_tt | ≤ 0.1 % FS | 0.018 % FS | tt | extracted | met |
+| function | ≤ 0.1 % FS | 0.034 % FS | ss_hot | extracted | met |
+| dc_error | ≤ 0.1 % FS | 0.021 % FS | ss_hot | extracted | met |
+| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.136 mV | ss_cold | extracted | met |
+| offset_stretch (stretch) | ±0.75 mV | 0.136 mV | ss_cold | extracted | met |
+| settling | ≤ 400 ns | 255 ns | ss_hot | extracted | met |
+| droop | ≤ 200 uV over 500 ns at 125 C | 134 uV | ss, 1.62 V, 125 C | extracted | met |
+| pm_transfer | ≥ 55 deg | 59.8 deg | ff_hot | extracted | met |
 | pm_autozero | ≥ 55 deg | 90.3 deg | ff_hot | extracted | met |
 | pm_hold | ≥ 55 deg | 75.0 deg | ss_cold | extracted | met |
-| pm_cm | ≥ 45 deg | 84.8 deg | tt | extracted | met |
+| pm_cm | ≥ 45 deg | 85.0 deg | tt | extracted | met |
 | noise (estimate) | ≤ 200 uVrms | 180 uVrms | ff_hot | extracted | met (139 at tt) |
-| power | ≤ 2.6 mW at tt | 1.33 mW | tt | extracted | met |
-| startup | ≤ 20 us | 2.57 us | ss_hot | extracted | met |
-| model_agreement | ≤ 0.02 % FS | not built | | | pending |
-| sfdr (stretch) | ≥ 80 dB | not built | | | pending |
-| logic_bench, logic_reset | no failure, no unknown output | not built | | | pending |
-| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | | | pending |
+| power | ≤ 2.6 mW at tt | 1.40 mW | tt | extracted | met |
+| startup | ≤ 20 us | 6.57 us | ss_hot | extracted | met |
+| model_agreement | ≤ 0.02 % FS | 0.016 % FS | tt | model | met |
+| sfdr (stretch) | ≥ 80 dB | 73.4 dB | tt | model | unmet (85.3 at ss_cold) |
+| logic_bench, logic_reset | no failure, no unknown output | 0 and 0 | | RTL | met |
+| flow_setup, flow_hold | ≥ 0 ns | 497.7 ns, 0.219 ns | slow, fast | routed | met |
+| flow_route | no violation | 0 | | routed | met |
 
 Each drawn block also passes its own configuration (DRC, LVS, extraction and one row at
-the four corners) in the same run, and both planted faults are caught: a unit of Cs_p
-strapped to the Cs_n plate by LVS of the capacitor array, and S_az clocked by phi1d by
-dc_error (Layout of the core).
+the four corners), and the four planted faults are caught: a unit of Cs_p strapped to the
+Cs_n plate (LVS of the capacitor array), S_az clocked by phi1d (dc_error), S_in's PMOS half
+as a regular-threshold device (function, at ss_cold) and the sequencer's counter started
+one cycle early (logic_bench).
 
 ![The drawn core](doc/layout.png)
 
-The picture is made from the GDS by `layout/plot.py` (`make picture`).
-
-The noise figure is an estimate from a .noise run of each phase (Output noise). Outside
-CI, `make sine` gives a third harmonic of -71.4 dBc at tt, -77.5 dBc at ss_cold and
--82.9 dBc at ff_hot for a 484 kHz sine at 99% of full scale, on the schematic (Signal
-switches). The crossings of the corner ranges are recorded in Corner crossings.
+The picture is made from the GDS by `layout/plot.py` (`make picture`). The noise figure is
+an estimate from a .noise run of each phase (Output noise). On the same 100 samples of a
+490 kHz sine at tt, the transistors give an SFDR of 71.1 dB and the model 73.4 dB (Python
+model). The crossings of the corner ranges are recorded in Corner crossings.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
