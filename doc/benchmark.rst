@@ -70,3 +70,14 @@ the rest.
 Earlier records, on the schematic: the CI run took 6 min 57 s at commit
 "Offset bench warms up for three samples" and 12 min 59 s at commit "README:
 the crossings meet the rows that were run there" (772 s of spec checks).
+
+With the sequencer as kit cells in every whole-circuit run and the model
+bench in CI, the CI run of commit "Merge the model, its bench and the model
+fault; the small-signal fixture cuts the sequencer's supply and outputs for
+.op, .ac and .noise" took about 52 minutes of wall time, over the 30 that
+CI aims at. signoff reported 2612 s for the spec checks and 365 s for the
+faults. The sequencer's 20 kit cells add about 300 MOSFETs, as many as the
+joined core, and the 120 offset runs took 8060 s of run time between them.
+The model bench's run at tt, with its 106 us transistor sine record, took
+20 minutes of its own and started last. The next commit starts the model
+bench first and shortens the offset deck by 1 us.

@@ -324,8 +324,11 @@ the top-level wiring.
 Plots
 -----
 
-Each plot names the run and the netlist it comes from. ``make plots`` remakes
-them, and ``make picture`` remakes the layout.
+Each plot names the run and the netlist it comes from. These were drawn by
+``ermhold/plots.py`` from the CI run of the commit named under Performance,
+with the model's records written again from that run's block simulations
+(``python3 -m ermhold.model_bench --reuse``). ``make plots`` remakes them
+from runs of its own, and ``make picture`` remakes the layout.
 
 .. figure:: held_error.png
 

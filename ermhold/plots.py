@@ -15,7 +15,7 @@ from ermhold.spectrum import amplitudes  # noqa: E402
 from ermhold.measure import FULL_SCALE, SETTLE_TOLERANCE, flagged, held_samples, phases, read  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-NETLIST = "extracted core (drawn blocks from Magic, bias and clocks schematic)"
+NETLIST = "extracted core (drawn blocks from Magic, bias and clocks schematic, sequencer as kit cells)"
 
 
 def commit():
@@ -151,8 +151,8 @@ def model_spectrum(runs, out, source):
     figure.savefig(Path(out) / "model_spectrum.png", dpi=90)
 
 
-def main(runs="build/plots", out="doc"):
-    source = f"make plots at commit {commit()}"
+def main(runs="build/plots", out="doc", source=None):
+    source = source or f"make plots at commit {commit()}"
     held_error(runs, out, source)
     settling(runs, out, source)
     transfer_loop(runs, out, source)
