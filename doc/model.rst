@@ -118,7 +118,15 @@ Results
 Figures from ``signoff sim signoff/ermhold.toml model --corner CORNER
 --out build/signoff/model_CORNER`` at commit "Model acquisition term holds
 S_in's own capacitance through the source resistor, from an .ac run of each
-input path", on the extracted core.
+input path", on the extracted core, before the sequencer was part of the
+whole circuit. In the CI run of commit "Merge the model, its bench and the
+model fault; the small-signal fixture cuts the sequencer's supply and
+outputs for .op, .ac and .noise", with the kit-cell sequencer and samples
+judged from ``valid``, tt read a dc_agree_pct of 0.01567% FS (transistors
+0.01640%, model 0.00074%), an SFDR of 73.42 dB, and 71.10 dB for the
+transistor record against 73.41 dB for the model on the same samples.
+ss_cold, ss_hot and ff_hot read 0.01167%, 0.00662% and 0.00005% FS, and
+85.32 dB, 74.47 dB and 91.29 dB.
 
 .. list-table::
    :header-rows: 1
