@@ -79,5 +79,7 @@ CI aims at. signoff reported 2612 s for the spec checks and 365 s for the
 faults. The sequencer's 20 kit cells add about 300 MOSFETs, as many as the
 joined core, and the 120 offset runs took 8060 s of run time between them.
 The model bench's run at tt, with its 106 us transistor sine record, took
-20 minutes of its own and started last. The next commit starts the model
-bench first and shortens the offset deck by 1 us.
+20 minutes of its own and started last. The next commit shortens the offset
+deck by 1 us. It also lists the model bench first, but signoff still started
+it last in the CI run after it, so the order of the configuration does not
+set the order of the runs.
