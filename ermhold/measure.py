@@ -114,9 +114,13 @@ def valid_rises(time, valid, supply, limit=STARTUP_LIMIT):
     return rises
 
 
+def valid_at(time, valid, supply, moment):
+    return at(time, valid, moment) > at(time, supply, moment) / 2
+
+
 def flagged(samples, time, valid, supply):
     """The samples that valid marks: high at the first decision."""
-    return [sample for sample in samples if at(time, valid, sample.start) > at(time, supply, sample.start) / 2]
+    return [sample for sample in samples if valid_at(time, valid, supply, sample.start)]
 
 
 def error_pct(samples):
@@ -188,17 +192,17 @@ def main(argv=None):
     try:
         data = read(path)
         time, supply, valid = data["time"], data["supply"], data["valid"]
-        valid_rises(time, valid, supply)
+        rises = valid_rises(time, valid, supply)
 
-        def judged(moment):
-            return at(time, valid, moment + FIRST_DECISION) > at(time, supply, moment) / 2
+        def phase_valid(rise):
+            return valid_at(time, valid, supply, rise + FIRST_DECISION)
 
         if options.figure == "settle":
-            times = settling_times(time, data["outd"], data["phi2"], supply, judged=judged)
+            times = settling_times(time, data["outd"], data["phi2"], supply, judged=phase_valid)
             print(f"time_ns = {max(times) * 1e9:.2f}")
             return 0
         if options.figure == "droop":
-            print(f"droop_uv = {max(droops(time, data['outd'], data['phi1'], supply, judged=judged)) * 1e6:.3f}")
+            print(f"droop_uv = {max(droops(time, data['outd'], data['phi1'], supply, judged=phase_valid)) * 1e6:.3f}")
             return 0
         samples = held_samples(time, data["outd"], data["ind"], data["phi1"], supply)
         judged = flagged(samples, time, valid, supply)
@@ -207,8 +211,7 @@ def main(argv=None):
             enable = data["en"]
             falls = crossings(time, enable, supply / 2, False)
             for rise in crossings(time, enable, supply / 2, True):
-                after = crossings(time, valid, supply / 2, True)
-                after = after[after > rise]
+                after = rises[rises > rise]
                 if not len(after) or after[0] - rise > STARTUP_LIMIT:
                     raise MeasureError(f"valid does not rise within {STARTUP_LIMIT * 1e6:.0f} us of en rising "
                                        f"at {rise * 1e6:.3f} us")
