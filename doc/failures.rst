@@ -322,3 +322,13 @@ its registers still powered, failed as before. The decks now cut the sequencer's
 supply for .op, .ac and .noise, where the ties hold run high and init low,
 and power it again for the transient that sets the operating point. noise
 at tt then read 138.75 uVrms, as with the fixed sources.
+
+CMFB bench voided on the extracted block
+----------------------------------------
+
+``signoff run signoff/ermhold_cmfb.toml`` on the first drawn CMFB voided its
+run at tt: the high loop of ``benches/cmfb.sp`` started within 1 mV of its
+settled value on the extracted netlist, so the start-up measures, which
+looked for the last fall of the error through 1 mV, found nothing. They now
+take the last time the error is above 1 mV (``vecmax(time*(err gt 1m))``),
+and the block's row ran at every corner.

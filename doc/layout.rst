@@ -90,7 +90,12 @@ junction areas and perimeters add up, nf is the number of fingers, and
 every extracted wiring capacitance stays. The result goes to
 ``build/merged/``, and signoff checks that it matches the schematic and
 holds Magic's capacitance before it simulates it. The dc bench at tt gives
-0.01461% FS on the joined netlists and 0.01458% FS on Magic's own.
+0.01461% FS on the joined netlists and 0.01458% FS on Magic's own, in the runs that Design failures names.
+
+The areas, wiring and row figures below are those of the five block
+configurations in the CI run of commit "Merge the model, its bench and the
+model fault; the small-signal fixture cuts the sequencer's supply and
+outputs for .op, .ac and .noise".
 
 .. list-table::
    :header-rows: 1
