@@ -85,10 +85,10 @@ sine: $(RUNS)/$(CORNER)/sine.log
 SEQ := build/seq
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-seq: $(SEQ)/ermhold_seq.spice
+seq: $(SEQ)/ermhold_seq.spice $(SEQ)/ermhold_seq_cosim.vvp
 
 $(SEQ)/ermhold_seq.spice: rtl/ermhold_seq.sv flow/config.mk flow/constraint.sdc flow/spice.py
-	@rm -rf $(SEQ); mkdir -p $(SEQ)
+	@rm -rf $(SEQ)/orfs $(SEQ)/ermhold_seq.json $@; mkdir -p $(SEQ)
 	@$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	  WORK_HOME=$(CURDIR)/$(SEQ)/orfs ERMHOLD_ROOT=$(CURDIR) synth > $(SEQ)/synth.log 2>&1 \
 	  || { tail -n 20 $(SEQ)/synth.log; echo "synthesis failed: $(SEQ)/synth.log"; exit 1; }
@@ -96,6 +96,12 @@ $(SEQ)/ermhold_seq.spice: rtl/ermhold_seq.sv flow/config.mk flow/constraint.sdc 
 	  read_verilog $(SEQ)/orfs/results/sky130hd/ermhold_seq/base/1_2_yosys.v; \
 	  hierarchy -check -top ermhold_seq; write_json $(SEQ)/ermhold_seq.json"
 	@$(PYTHON) flow/spice.py $(SEQ)/ermhold_seq.json $@ --kit $(HD)/spice/sky130_fd_sc_hd.spice
+
+# The RTL compiled for d_cosim, which the benches of the settled circuit run in place of the kit cells
+$(SEQ)/ermhold_seq_cosim.vvp: rtl/ermhold_seq_cosim.sv rtl/ermhold_seq.sv
+	@mkdir -p $(@D)
+	@iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/ermhold_seq_cosim.sv rtl/ermhold_seq.sv
+	@echo "compiled $@"
 
 # The kit-cell sequencer clocked in ngspice at one corner, outside CI: make seqwave CORNER=ss_hot
 seqwave: seq

@@ -1,6 +1,6 @@
 * Ermhold dc: hold error at +0.8 V held for five cycles and -0.8 V for three
 .include ../spice/ermhold.spice
-.include fixture.spice
+.include fixture_rtl.spice
 .param vdd=1.8
 
 vvdd vdd 0 {vdd}
@@ -14,11 +14,14 @@ binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
 .option interp
 .control
-save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd) v(valid)
+* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the sequencer's
+* bridges. xtrtol keeps the time-step control of the kit-cell runs.
+set xtrtol=7
+save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.xcore.phi1) v(vdd) v(valid)
 tran 1n 10.02u
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
-let phi1 = v(xdut.phi1)
+let phi1 = v(xdut.xcore.phi1)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames

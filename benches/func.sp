@@ -28,13 +28,13 @@ binn inn_src 0 v = v(vdd)/2 + v(shift) - v(diff)/2
 
 .option interp
 .control
-save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd) v(valid)
+save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.xcore.phi1) v(vdd) v(valid)
 tran 1n 17.02u
 set wr_singlescale
 set wr_vecnames
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
-let phi1 = v(xdut.phi1)
+let phi1 = v(xdut.xcore.phi1)
 let supply = v(vdd)
 wrdata held.dat outd ind phi1 supply valid
 .endc

@@ -16,13 +16,13 @@ binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 * 105 sampling phases: four of warm-up, 100 judged and one spare
 .option interp
 .control
-save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd) v(valid)
+save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.xcore.phi1) v(vdd) v(valid)
 tran 1n 106.02u
 set wr_singlescale
 set wr_vecnames
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
-let phi1 = v(xdut.phi1)
+let phi1 = v(xdut.xcore.phi1)
 let supply = v(vdd)
 wrdata held.dat outd ind phi1 supply valid
 .endc

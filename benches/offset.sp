@@ -1,6 +1,6 @@
 * Ermhold offset: held output at zero input, one mismatch sample a run
 .include ../spice/ermhold.spice
-.include fixture.spice
+.include fixture_rtl.spice
 .param vdd=1.8
 .param mc_mm_switch=1
 
@@ -12,11 +12,14 @@ binn inn_src 0 v = v(vdd)/2
 
 .option interp
 .control
-save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd) v(valid)
+* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the sequencer's
+* bridges. xtrtol keeps the time-step control of the kit-cell runs.
+set xtrtol=7
+save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.xcore.phi1) v(vdd) v(valid)
 tran 1n 6.02u
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
-let phi1 = v(xdut.phi1)
+let phi1 = v(xdut.xcore.phi1)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,6 @@
 * Ermhold power: average supply power over four whole periods at 1 MS/s
 .include ../spice/ermhold.spice
-.include fixture.spice
+.include fixture_rtl.spice
 .param vdd=1.8
 
 vvdd vdd 0 {vdd}
@@ -14,6 +14,9 @@ binp inp_src 0 v = v(vdd)/2 + v(shift) + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 + v(shift) - v(diff)/2
 
 .control
+* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the sequencer's
+* bridges. xtrtol keeps the time-step control of the kit-cell runs.
+set xtrtol=7
 save v(vdd) i(vvdd) v(valid)
 tran 1n 9.6u
 let supply_power = -v(vdd) * i(vvdd)

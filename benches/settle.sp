@@ -1,6 +1,6 @@
 * Ermhold settle: 1.6 V steps in transfer phases twice as long as usual
 .include ../spice/ermhold.spice
-.include fixture.spice
+.include fixture_rtl.spice
 .param vdd=1.8
 
 vvdd vdd 0 {vdd}
@@ -27,10 +27,13 @@ binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
 .option interp
 .control
-save v(outp) v(outn) v(xdut.phi2) v(vdd) v(valid)
+* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the sequencer's
+* bridges. xtrtol keeps the time-step control of the kit-cell runs.
+set xtrtol=7
+save v(outp) v(outn) v(xdut.xcore.phi2) v(vdd) v(valid)
 tran 0.5n 8.6u
 let outd = v(outp) - v(outn)
-let phi2 = v(xdut.phi2)
+let phi2 = v(xdut.xcore.phi2)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames

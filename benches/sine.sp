@@ -17,13 +17,13 @@ binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 * The first phase after enable is phi2, so 69 sampling phases give four warm-up samples and 64 judged ones
 .option interp
 .control
-save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.phi1) v(vdd)
+save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.xcore.phi1) v(vdd)
 tran 1n 70.02u
 set wr_singlescale
 set wr_vecnames
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
-let phi1 = v(xdut.phi1)
+let phi1 = v(xdut.xcore.phi1)
 let supply = v(vdd)
 wrdata held.dat outd ind phi1 supply
 .endc

@@ -64,8 +64,9 @@ their tests came with it.
      - medium
      - The sequencer's output is ``run``, active high, into both ``en`` pins.
      - The logic bench's reset test counts every time ``run`` is not low in
-       reset (``logic_reset``), and every whole-circuit bench runs the
-       kit-cell sequencer with ``run`` into both ``en`` pins.
+       reset (``logic_reset``). func and startup run the kit-cell
+       sequencer and the other whole-circuit benches its RTL behind kit
+       buffer cells, with ``run`` into both ``en`` pins.
    * - 7
      - Transient benches could read samples during the CMFB precharge,
        before the circuit is valid.

@@ -5,10 +5,13 @@ ermhold_seq (``rtl/ermhold_seq.sv``) powers the sample-and-hold up and down
 and tells the ADC when the held output can be used. Its output ``run``
 drives the ``en`` pins of ermhold_bias and ermhold_clkgen, ``init``
 precharges both CMFBs while the loops start, and ``valid`` flags the held
-samples. In every whole-circuit run it is simulated as the kit-cell netlist
-that ``make seq`` synthesises from the RTL. It is clocked by the same 1 MHz ``clk`` as the clock generator, so a
-rising edge of clk starts phi1, in which a new held sample appears, and a
-falling edge starts phi2, the transfer.
+samples. The func and startup benches simulate it as the kit-cell netlist
+that ``make seq`` synthesises from the RTL, and the benches of the settled
+circuit (dc, offset, settle, droop and power) run the RTL itself in
+ngspice's d_cosim behind kit buffer cells (RTL in d_cosim). It is clocked by
+the same 1 MHz ``clk`` as the clock generator, so a rising edge of clk starts
+phi1, in which a new held sample appears, and a falling edge starts phi2, the
+transfer.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +205,75 @@ every 1 us. At tt at commit dfa4706, run rises at 3.501 us, init falls at
 rises again at 17.501 us. Each output follows its clk edge by 0.7 ns. The
 ss_cold, ss_hot and ff_hot runs of the same bench differ from these by at
 most 1 ns.
+
+RTL in d_cosim
+--------------
+
+The kit cells act only at start-up, but their 20 cells carry about as many
+MOSFETs as the joined core and cost a large share of every whole-circuit
+transient. The benches that judge the settled circuit therefore use
+ermhold_seq_cosim (``spice/ermhold_seq_cosim.spice``), which has the pins of
+ermhold_seq. Each input passes a sky130_fd_sc_hd__buf_1, so clk, en and
+rst_n see a kit cell's gate, and an adc_bridge reads the buffer's output at
+half the supply. d_cosim runs ``rtl/ermhold_seq_cosim.sv`` in Icarus. That
+wrapper gives ermhold_seq one input and one output vector, and ``make seq``
+compiles it with the RTL into ``build/seq/ermhold_seq_cosim.vvp``. A
+dac_bridge turns each output into a 0.2 ns edge at the input of another
+buf_1, and that buffer drives run, init or valid. No ideal source drives
+these nets.
+
+The top level in ``spice/ermhold.spice`` is split for this. ermhold_core
+holds the analog blocks and their wire loads, with the pins ``inp inn outp
+outn vcm ibias clk run init vdd vss``, and ermhold is ermhold_core with the
+kit-cell sequencer. ``benches/fixture.spice`` places ermhold, and
+``benches/fixture_rtl.spice`` places the same top level with
+ermhold_seq_cosim in place of the kit cells. Both share the chip side of the
+pins in ``benches/pins.spice``, so a deck chooses the sequencer by the
+fixture it includes, and an inner net is reached as ``xdut.xcore.NET`` in
+both. ``tests/test_fixtures.py`` keeps the two top levels wired alike.
+
+A few things about d_cosim are easy to get wrong:
+
+- The first node of an XSPICE vector is the most significant bit of the
+  Verilog vector, so ``[clk rst_n en]`` goes into ``in[2:0]`` in that order.
+  The test above checks the order against the wrapper.
+- signoff resolves ``$ROOT`` only in the deck and the files that it
+  includes, never in a cell's netlist. The d_cosim model ``seq_rtl``, which
+  names the compiled file, is therefore in the fixture, and the subcircuit
+  uses it by name.
+- ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an
+  XSPICE device, which makes the run much slower and steps it differently
+  from a kit-cell run. The decks set ``xtrtol=7`` to keep the default.
+- d_cosim and the bridges add 1 ns each by default. With 0.1 ns in d_cosim
+  and 10 ps in the adc_bridge, the outputs follow clk as they do through the
+  kit cells.
+- Mismatch draws follow the order of the instances. Both top levels place
+  the core before the sequencer, so the core gets the same draws with either
+  sequencer, and an offset sample can be compared run for run.
+
+A scratch copy of ``benches/seq.sp`` with ermhold_seq_cosim in place of the
+netlist, at tt in the working tree before commit "Sequencer's RTL in d_cosim
+for the benches of the settled circuit", gave these times. The kit cells'
+column is ``make seqwave CORNER=tt`` on the same tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Kit cells (us)
+     - RTL in d_cosim (us)
+   * - run rises
+     - 3.5012
+     - 3.5013
+   * - init falls
+     - 4.5009
+     - 4.5011
+   * - valid rises
+     - 7.5011
+     - 7.5013
+   * - run and valid fall (en low)
+     - 14.001
+     - 14.001
+   * - run rises again
+     - 17.501
+     - 17.501

@@ -7,11 +7,10 @@
 .include ermhold_ota2.spice
 .include ermhold_cmfb.spice
 
-.subckt ermhold inp inn outp outn vcm ibias clk en rst_n valid vdd vss
+* Analog part, started by the sequencer's run and init
+.subckt ermhold_core inp inn outp outn vcm ibias clk run init vdd vss
 
-* Sequencer, bias and clocks
-* ermhold_seq is the kit-cell netlist that make seq synthesises from rtl/ermhold_seq.sv.
-xseq clk rst_n en run init valid vdd vss ermhold_seq
+* Bias and clocks
 xbias ibias run vbp vbpc vbn vbnc vbn1 vbnc1 vcm1 vbcm1 vbcm2 vdd vss ermhold_bias
 xclk clk run phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss ermhold_clkgen
 
@@ -68,5 +67,13 @@ cw_cmfb2 cmfb2 vss 10f
 * Sequencer outputs to the bias network, the clock generator and both CMFBs
 cw_run run vss 15f
 cw_init init vss 15f
+.ends ermhold_core
+
+.subckt ermhold inp inn outp outn vcm ibias clk en rst_n valid vdd vss
+xcore inp inn outp outn vcm ibias clk run init vdd vss ermhold_core
+
+* Sequencer
+* ermhold_seq is the kit-cell netlist that make seq synthesises from rtl/ermhold_seq.sv.
+xseq clk rst_n en run init valid vdd vss ermhold_seq
 cw_valid valid vss 5f
 .ends ermhold

@@ -12,7 +12,8 @@ def lines(path):
 
 
 def test_same_instances_and_loads():
-    top = {words[0]: words for words in lines(ROOT / "spice/ermhold.spice")}
+    # the top level's instance of its own core is flattened in the fixture
+    top = {words[0]: words for words in lines(ROOT / "spice/ermhold.spice") if words[-1] != "ermhold_core"}
     fixture = {words[0]: words for words in lines(ROOT / "benches/loops.spice")}
     for name, words in top.items():
         assert name in fixture, f"{name} of the top level is missing from the fixture"

@@ -1,0 +1,16 @@
+* Bench fixture with the sequencer's RTL, for the benches of the settled circuit
+.include pins.spice
+.include ../spice/ermhold_seq_cosim.spice
+
+* signoff resolves $ROOT only in the deck, so the compiled RTL is named here and not in
+* ermhold_seq_cosim.
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ermhold_seq_cosim.vvp"] delay=0.1n
+
+* The top level with ermhold_seq_cosim in place of the kit cells
+.subckt ermhold_rtl inp inn outp outn vcm ibias clk en rst_n valid vdd vss
+xcore inp inn outp outn vcm ibias clk run init vdd vss ermhold_core
+xseq clk rst_n en run init valid vdd vss ermhold_seq_cosim
+cw_valid valid vss 5f
+.ends ermhold_rtl
+
+xdut inp inn outp outn vcm ibias clk en rst_n valid vdd 0 ermhold_rtl

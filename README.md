@@ -108,6 +108,8 @@ The project needs ngspice, Magic, Python 3 with NumPy and pytest, Icarus Verilog
 OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, and `signoff`, the project's
 sign-off command, on the PATH. signoff supplies the SKY130 models from `$PDK_ROOT`,
 and Magic draws the core with the kit's device generators from the same place.
+ngspice must have XSPICE with its Icarus library for d_cosim (ivlng.so and ivlng.vpi),
+since five benches run the sequencer's RTL.
 
 ```
 make                    # func bench at tt: each held sample against its input, and the error
@@ -117,7 +119,7 @@ make picture            # doc/layout.png from the GDS (needs klayout's Python mo
 make ron                # S_in and S_fb on-resistance at ss_cold, and Cs·ΔRon of S_in
 make sine CORNER=tt     # 64 held samples of a 484 kHz sine: SFDR, third harmonic, worst error
 make blocks CORNER=tt   # block benches (bias, cmfb, clkgen, leak, ron, lag) at one corner
-make seq                # the sequencer as kit cells, build/seq/ermhold_seq.spice
+make seq                # the sequencer as kit cells, build/seq/ermhold_seq.spice, and its RTL compiled for d_cosim
 make seqwave CORNER=tt  # that netlist clocked in ngspice: run, init and valid after en rises
 make flow               # the sequencer through the OpenROAD flow, with its slack and route violations
 ```
@@ -131,17 +133,17 @@ part of CI, and their last results are recorded in Signal switches.
 
 | Path | Contents |
 |---|---|
-| `spice/` | one block a file, and the top level `ermhold.spice` with its wire loads |
-| `benches/` | ngspice decks of the rows, `fixture.spice` for the transient benches, `loops.spice` for stab and noise, block benches, and `blocks.toml`, which runs the block benches and the crossings outside CI |
+| `spice/` | one block a file, the top level `ermhold.spice` (the analog part `ermhold_core` with its wire loads, and `ermhold`, which adds the kit-cell sequencer), and `ermhold_seq_cosim.spice`, the sequencer's RTL in d_cosim behind kit buffer cells |
+| `benches/` | ngspice decks of the rows, the transient fixtures `fixture.spice` (kit-cell sequencer, for func and startup) and `fixture_rtl.spice` (the sequencer's RTL, for dc, offset, settle, droop and power) with the chip side of the pins in `pins.spice`, `loops.spice` for stab and noise, block benches, and `blocks.toml`, which runs the block benches and the crossings outside CI |
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
 | `ermhold/noise.py` | the three-term noise estimate from the noise bench's spectra |
 | `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
 | `ermhold/model.py` | the Python model: each held sample from the one before it and the input |
 | `ermhold/model_bench.py` | the model bench: block runs at one corner, the model built from them, and the model against the transistors |
 | `ermhold/plots.py` | the datasheet's plots from the runs of `make plots` |
-| `rtl/` | the sequencer `ermhold_seq.sv`, its testbench and reset test, and `logic.sh`, which runs both in Icarus |
+| `rtl/` | the sequencer `ermhold_seq.sv`, its testbench and reset test, `logic.sh`, which runs both in Icarus, and `ermhold_seq_cosim.sv`, the sequencer with vector ports for d_cosim |
 | `flow/` | the sequencer's flow configuration and constraints, `flow.sh` with its figures, and `spice.py`, which writes the kit-cell netlist |
 | `layout/` | `core.tcl`, the layout script, and one file a drawn block; `merge.py` joins the extracted fingers; `plot.py` draws the picture of the core |
 | `signoff/` | the configuration, one configuration a drawn block, the locked limits and the pending list |
 | `doc/` | the datasheet, design review table, failure notes, records of the bias, switch and noise benches, of the corner crossings, of the Python model and of the sequencer, benchmark |
-| `tests/` | tests of the measurement code, the small-signal fixture, the finger merge, the kit-cell netlist writer and the model; `faults/` holds the planted faults |
+| `tests/` | tests of the measurement code, the small-signal fixture, the two transient fixtures, the finger merge, the kit-cell netlist writer and the model; `faults/` holds the planted faults |
