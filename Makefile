@@ -7,8 +7,8 @@ RUNS := build/runs
 
 all: func
 
-# Held samples of the func bench at the typical corner
-func:
+# Held samples of the func bench at the typical corner, on the drawn blocks and the kit-cell sequencer
+func: layout seq
 	@signoff sim signoff/ermhold.toml func --corner tt; status=$$?; \
 	cat build/signoff/ermhold.sim.func/spec/func/tt/post.log; exit $$status
 

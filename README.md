@@ -112,7 +112,7 @@ ngspice must have XSPICE with its Icarus library for d_cosim (ivlng.so and ivlng
 since five benches run the sequencer's RTL.
 
 ```
-make                    # func bench at tt: each held sample against its input, and the error
+make                    # layout and sequencer, then the func bench at tt: each held sample against its input, and the error
 make layout             # the five core blocks as GDS, and their extracted netlists, under build/
 make check              # tests, layout, then signoff run on every configuration, then signoff/pending
 make picture            # doc/layout.png from the GDS (needs klayout's Python module)
