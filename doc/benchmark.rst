@@ -83,3 +83,218 @@ The model bench's run at tt, with its 106 us transistor sine record, took
 deck by 1 us. It also lists the model bench first, but signoff still started
 it last in the CI run after it, so the order of the configuration does not
 set the order of the runs.
+
+Sequencer's RTL in the benches of the settled circuit
+-----------------------------------------------------
+
+Since commit "Sequencer's RTL in d_cosim for the benches of the settled
+circuit", dc, offset, settle, droop and power run the sequencer as its RTL in
+d_cosim behind kit buffer cells, and func and startup keep the kit cells
+(Sequencer, RTL in d_cosim). The table gives the CPU time of one run at tt,
+user plus system from ``/usr/bin/time`` around ``signoff sim
+signoff/ermhold.toml BENCH --corner tt --out build/bench_BENCH``, and the
+bench's figure. The kit-cell column is commit "Layout record names the run of
+its block figures; failure note for the voided CMFB bench", the other column
+that commit. The offset row is one mismatch run, the mean of ``--samples 2``
+before, and after the mean of two runs of the whole row's 30 samples (24.6 s
+and 26.8 s a run). Most pairs ran at the same time on the 8-core build
+machine, which other work shared, so a figure moves by about 10% from run to
+run (func, the same bench in both,
+read 148 s to 173 s in three runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sequencer after
+     - Kit-cell CPU (s)
+     - CPU after (s)
+     - Figure before
+     - Figure after
+   * - func
+     - kit cells
+     - 162
+     - 173
+     - 0.01822 % FS
+     - 0.01824 % FS
+   * - startup
+     - kit cells
+     - 256
+     - 244
+     - 6.557 us
+     - 6.557 us
+   * - dc
+     - RTL
+     - 102
+     - 47
+     - 0.01810 % FS
+     - 0.01861 % FS
+   * - dc at ss_hot
+     - RTL
+     - 82
+     - 46
+     - 0.02131 % FS
+     - 0.02127 % FS
+   * - offset, one run
+     - RTL
+     - 47
+     - 26
+     - see below
+     - see below
+   * - settle
+     - RTL
+     - 110
+     - 68
+     - 211.58 ns
+     - 211.59 ns
+   * - droop
+     - RTL
+     - 76
+     - 44
+     - 51.75 uV
+     - 51.74 uV
+   * - power
+     - RTL
+     - 103
+     - 55
+     - 1.4023 mW
+     - 1.4022 mW
+   * - stab
+     - kit cells
+     - 201
+     - 200
+     - 64.04 deg
+     - 64.04 deg
+   * - noise
+     - kit cells
+     - 65
+     - 72
+     - 138.75 uVrms
+     - 138.75 uVrms
+
+We hold the benches that moved to these tolerances against the kit-cell
+runs: 0.001% FS on dc's error, 0.5 ns on settle, 1 uV on droop, 0.1% on power
+and 1 uV on each offset run. Every figure stays within them. dc's error is
+the worst point of the first flagged sample, which is still settling, so it
+follows the solver's steps at the level of a few microvolts. The split of the
+top level alone, with the kit cells, moved it from 0.01810% to 0.01853% FS
+(a scratch copy of the dc deck on ``benches/fixture.spice``), and the RTL
+moved it on to 0.01861% FS.
+
+The offset row needs more care, because ngspice draws each device's mismatch
+in the order of the instances. The split top level places the core before
+the sequencer, so every offset sample is a new draw against the earlier flat
+top level, with either sequencer. The row's 30 runs at tt (``signoff sim
+signoff/ermhold.toml offset --corner tt``) gave 0.0764 mV (mean plus 3 sigma)
+on the flat top level with the kit cells, and 0.0798 mV on the split one with
+the RTL. On the same draws, the kit cells and the RTL
+agree within 0.4 uV in each of the first six runs (a scratch copy of the
+offset deck on ``benches/fixture.spice``, ``--samples 6``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Kit cells (mV)
+     - RTL (mV)
+   * - 1
+     - -0.0155
+     - -0.0156
+   * - 2
+     - 0.0006
+     - 0.0006
+   * - 3
+     - -0.0029
+     - -0.0029
+   * - 4
+     - 0.0561
+     - 0.0565
+   * - 5
+     - -0.0008
+     - -0.0006
+   * - 6
+     - 0.0139
+     - 0.0140
+
+Two settings matter for the RTL's cost. ngspice cuts trtol from 7 to 1 once
+a circuit holds an XSPICE device, and an offset run with the RTL then took
+about 40 s instead of 27 s, so the decks set ``xtrtol=7`` as the kit-cell runs have
+it. The figures moved little with it (offset runs 1 and 2 by 0.1 uV, settle
+from 211.56 ns to 211.59 ns). And d_cosim's default output delay of 1 ns put
+run 1 ns later than the kit cells do, which 0.1 ns corrects.
+
+CI estimate
+~~~~~~~~~~~
+
+From the CPU times above, and with every row at its corners, the offset row's
+120 runs, the two circuit faults rerunning their rows at every corner (dc for
+S_az clocked by phi1d, func for the regular-threshold S_in), the model bench
+at about 3 minutes a corner without its transistor sine record, the five block
+configurations (112 s between them, ``signoff run signoff/ermhold_BLOCK.toml
+-j 1``), the flow bench (70 s), the logic bench and the builds, a CI run
+costs about this much CPU:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Runs
+     - Kit cells (min)
+     - After (min)
+   * - offset
+     - 120
+     - 94
+     - 52
+   * - func and its fault
+     - 8
+     - 22
+     - 23
+   * - startup
+     - 4
+     - 17
+     - 16
+   * - stab
+     - 4
+     - 13
+     - 13
+   * - model
+     - 4
+     - 32
+     - 12
+   * - dc and its fault
+     - 8
+     - 14
+     - 6
+   * - settle, droop, power, noise
+     - 13
+     - 19
+     - 13
+   * - blocks, flow, logic, builds, tests
+     -
+     - 4
+     - 4
+   * - total
+     -
+     - 214
+     - 140
+
+The kit-cell total is close to the 227 core-minutes of the last CI run. Its
+model share holds the bench's 20-minute transistor sine record, which the
+other column leaves out, since the record leaves CI with the model bench's
+own change. At 140 core-minutes the spec checks and faults would take about
+17 minutes on 8 cores, where the longest single runs (startup and the model
+bench) take a few minutes, and the whole CI run about 20 minutes with the
+blocks, the layout and the tests. That meets the 30 minutes, but not the
+limit of about 100 core-minutes, which a 2-core machine needs. The offset row
+is still the largest share.
+
+What did not help:
+
+- Step ceilings above 1 ns make the powered-down core ring (Design failures).
+- A print step and ceiling of 2 ns ran clean at tt and saved about a fifth of
+  an offset run with the same samples to 0.1 uV, but it sits next to the
+  ringing seen at 3 ns, and a rung run fails its row, so the decks keep 1 ns.
+- Putting the offset deck's two arming edges 0.2 us apart, so that valid
+  rose 1.15 us sooner, left the samples as they were but saved only 3% of a
+  run side by side with the committed deck, since ngspice passes the
+  powered-down start cheaply. An earlier first edge alone was dropped with it.

@@ -332,3 +332,19 @@ settled value on the extracted netlist, so the start-up measures, which
 looked for the last fall of the error through 1 mV, found nothing. They now
 take the last time the error is above 1 mV (``vecmax(time*(err gt 1m))``),
 and the block's row ran at every corner.
+
+Step ceilings above 1 ns ring in the powered-down core
+------------------------------------------------------
+
+To cut the offset row's cost we let ngspice take steps longer than the 1 ns
+print step (``tran 1n 6.02u 0 10n``, then 5 ns and 3 ns, in scratch copies of
+the offset deck with the sequencer's RTL, two samples at tt, working tree
+before commit "Sequencer's RTL in d_cosim for the benches of the settled
+circuit"). Every run failed its measure. While the core was still powered
+down, phi1 began to ring at 0.24 us (10 ns), 0.43 us (5 ns) or 0.64 us
+(3 ns) and swung between -17 V and +8 V, and the measure found a phi1 phase
+too short to judge. The kit-cell sequencer rang the same way at 3 ns. The
+same 10 ns deck stopped at 1.2 us instead of 6.02 us ran clean, so the
+ringing comes from the step sequence that the solver picks, not from the
+circuit. Every bench keeps the 1 ns ceiling, on which 6,000 of the 8,400
+time points of a 6 us offset run sit.
