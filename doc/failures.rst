@@ -348,3 +348,16 @@ same 10 ns deck stopped at 1.2 us instead of 6.02 us ran clean, so the
 ringing comes from the step sequence that the solver picks, not from the
 circuit. Every bench keeps the 1 ns ceiling, on which 6,000 of the 8,400
 time points of a 6 us offset run sit.
+
+Compiled RTL not found from the sequencer's subcircuit
+------------------------------------------------------
+
+The first cut of ermhold_seq_cosim named its compiled RTL in its own d_cosim
+model, as ``$ROOT/build/seq/ermhold_seq_cosim.vvp``. A scratch copy of the seq
+bench at tt (working tree before commit "Sequencer's RTL in d_cosim for the
+benches of the settled circuit") voided its run: ngspice read
+``$root/build/seq/...``, could not open it, and reported 0 co-simulator inputs
+against 3. signoff resolves ``$ROOT`` in the deck and the files that the deck
+includes, but passes a listed cell's netlist as it is. The model now sits in
+``benches/fixture_rtl.spice``, where signoff puts the compiled file into each
+run's folder, and the subcircuit uses it by name.
