@@ -2,8 +2,8 @@
 .include pins.spice
 .include ../spice/ermhold_seq_cosim.spice
 
-* signoff resolves $ROOT only in the deck, so the compiled RTL is named here and not in
-* ermhold_seq_cosim.
+* signoff resolves $ROOT in a deck and its includes but not in a cell's netlist, so the
+* compiled RTL is named here and not in ermhold_seq_cosim.
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ermhold_seq_cosim.vvp"] delay=0.1n
 
 * The top level with ermhold_seq_cosim in place of the kit cells
