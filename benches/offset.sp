@@ -15,8 +15,11 @@ binn inn_src 0 v = v(vdd)/2
 * ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the sequencer's
 * bridges. xtrtol keeps the time-step control of the kit-cell runs.
 set xtrtol=7
+* A 2 ns step, and so a 2 ns ceiling, costs a fifth less than 1 ns with the same samples. The
+* hold window still gets 230 points. Ceilings of 3 ns and more ring while the core is powered
+* down, so keep it at 2 ns.
 save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.xcore.phi1) v(vdd) v(valid)
-tran 1n 6.02u
+tran 2n 6.02u
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
 let phi1 = v(xdut.xcore.phi1)

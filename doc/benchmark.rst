@@ -223,10 +223,20 @@ it. The figures moved little with it (offset runs 1 and 2 by 0.1 uV, settle
 from 211.56 ns to 211.59 ns). And d_cosim's default output delay of 1 ns put
 run 1 ns later than the kit cells do, which 0.1 ns corrects.
 
+Commit "Offset deck at a 2 ns step" then lets the offset deck step at 2 ns,
+its print step and so its ceiling. The row's 30 runs at tt gave 0.07975 mV
+against 0.07977 mV at 1 ns, with every run within 0.1 uV of its 1 ns value,
+and took 22.9 s a run against 26.8 s, both with ``-j 3``. Two runs at each
+of ss_cold, ss_hot and ff_hot (``--samples 2``) also matched within 0.1 uV,
+and cost 19% to 21% less than at 1 ns side by side. Ceilings of 3 ns and
+more rang while the core was powered down (Design failures), and no run at
+2 ns did.
+
 CI estimate
 ~~~~~~~~~~~
 
-From the CPU times above, and with every row at its corners, the offset row's
+From the CPU times above, with the offset row at a 2 ns step (21 s a run at
+tt, four fifths of 26 s), and with every row at its corners, the offset row's
 120 runs, the two circuit faults rerunning their rows at every corner (dc for
 S_az clocked by phi1d, func for the regular-threshold S_in), the model bench
 at about 3 minutes a corner without its transistor sine record, the five block
@@ -244,7 +254,7 @@ costs about this much CPU:
    * - offset
      - 120
      - 94
-     - 52
+     - 42
    * - func and its fault
      - 8
      - 22
@@ -276,13 +286,13 @@ costs about this much CPU:
    * - total
      -
      - 214
-     - 140
+     - 130
 
 The kit-cell total is close to the 227 core-minutes of the last CI run. Its
 model share holds the bench's 20-minute transistor sine record, which the
 other column leaves out, since the record leaves CI with the model bench's
-own change. At 140 core-minutes the spec checks and faults would take about
-17 minutes on 8 cores, where the longest single runs (startup and the model
+own change. At 130 core-minutes the spec checks and faults would take about
+16 minutes on 8 cores, where the longest single runs (startup and the model
 bench) take a few minutes, and the whole CI run about 20 minutes with the
 blocks, the layout and the tests. That meets the 30 minutes, but not the
 limit of about 100 core-minutes, which a 2-core machine needs. The offset row
@@ -291,9 +301,8 @@ is still the largest share.
 What did not help:
 
 - Step ceilings above 1 ns make the powered-down core ring (Design failures).
-- A print step and ceiling of 2 ns ran clean at tt and saved about a fifth of
-  an offset run with the same samples to 0.1 uV, but it sits next to the
-  ringing seen at 3 ns, and a rung run fails its row, so the decks keep 1 ns.
+- The 2 ns step was tried on the offset deck alone, since its 120 runs carry
+  most of the saving. The other benches keep 1 ns.
 - Putting the offset deck's two arming edges 0.2 us apart, so that valid
   rose 1.15 us sooner, left the samples as they were but saved only 3% of a
   run side by side with the committed deck, since ngspice passes the

@@ -346,8 +346,8 @@ down, phi1 began to ring at 0.24 us (10 ns), 0.43 us (5 ns) or 0.64 us
 too short to judge. The kit-cell sequencer rang the same way at 3 ns. The
 same 10 ns deck stopped at 1.2 us instead of 6.02 us ran clean, so the
 ringing comes from the step sequence that the solver picks, not from the
-circuit. Every bench keeps the 1 ns ceiling, on which 6,000 of the 8,400
-time points of a 6 us offset run sit.
+circuit. At 2 ns no run rang at any corner, and the offset deck now steps at
+2 ns (Benchmark). The other benches keep 1 ns.
 
 Compiled RTL not found from the sequencer's subcircuit
 ------------------------------------------------------
