@@ -300,7 +300,8 @@ is still the largest share.
 
 What did not help:
 
-- Step ceilings above 1 ns make the powered-down core ring (Design failures).
+- Step ceilings of 3 ns and more make the powered-down core ring (Design
+  failures).
 - The 2 ns step was tried on the offset deck alone, since its 120 runs carry
   most of the saving. The other benches keep 1 ns.
 - Putting the offset deck's two arming edges 0.2 us apart, so that valid

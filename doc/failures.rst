@@ -333,8 +333,8 @@ looked for the last fall of the error through 1 mV, found nothing. They now
 take the last time the error is above 1 mV (``vecmax(time*(err gt 1m))``),
 and the block's row ran at every corner.
 
-Step ceilings above 1 ns ring in the powered-down core
-------------------------------------------------------
+Step ceilings of 3 ns and more ring in the powered-down core
+------------------------------------------------------------
 
 To cut the offset row's cost we let ngspice take steps longer than the 1 ns
 print step (``tran 1n 6.02u 0 10n``, then 5 ns and 3 ns, in scratch copies of
