@@ -302,8 +302,12 @@ What did not help:
 
 - Step ceilings of 3 ns and more make the powered-down core ring (Design
   failures).
-- The 2 ns step was tried on the offset deck alone, since its 120 runs carry
-  most of the saving. The other benches keep 1 ns.
+- A 2 ns step does not suit the benches that judge the worst point of a
+  sample. func at tt (a scratch copy of its deck with ``tran 2n 17.02u``)
+  read 0.00351% FS against 0.01824% FS, because the short kick at the start
+  of each judged window was lost, while the means of the samples agreed
+  within 1.5 uV. It saved 10% of the run. The offset row judges the mean, so
+  only its deck steps at 2 ns.
 - Putting the offset deck's two arming edges 0.2 us apart, so that valid
   rose 1.15 us sooner, left the samples as they were but saved only 3% of a
   run side by side with the committed deck, since ngspice passes the
