@@ -27,6 +27,8 @@ binp inp_src 0 v = v(vdd)/2 + v(shift) + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 + v(shift) - v(diff)/2
 
 .option interp
+* KLU takes about a quarter less CPU than Sparse here, with the same figures
+.option klu
 .control
 save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.xcore.phi1) v(vdd) v(valid)
 tran 1n 17.02u

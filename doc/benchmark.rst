@@ -312,3 +312,61 @@ What did not help:
   rose 1.15 us sooner, left the samples as they were but saved only 3% of a
   run side by side with the committed deck, since ngspice passes the
   powered-down start cheaply. An earlier first edge alone was dropped with it.
+
+KLU in the transient decks
+--------------------------
+
+ngspice solves with Sparse 1.3 unless a deck selects KLU. func, dc, offset,
+settle, droop and power now set ``.option klu``. The table gives one run at
+tt, user plus system from ``/usr/bin/time`` around ``signoff sim
+signoff/ermhold.toml BENCH --corner tt --out build/klu_BENCH``, against the
+CPU after the sequencer's RTL above (commit "Benchmark: func at a 2 ns step
+loses its worst point"). The offset row is the whole row's 30 runs with
+``-j 3``, 519 s between them. Four to seven other simulations shared the
+8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sparse CPU (s)
+     - KLU CPU (s)
+     - Figure with Sparse
+     - Figure with KLU
+   * - func
+     - 173
+     - 127
+     - 0.01824 % FS
+     - 0.01825 % FS
+   * - dc
+     - 47
+     - 41
+     - 0.01861 % FS
+     - 0.01847 % FS
+   * - offset, one run
+     - 21
+     - 17.7
+     - 0.07975 mV (30 runs)
+     - 0.07973 mV (30 runs)
+   * - settle
+     - 68
+     - 48
+     - 211.59 ns
+     - 211.59 ns
+   * - droop
+     - 44
+     - 33
+     - 51.74 uV
+     - 51.74 uV
+   * - power
+     - 55
+     - 41
+     - 1.4022 mW
+     - 1.4022 mW
+
+Every figure stays within the tolerances of the section above. Two benches
+keep Sparse. startup with KLU had used nine minutes of CPU without finishing,
+against 244 s with Sparse, since the supply ramp and the power-down by
+``en`` take far more steps with it. A scratch copy of the stab deck with KLU
+had used six minutes without finishing, against 177 s with Sparse. The
+noise bench and the model's loop runs hold .noise, which KLU breaks.
