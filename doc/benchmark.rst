@@ -322,7 +322,7 @@ tt, user plus system from ``/usr/bin/time`` around ``signoff sim
 signoff/ermhold.toml BENCH --corner tt --out build/klu_BENCH``, against the
 CPU after the sequencer's RTL above (commit "Benchmark: func at a 2 ns step
 loses its worst point"). The offset row is the whole row's 30 runs with
-``-j 3``, 519 s between them. Four to seven other simulations shared the
+``-j 3``, 532 s between them. Four to seven other simulations shared the
 8-core machine.
 
 .. list-table::
