@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/runs
 
-.PHONY: all func check test layout picture plots signoff blocks ron sine seq seqwave flow clean
+.PHONY: all func check test layout picture plots signoff blocks ron sine record seq seqwave flow clean
 
 all: func
 
@@ -46,6 +46,7 @@ plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	signoff sim signoff/ermhold.toml func noise --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/plots/corners
 	signoff sim signoff/ermhold.toml settle stab model --corner tt -j 3 --out build/plots/typical
+	$(MAKE) record CORNER=tt SHIFT=0.1 RUNS=build/plots/record
 	$(PYTHON) -m ermhold.plots build/plots doc
 
 # Every configuration, whole; SIGNOFF OPEN passes, FAIL and ERROR stop
@@ -76,9 +77,17 @@ $(RUNS)/$(CORNER)/%.log: benches/%.sp spice/*.spice benches/blocks.toml
 ron:
 	$(MAKE) $(RUNS)/ss_cold/ron.log CORNER=ss_cold
 
-# Near-Nyquist sine through the whole circuit, outside CI: make sine CORNER=ss_cold
-sine: $(RUNS)/$(CORNER)/sine.log
-	cat $(RUNS)/$(CORNER)/sine/spec/sine/$(CORNER)/post.log
+# Near-Nyquist sine through the whole circuit at an input common mode of vcm + SHIFT, outside CI:
+# make sine CORNER=ss_hot SHIFT=0.1 gives the transistors' spectrum, and make record the same run
+# beside the model built at that corner. Each takes about 20 minutes of CPU.
+SHIFT ?= 0
+
+sine record: layout seq
+	@mkdir -p $(RUNS)/$(CORNER)
+	signoff sim benches/blocks.toml $@ --corner $(CORNER) --at cmshift=$(SHIFT) \
+	  --out $(RUNS)/$(CORNER)/$@_$(SHIFT) > $(RUNS)/$(CORNER)/$@_$(SHIFT).log 2>&1 \
+	  || { cat $(RUNS)/$(CORNER)/$@_$(SHIFT).log; exit 1; }
+	@cat $(RUNS)/$(CORNER)/$@_$(SHIFT).log
 
 # The sequencer as kit cells for the whole-circuit runs: the flow's own synthesis step, written
 # as SPICE in the kit cells' pin order with explicit vdd and vss

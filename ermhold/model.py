@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 FULL_SCALE = 1.6          # V, differential
+SWING = FULL_SCALE / 4    # V a side at full scale
 SAMPLE_PERIOD = 1e-6      # s
 SOURCE_RESISTANCE = 1e3   # Ohm a side, as in the benches
 
@@ -58,6 +59,22 @@ class Acquisition:
         channel = np.interp(level, self.levels, self.channel_p if side == "p" else self.channel_n)
         return (SOURCE_RESISTANCE + ron) * self.cs + channel + self.behind_a
 
+    def whole(self, level):
+        """Lag of x at a level, the mean of both sides, in s."""
+        return (self.lag(level, "p") + self.lag(level, "n")) / 2
+
+    def even_lag(self, common_mode, swing=SWING):
+        """Signed even part of the lag about an input common mode, in s: the mean lag of the
+        two sides at common_mode ± swing less the lag at common_mode itself.
+
+        The differential sample cancels the odd part, and this even part sets the third harmonic,
+        about ω/4 of it against the fundamental."""
+        if common_mode - swing < self.levels[0] or common_mode + swing > self.levels[-1]:
+            raise ModelError(f"the lag is known from {self.levels[0]:.2f} V to {self.levels[-1]:.2f} V, "
+                             f"short of {common_mode:.2f} V ± {swing:.2f} V")
+        edges = (self.whole(common_mode + swing) + self.whole(common_mode - swing)) / 2
+        return float(edges - self.whole(common_mode))
+
     def spread(self, low, high, channel=True):
         """Largest less smallest lag of one side over a range of levels, in s, with or without
         the channel term."""
@@ -97,17 +114,19 @@ class Parameters:
     common_mode: float    # V, input and output common mode (vcm)
 
 
-def sampled(parameters, source, moment):
-    """The input difference that Cs holds when S_az opens at `moment`.
+def sampled(parameters, source, moment, shift=0.0):
+    """The input difference that Cs holds when S_az opens at `moment`, with the input common mode
+    `shift` away from vcm.
 
     Each side reaches x through the source resistor and S_in, so it lags by (Rsource + Ron(v))·Cs
     at its own level, plus the source resistor times S_in's own capacitance, plus OTA1's share
     behind a."""
-    acquisition, vcm = parameters.acquisition, parameters.common_mode
+    acquisition = parameters.acquisition
+    middle = parameters.common_mode + shift
     now = source(moment)
-    lag_p = acquisition.lag(vcm + now / 2, "p")
-    lag_n = acquisition.lag(vcm - now / 2, "n")
-    return (vcm + source(moment - lag_p) / 2) - (vcm - source(moment - lag_n) / 2)
+    lag_p = acquisition.lag(middle + now / 2, "p")
+    lag_n = acquisition.lag(middle - now / 2, "n")
+    return source(moment - lag_p) / 2 + source(moment - lag_n) / 2
 
 
 def settled(parameters, sample):
@@ -139,15 +158,16 @@ def held(parameters, previous, sample):
     return transferred(parameters, previous, target)
 
 
-def record(parameters, source, moments, first=0.0, seed=None):
-    """Held samples for a source function of time, sampled at `moments`.
+def record(parameters, source, moments, first=0.0, seed=None, shift=0.0):
+    """Held samples for a source function of time, sampled at `moments`, with the input common
+    mode `shift` away from vcm.
 
     With a seed, each sample also gets the three noise terms, drawn afresh every time."""
     random = np.random.default_rng(seed) if seed is not None else None
     noise = parameters.noise
     values, previous = [], first
     for moment in moments:
-        sample = sampled(parameters, source, moment)
+        sample = sampled(parameters, source, moment, shift)
         if random is not None:
             sample += random.normal(0, noise.sampled)
         value = held(parameters, previous, sample)

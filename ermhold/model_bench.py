@@ -23,8 +23,11 @@ LONG_CYCLES = 2007        # 489.99 kHz at 1 MS/s
 SHORT_RECORD = 100
 SHORT_CYCLES = 49         # 490 kHz
 AMPLITUDE = 0.792         # V, 99% of full scale
+SHIFT = 0.1               # V, input common mode either side of vcm
+HARMONICS = range(2, 8)
 SEED = 1
 SETTLE_MARGIN = 20e-9     # s before phi1 rises
+SHIFT_CHECK = 1e-3        # V, input common mode of the transistor record against the one asked for
 
 
 class BenchError(Exception):
@@ -278,8 +281,11 @@ def transistor_dc(folder):
     return data, samples, first, max(abs(sample.worst) for sample in judged) / FULL_SCALE * 100
 
 
-def transistor_sine(folder):
+def transistor_sine(folder, shift, vcm):
     data = read(folder / "held.dat")
+    middle = float(np.mean(data["incm"]))
+    if abs(middle - (vcm + shift)) > SHIFT_CHECK:
+        raise BenchError(f"the sine run's input common mode is {middle:.4f} V, not vcm {shift:+.3f} V")
     samples, first = valid_samples(data)
     judged = samples[first:first + SHORT_RECORD]
     if len(judged) < SHORT_RECORD:
@@ -288,15 +294,20 @@ def transistor_sine(folder):
     moments = np.array([fall for _, fall in ones[first:first + SHORT_RECORD]])
     values = [sample.expected + sample.mean for sample in judged]
     expected = [sample.expected for sample in judged]
-    return moments, values, spectrum.analyse(values, expected, SHORT_CYCLES)
+    before = samples[first - 1].expected + samples[first - 1].mean if first else 0.0
+    return moments, values, before, spectrum.analyse(values, expected, SHORT_CYCLES)
 
 
-def long_record(parameters, seed=None):
+def long_record(parameters, shift=0.0, seed=None):
     frequency = LONG_CYCLES / (LONG_RECORD * SAMPLE_PERIOD)
     moments = np.arange(LONG_RECORD) * SAMPLE_PERIOD
     source = sine(frequency)
-    values = model.record(parameters, source, moments, seed=seed)
+    values = model.record(parameters, source, moments, seed=seed, shift=shift)
     return values, np.array([source(moment) for moment in moments])
+
+
+def shift_name(shift):
+    return {-SHIFT: "low", 0.0: "mid", SHIFT: "high"}[shift]
 
 
 # The bench
@@ -308,7 +319,9 @@ def write_columns(path, **columns):
     np.savetxt(path, rows, header=" ".join(names), comments="")
 
 
-def run(folder, header, netlist, corner, sine_run, reuse=False):
+def run(folder, header, netlist, corner, record_shift=None, reuse=False):
+    """The model at one corner from its block runs. With record_shift, the whole circuit's sine
+    record at that input common mode goes beside the model instead of the model's own records."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     vcm = vdd / 2
     runs = {}
@@ -320,19 +333,23 @@ def run(folder, header, netlist, corner, sine_run, reuse=False):
         runs[name] = seconds
         return result
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        sine_job = pool.submit(block, "sine", BENCHES / "model_sine.sp", ["held.dat"]) if sine_run else None
+    # A record runs one ngspice at a time, so that two corners can run side by side.
+    workers = 1 if record_shift is not None else 3
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         loops_job = pool.submit(block, "loops", BENCHES / "model_loops.sp",
                                 ["amp_0.dat", "amp_-0.8.dat", "amp_0.8.dat", "transfer.dat", "capacitor.dat",
                                  "sampled.dat", "frozen.dat", "hold.dat"])
         dc_job = pool.submit(block, "dc", BENCHES / "dc.sp", ["held.dat"])
-        ron_folder = block("ron", BENCHES / "model_ron.sp", ["ron.dat", "cs.dat"])
-        lag_folder = block("lag", BENCHES / "model_lag.sp", ["lag.dat"])
+        ron_job = pool.submit(block, "ron", BENCHES / "model_ron.sp", ["ron.dat", "cs.dat"])
+        lag_job = pool.submit(block, "lag", BENCHES / "model_lag.sp", ["lag.dat"])
         loops_folder = loops_job.result()
         b_level = scalar(table(loops_folder / "amp_0.dat"), "b_cm")
-        inject_folder = block("inject", BENCHES / "model_inject.sp", ["inject.dat"], {"vb": b_level})
-        dc_folder = dc_job.result()
-        sine_folder = sine_job.result() if sine_job else None
+        inject_job = pool.submit(block, "inject", BENCHES / "model_inject.sp", ["inject.dat"], {"vb": b_level})
+        ron_folder, lag_folder, dc_folder = ron_job.result(), lag_job.result(), dc_job.result()
+        inject_folder = inject_job.result()
+        sine_folder = None
+        if record_shift is not None:
+            sine_folder = block("sine", BENCHES / "sine.sp", ["held.dat"], {"cmshift": record_shift})
 
     amps = amplifiers(loops_folder)
     acquisition_terms = acquisition(ron_folder, lag_folder, lag_at_rest(loops_folder), vcm)
@@ -360,6 +377,15 @@ def run(folder, header, netlist, corner, sine_run, reuse=False):
     print(f"acq_lag_spread_ns = {acquisition_terms.spread(low, high) * 1e9:.4f}")
     print(f"acq_lag_behind_a_ns = {acquisition_terms.behind_a * 1e9:.3f}")
 
+    # Even part of the lag at both ends of the input common mode and at vcm
+    even = {shift: acquisition_terms.even_lag(vcm + shift) for shift in (-SHIFT, 0.0, SHIFT)}
+    for shift, value in even.items():
+        print(f"acq_even_lag_{shift_name(shift)}_ns = {value * 1e9:+.4f}")
+    widest = max(even, key=lambda shift: abs(even[shift]))
+    print(f"acq_even_lag_ns = {even[widest] * 1e9:+.4f}")
+    print(f"  acq_even_lag_ns is the one of largest magnitude, at vcm {widest:+.1f} V; low, mid and high are "
+          f"vcm - {SHIFT} V, vcm and vcm + {SHIFT} V")
+
     # DC hold error against the transistors
     levels = [s.expected for s in dc_samples]
     model_pct, model_values = model.hold_error_pct(parameters, levels, dc_first)
@@ -375,15 +401,36 @@ def run(folder, header, netlist, corner, sine_run, reuse=False):
     print(f"dc_agree_pct = {abs(model_pct - transistor_pct):.5f}")
     print(f"dc_mean_agree_pct = {worst_mean / FULL_SCALE * 100:.5f}")
 
-    # Long record, then its noise
-    clean, inputs = long_record(parameters)
-    long_figures = spectrum.analyse(clean, inputs, LONG_CYCLES)
-    write_columns(folder / "long_record.dat", input=inputs, model=clean)
-    noisy, _ = long_record(parameters, seed=SEED)
+    if sine_folder:
+        beside(parameters, sine_folder, folder, record_shift, vcm)
+    else:
+        own_records(parameters, folder, floor)
+    print("block runs, wall time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in runs.items()))
+
+
+def own_records(parameters, folder, floor):
+    """The long record at vcm and at both ends of the input common mode; sfdr_db is the worse end."""
+    records, found = {}, {}
+    for shift in (-SHIFT, 0.0, SHIFT):
+        records[shift], inputs = long_record(parameters, shift)
+        found[shift] = spectrum.analyse(records[shift], inputs, LONG_CYCLES)
+    worse = min((-SHIFT, SHIFT), key=lambda shift: found[shift].sfdr_db)
+    write_columns(folder / "long_record.dat", input=inputs, model=records[worse],
+                  model_low=records[-SHIFT], model_mid=records[0.0], model_high=records[SHIFT])
+    for shift in (-SHIFT, 0.0, SHIFT):
+        print(f"sfdr_{shift_name(shift)}_db = {found[shift].sfdr_db:.2f}")
+        print(f"h3_{shift_name(shift)}_dbc = {found[shift].h3_dbc:.2f}")
+    print(f"sfdr_db = {found[worse].sfdr_db:.2f}")
+    print(f"sfdr_shift_v = {worse:+.1f}")
+    print(f"  sfdr_db is the record at vcm {worse:+.1f} V, the worse end of the input common mode")
+    print(f"h3_dbc = {found[worse].h3_dbc:.2f}")
+
+    # Noise, at the worse end
+    clean = records[worse]
+    noisy, _ = long_record(parameters, worse, seed=SEED)
     held_noise = float(np.std(noisy - clean))
-    print(f"sfdr_db = {long_figures.sfdr_db:.2f}")
-    print(f"h3_dbc = {long_figures.h3_dbc:.2f}")
     noisy_figures = spectrum.analyse(noisy, inputs, LONG_CYCLES)
+    noise_figures = parameters.noise
     print(f"sfdr_noisy_db = {noisy_figures.sfdr_db:.2f}")
     print("noise: three terms of the .noise estimate, drawn afresh for every sample")
     print(f"noise_sampled_uvrms = {noise_figures.sampled * 1e6:.2f}")
@@ -393,39 +440,51 @@ def run(folder, header, netlist, corner, sine_run, reuse=False):
     print(f"noise_rms_uv = {held_noise * 1e6:.2f}")
     print(f"snr_db = {20 * np.log10(FULL_SCALE / 2 / np.sqrt(2) / held_noise):.2f}")
 
-    # Short record beside the transistors
-    if sine_folder:
-        moments, held, transistor = transistor_sine(sine_folder)
-        source = sine(SHORT_CYCLES / (SHORT_RECORD * SAMPLE_PERIOD))
-        short = model.record(parameters, source, moments)
-        inputs = [source(moment) for moment in moments]
-        write_columns(folder / "short_record.dat", moment=moments, input=inputs, transistor=held, model=short)
-        figures = spectrum.analyse(short, inputs, SHORT_CYCLES)
-        print(f"sfdr_transistor_db = {transistor.sfdr_db:.2f}")
-        print(f"sfdr_model_short_db = {figures.sfdr_db:.2f}")
-        print(f"h3_transistor_dbc = {transistor.h3_dbc:.2f}")
-        print(f"h3_model_short_dbc = {figures.h3_dbc:.2f}")
-        print(f"lag_transistor_ns = {transistor.lag * 1e9:.3f}")
-        print(f"lag_model_short_ns = {figures.lag * 1e9:.3f}")
-    print("block runs, wall time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in runs.items()))
+
+def beside(parameters, sine_folder, folder, shift, vcm):
+    """The transistors' sine record and the model on the same sampling instants."""
+    moments, held, before, transistor = transistor_sine(sine_folder, shift, vcm)
+    source = sine(SHORT_CYCLES / (SHORT_RECORD * SAMPLE_PERIOD))
+    short = model.record(parameters, source, moments, first=before, shift=shift)
+    inputs = [source(moment) for moment in moments]
+    write_columns(folder / "short_record.dat", moment=moments, input=inputs, transistor=held, model=short)
+    figures = spectrum.analyse(short, inputs, SHORT_CYCLES)
+    frequency = SHORT_CYCLES / (SHORT_RECORD * SAMPLE_PERIOD)
+    print(f"  transistors and model on the same {SHORT_RECORD} valid samples of a {frequency * 1e-3:.0f} kHz sine, "
+          f"input common mode at vcm {shift:+.3f} V")
+    print(f"sfdr_transistor_db = {transistor.sfdr_db:.2f}")
+    print(f"sfdr_model_db = {figures.sfdr_db:.2f}")
+    print(f"sfdr_difference_db = {figures.sfdr_db - transistor.sfdr_db:+.2f}")
+    found = spectrum.harmonics(held, SHORT_CYCLES)
+    modelled = spectrum.harmonics(short, SHORT_CYCLES)
+    for order in HARMONICS:
+        print(f"h{order}_transistor_dbc = {found[order]:.2f}")
+        print(f"h{order}_model_dbc = {modelled[order]:.2f}")
+    print(f"lag_transistor_ns = {transistor.lag * 1e9:.3f}")
+    print(f"lag_model_ns = {figures.lag * 1e9:.3f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sine", choices=["tt", "always", "never"], default="tt",
-                        help="when to run the transistor sine record (default: at tt only)")
+    parser.add_argument("--record", action="store_true",
+                        help="run the whole circuit's sine record at the input common mode of $SIGNOFF_CMSHIFT "
+                             "and put the model beside it (outside CI)")
     parser.add_argument("--reuse", action="store_true", help="read the block runs already in $SIGNOFF_DIR")
     options = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        shift = float(os.environ["SIGNOFF_CMSHIFT"]) if options.record else None
     except KeyError as error:
-        print(f"model bench: {error} is not set; run it through signoff", file=sys.stderr)
+        print(f"model bench: {error} is not set; run it through signoff"
+              + (" with --at cmshift=V" if options.record else ""), file=sys.stderr)
         return 1
-    sine_run = options.sine == "always" or options.sine == "tt" and corner == "tt"
+    except ValueError as error:
+        print(f"model bench: $SIGNOFF_CMSHIFT is no number ({error})", file=sys.stderr)
+        return 1
     try:
-        run(folder, header, netlist, corner, sine_run, options.reuse)
+        run(folder, header, netlist, corner, shift, options.reuse)
     except (BenchError, MeasureError, model.ModelError, KeyError, IndexError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

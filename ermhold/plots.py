@@ -24,9 +24,9 @@ def commit():
 
 
 def run_file(runs, bench, corner, name):
-    found = sorted(Path(runs).glob(f"*/spec/{bench}/{corner}/{name}"))
+    found = sorted(Path(runs).glob(f"**/spec/{bench}/{corner}/{name}"))
     if not found:
-        sys.exit(f"{runs}/*/spec/{bench}/{corner}/{name} is missing: run make plots")
+        sys.exit(f"{runs}/**/spec/{bench}/{corner}/{name} is missing: run make plots")
     return found[-1]
 
 
@@ -129,24 +129,33 @@ def record_spectrum(values):
     return np.arange(len(found)) / len(values), 20 * np.log10(np.maximum(found, 1e-30) / found.max())
 
 
+def columns(path):
+    names = Path(path).read_text().split("\n", 1)[0].split()
+    return dict(zip(names, np.loadtxt(path, skiprows=1).T))
+
+
 def model_spectrum(runs, out, source):
-    long = np.loadtxt(run_file(runs, "model", "tt", "long_record.dat"), skiprows=1)
-    short = np.loadtxt(run_file(runs, "model", "tt", "short_record.dat"), skiprows=1)
+    long = columns(run_file(runs, "model", "tt", "long_record.dat"))
+    worse = figures(run_file(runs, "model", "tt", "command.log"))["sfdr_shift_v"]
+    record = run_file(runs, "record", "tt_cmshift_*", "short_record.dat")
+    short = columns(record)
+    shift = float(record.parent.name.rsplit("_", 1)[-1])
     figure, (whole, beside) = plt.subplots(2, 1, figsize=(6.4, 6))
-    frequency, level = record_spectrum(long[:, 1])
+    frequency, level = record_spectrum(long["model"])
     whole.plot(frequency * 1e3, level, linewidth=0.8)
     whole.set_ylim(-140, 5)
     whole.set_ylabel("dBc")
-    whole.set_title("Model, 4096 samples of a 490 kHz sine at 1 MS/s, tt")
-    for column, name in [(2, "transistors"), (3, "model")]:
-        frequency, level = record_spectrum(short[:, column])
+    whole.set_title(f"Model, 4096 samples of a 490 kHz sine at 1 MS/s, tt, input at vcm {worse:+.1f} V")
+    for name in ("transistor", "model"):
+        frequency, level = record_spectrum(short[name])
         beside.plot(frequency * 1e3, level, "o-", markersize=3, linewidth=0.8, label=name)
     beside.set_ylim(-120, 5)
     beside.set_xlabel("frequency (kHz)")
     beside.set_ylabel("dBc")
-    beside.set_title("The same 100 samples, transistors and model")
+    beside.set_title(f"The same 100 samples, transistors and model, input at vcm {shift:+.1f} V")
     beside.legend()
-    caption(beside, f"model bench at tt, block runs and the transistor record on the {NETLIST}; {source}")
+    caption(beside, f"model bench at tt, and make record at tt, block runs and the transistor record on the "
+                    f"{NETLIST}; {source}")
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(Path(out) / "model_spectrum.png", dpi=90)
 

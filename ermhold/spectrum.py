@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ermhold.measure import MeasureError, held_samples, read
+from ermhold.measure import MeasureError, flagged, held_samples, read, valid_rises
 
 RECORD = 64               # held samples in the record
 CYCLES = 31               # input cycles in the record
@@ -36,6 +36,17 @@ def amplitudes(values):
     spectrum = np.abs(np.fft.rfft(values)) / length
     spectrum[1:(length + 1) // 2] *= 2
     return spectrum
+
+
+def harmonics(values, cycles, orders=range(2, 8)):
+    """Level of each harmonic against the fundamental, in dBc, where it lands after sampling."""
+    values = np.asarray(values, dtype=float)
+    found = amplitudes(values)
+    fundamental = found[cycles]
+    if not fundamental > 0:
+        raise MeasureError("the record has no fundamental")
+    return {order: float(20 * np.log10(max(found[harmonic_bin(order, cycles, len(values))], 1e-30) / fundamental))
+            for order in orders}
 
 
 def analyse(values, expected, cycles=CYCLES, sample_period=SAMPLE_PERIOD):
@@ -79,6 +90,7 @@ def analyse(values, expected, cycles=CYCLES, sample_period=SAMPLE_PERIOD):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--skip", type=int, default=0, help="held samples of warm-up, not judged")
+    parser.add_argument("--valid", action="store_true", help="judge from the first sample that valid flags")
     parser.add_argument("--samples", type=int, default=RECORD, help="held samples in the record")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="input cycles in the record")
     parser.add_argument("--file", default=None, help="waveform file (default: held.dat in $SIGNOFF_DIR)")
@@ -87,6 +99,12 @@ def main(argv=None):
     try:
         data = read(path)
         samples = held_samples(data["time"], data["outd"], data["ind"], data["phi1"], data["supply"])
+        if options.valid:
+            valid_rises(data["time"], data["valid"], data["supply"])
+            marked = flagged(samples, data["time"], data["valid"], data["supply"])
+            if not marked:
+                raise MeasureError("valid flags no held sample")
+            samples = samples[samples.index(marked[0]):]
         judged = samples[options.skip:options.skip + options.samples]
         if len(judged) < options.samples:
             raise MeasureError(f"{len(samples)} held samples, but {options.skip} of warm-up and "
@@ -101,6 +119,9 @@ def main(argv=None):
     print(f"lag_ns = {figures.lag * 1e9:.3f}")
     print(f"sfdr_db = {figures.sfdr_db:.2f}")
     print(f"h3_dbc = {figures.h3_dbc:.2f}")
+    for order, level in harmonics(values, options.cycles).items():
+        if order != 3:
+            print(f"h{order}_dbc = {level:.2f}")
     print(f"worst_error_mv = {abs(figures.worst_error) * 1e3:.4f}")
     return 0
 

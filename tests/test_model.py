@@ -66,6 +66,55 @@ def test_slewing_leaves_a_residue():
     assert model.transferred(slow, -0.8, 0.8) == pytest.approx(-0.8 + 0.48, abs=1e-9)
 
 
+# Input common mode
+
+CURVE = 0.5e-9            # s/V², even lag about vcm
+TILT = 5e-9               # s/V³, turns the even part with the common mode
+
+
+def bent_lag():
+    """A channel lag of CURVE·u² + TILT·u³ about vcm, so the even part about vcm + shift is
+    (CURVE + 3·TILT·shift)·d²: 2 ns/V² at vcm + 0.1 V and -1 ns/V² at vcm - 0.1 V."""
+    bent = parameters()
+    levels = np.linspace(0.2, 1.6, 281)
+    offset = levels - 0.9
+    channel = CURVE * offset ** 2 + TILT * offset ** 3
+    bent.acquisition = model.Acquisition(levels, np.full(281, 50.0), np.full(281, 50.0), channel, channel,
+                                         2.5e-12, 0.0)
+    return bent
+
+
+@pytest.mark.parametrize("shift, curve", [(0.1, 2e-9), (0.0, 0.5e-9), (-0.1, -1e-9)])
+def test_even_lag_follows_the_common_mode(shift, curve):
+    acquisition = bent_lag().acquisition
+    assert acquisition.even_lag(0.9 + shift) == pytest.approx(curve * 0.4 ** 2, rel=1e-3)
+
+
+def test_even_lag_outside_the_runs_fails():
+    with pytest.raises(model.ModelError):
+        bent_lag().acquisition.even_lag(1.3)
+
+
+@pytest.mark.parametrize("shift, curve", [(0.1, 2e-9), (-0.1, -1e-9)])
+def test_third_harmonic_at_each_common_mode(shift, curve):
+    # A delay of curve·u²/4 on a sine u = A·sin(wt) leaves +(curve·A³·w/16)·cos(3wt)
+    length, cycles = 256, 127
+    frequency = cycles / (length * model.SAMPLE_PERIOD)
+    moments = np.arange(length) * model.SAMPLE_PERIOD
+    source = model_bench.sine(frequency)
+    values = model.record(bent_lag(), source, moments, shift=shift)
+    omega = 2 * np.pi * frequency
+    angle = omega * moments
+    basis = np.column_stack([np.ones(length), np.cos(angle), np.sin(angle)])
+    fit, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ fit
+    third = 2 / length * residual @ np.cos(3 * angle)
+    expected = curve * model_bench.AMPLITUDE ** 3 * omega / 16
+    assert third == pytest.approx(expected, rel=0.05)
+    figures = spectrum.analyse(values, [source(moment) for moment in moments], cycles)
+    assert figures.h3_dbc == pytest.approx(20 * np.log10(abs(expected) / model_bench.AMPLITUDE), abs=0.3)
+
+
 def test_flat_on_resistance_does_not_distort():
     moments = np.arange(256) * model.SAMPLE_PERIOD
     source = model_bench.sine(127 / 256 * 1e6)
@@ -99,7 +148,7 @@ def test_bench_fails_on_garbled_runs(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert model_bench.main(["--reuse", "--sine", "never"]) == 1
+    assert model_bench.main(["--reuse"]) == 1
     assert "dc_agree_pct" not in capsys.readouterr().out
 
 

@@ -124,3 +124,36 @@ def test_not_a_number_fails():
     values[7] = np.nan
     with pytest.raises(spectrum.MeasureError):
         spectrum.analyse(values, values)
+
+
+def test_harmonics_where_they_fold():
+    index = np.arange(spectrum.RECORD)
+    angle = 2 * np.pi * spectrum.CYCLES * index / spectrum.RECORD
+    values = AMPLITUDE * (np.sin(angle) + 10 ** (-70 / 20) * np.sin(3 * angle) + 10 ** (-82 / 20) * np.cos(5 * angle))
+    found = spectrum.harmonics(values, spectrum.CYCLES)
+    assert found[3] == pytest.approx(-70.0, abs=0.01)
+    assert found[5] == pytest.approx(-82.0, abs=0.01)
+    assert found[2] < -200
+
+
+def test_record_starts_where_valid_rises(tmp_path, capsys):
+    # a 20 mV error on the first two samples, which valid does not flag
+    levels, errors = sine(third_dbc=-70.0)
+    errors[SKIP - 2] = errors[SKIP - 1] = 20e-3
+    time, output, source, phi1, supply = held_record(levels, errors)
+    valid = np.where(time >= 0.5e-6 + (SKIP + 0.8) * 1e-6, supply, 0.0)
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                  "valid": valid})
+    assert spectrum.main(["--valid", "--file", str(tmp_path / "held.dat")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["h3_dbc"]) == pytest.approx(-70.0, abs=0.5)
+    assert spectrum.main(["--file", str(tmp_path / "held.dat")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["sfdr_db"]) < 60
+
+
+def test_valid_never_rising_fails(tmp_path):
+    time, output, source, phi1, supply = held_record(*sine())
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                  "valid": np.zeros_like(time)})
+    assert spectrum.main(["--valid", "--file", str(tmp_path / "held.dat")]) == 1

@@ -115,7 +115,8 @@ make layout             # the five core blocks as GDS, and their extracted netli
 make check              # tests, layout, then signoff run on every configuration, then signoff/pending
 make picture            # doc/layout.png from the GDS (needs klayout's Python module)
 make ron                # S_in and S_fb on-resistance at ss_cold, and Cs·ΔRon of S_in
-make sine CORNER=tt     # 64 held samples of a 484 kHz sine: SFDR, third harmonic, worst error
+make sine CORNER=tt SHIFT=0.1    # 100 valid samples of a 490 kHz sine, input common mode at vcm + SHIFT
+make record CORNER=tt SHIFT=0.1  # the same record beside the model built at that corner
 make blocks CORNER=tt   # block benches (bias, cmfb, clkgen, leak, ron, lag) at one corner
 make seq                # the sequencer as kit cells, build/seq/ermhold_seq.spice
 make seqwave CORNER=tt  # that netlist clocked in ngspice: run, init and valid after en rises
@@ -124,20 +125,24 @@ make flow               # the sequencer through the OpenROAD flow, with its slac
 
 `make ron` sweeps the on-resistance of S_in and S_fb over 0.3 V to 1.35 V at ss_cold
 and prints Cs·ΔRon of S_in, which must stay at 0.3 ns or less. `make sine` runs the
-whole circuit for about 70 us, some five minutes at one corner. None of these three is
-part of CI, and their last results are recorded in Signal switches.
+whole circuit for 106 us with the input common mode at vcm + SHIFT (SHIFT is 0 unless
+given), about 20 minutes of CPU at one corner, and prints the SFDR and the harmonics of the
+100 samples that valid flags. `make record` runs the model bench's block runs at the same
+corner, then the same record, and prints the model's figures on the same sampling instants
+beside the transistors'. None of these is part of CI. The last results of `make ron` are
+recorded in Signal switches, and those of `make record` in Python model.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file, and the top level `ermhold.spice` with its wire loads |
-| `benches/` | ngspice decks of the rows, `fixture.spice` for the transient benches, `loops.spice` for stab and noise, block benches, and `blocks.toml`, which runs the block benches and the crossings outside CI |
+| `benches/` | ngspice decks of the rows, `fixture.spice` for the transient benches, `loops.spice` for stab and noise, block benches, and `blocks.toml`, which runs the block benches, the sine records and the crossings outside CI |
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
 | `ermhold/noise.py` | the three-term noise estimate from the noise bench's spectra |
-| `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
+| `ermhold/spectrum.py` | SFDR, harmonics and worst error of the sine bench's held samples |
 | `ermhold/model.py` | the Python model: each held sample from the one before it and the input |
-| `ermhold/model_bench.py` | the model bench: block runs at one corner, the model built from them, and the model against the transistors |
+| `ermhold/model_bench.py` | the model bench: block runs at one corner, the model built from them, its records at both ends of the input common mode, and with `--record` the transistors' sine record beside it |
 | `ermhold/plots.py` | the datasheet's plots from the runs of `make plots` |
 | `rtl/` | the sequencer `ermhold_seq.sv`, its testbench and reset test, and `logic.sh`, which runs both in Icarus |
 | `flow/` | the sequencer's flow configuration and constraints, `flow.sh` with its figures, and `spice.py`, which writes the kit-cell netlist |
