@@ -4,10 +4,12 @@ Python model
 The model in ``ermhold/model.py`` computes each held sample from the one
 before it and the input, with every circuit parameter taken from block
 simulations at the same corner. It carries the records that are too long
-for transistors: a 4096-sample SFDR record near 490 kHz and the noise
-statistics. ``ermhold/model_bench.py`` runs the block simulations, builds
-the model and compares it with the transistors. It is the command of the
-``model`` bench in ``signoff/ermhold.toml``.
+for transistors: a 4096-sample SFDR record near 490 kHz at each end of the
+input common-mode range, and the noise statistics. ``ermhold/model_bench.py``
+runs the block simulations, builds the model and compares its DC hold error
+with the transistors'. It is the command of the ``model`` bench in
+``signoff/ermhold.toml``. Outside CI, ``make record`` puts a transistor sine
+record beside the model at one corner and input common mode.
 
 Equations
 ---------
@@ -28,6 +30,23 @@ where τa is OTA1's share of the lag behind ``a`` and is the same at every
 level. What Cs holds is then
 
     s_n = v_p(t_n − τ(v_p)) − v_n(t_n − τ(v_n)).
+
+The input common mode sets where each side sits. For a differential input
+u, v_p = vcm + Δ + u/2 and v_n = vcm + Δ − u/2, and the specification lets
+Δ lie anywhere from −0.1 V to +0.1 V. Every record takes Δ (``shift`` in
+code). The differential sample cancels the part of τ that is odd about
+vcm + Δ and keeps the even part
+
+    τe(d) = (τ(vcm + Δ + d) + τ(vcm + Δ − d)) / 2,
+
+with τ the mean of the two sides. For a sine of amplitude U, the third
+harmonic is about ω·(τe(U/2) − τe(0))/4 of the fundamental, and its sign
+follows that of the difference. The bench prints τe(0.4 V) − τe(0), signed,
+at Δ of −0.1 V, 0 and +0.1 V (``acq_even_lag_low_ns``, ``_mid_ns`` and
+``_high_ns``), and the one of largest magnitude as ``acq_even_lag_ns``. Its
+budget is 0.13 ns (Ermhold architecture, Acquisition and linearity). The
+same lag can curve one way at one end of the range and the other way at the
+other end, so the two ends can differ by 10 dB or more.
 
 The transfer loop settles at
 
@@ -108,9 +127,38 @@ equivalent pole and not the loop's own.
 The transistor dc run is the dc bench's deck, and its held samples are
 judged as ``python3 -m ermhold.measure dc --skip 3`` does. ``dc_agree_pct``
 is the absolute difference between that figure and the model's on the same
-input sequence. At tt the bench also runs ``benches/model_sine.sp``, the
-whole circuit with 104 samples of a 490 kHz sine at 99% of full scale (49
-cycles in 100 judged samples), and the model on the same sampling edges.
+input sequence.
+
+The long record is run at Δ of −0.1 V, 0 and +0.1 V. ``sfdr_db``, which the
+stretch row reads, is the worse of the two ends, and ``sfdr_shift_v`` says
+which end it is. Both ends are printed as ``sfdr_low_db`` and
+``sfdr_high_db``, and vcm itself as ``sfdr_mid_db``. The noise figures come
+from the worse end. ``long_record.dat`` in the run folder holds the input and
+the model's samples at the worse end, then at each of the three common
+modes, for the datasheet's plot.
+
+Transistor records
+------------------
+
+``benches/sine.sp`` runs the whole circuit for 106 us with a 490 kHz sine at
+99% of full scale, 49 cycles in the 100 held samples that follow the first
+one that ``valid`` flags. Its parameter ``cmshift`` is Δ. Each run costs
+about 20 minutes of CPU, so it is not part of CI. Both make targets run it
+through ``benches/blocks.toml``.
+
+.. code-block:: none
+
+   make sine CORNER=ss_hot SHIFT=0.1     # transistors alone: SFDR and harmonics
+   make record CORNER=ss_hot SHIFT=0.1   # beside the model built at that corner
+
+``make record`` is the bench ``record``, ``python3 -m ermhold.model_bench
+--record``. It runs the model bench's block runs at the corner one after
+another, then the sine deck, so that two corners can run side by side with
+one ngspice each. It checks that the record's input common mode is vcm + Δ
+within 1 mV, runs the model on the same sampling instants (phi1 falling)
+from the same previous sample, and prints the SFDR and the second to seventh
+harmonics of both, and the lag of each fundamental. ``short_record.dat``
+holds both records. The run goes to ``build/runs/CORNER/record_SHIFT``.
 
 Results
 -------

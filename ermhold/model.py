@@ -1,6 +1,6 @@
 """Behavioural model of the sample-and-hold, one held sample at a time."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -8,6 +8,7 @@ FULL_SCALE = 1.6          # V, differential
 SWING = FULL_SCALE / 4    # V a side at full scale
 SAMPLE_PERIOD = 1e-6      # s
 SOURCE_RESISTANCE = 1e3   # Ohm a side, as in the benches
+SLOPE_STEP = 1e-9         # s, half the span of the input's slope
 
 
 class ModelError(Exception):
@@ -44,6 +45,18 @@ class Injection:
 
 
 @dataclass
+class Absorption:
+    """What `a` carries beyond the linear lag behind it while OTA1 absorbs the current of Cs in
+    phi1, as a differential voltage slope·u'³ + level·u³ of the input u and its slope u'. Both
+    come from one full-scale sine at 490 kHz, so they hold near that frequency and amplitude."""
+    slope: float = 0.0    # V/(V/s)³
+    level: float = 0.0    # V/V³
+
+    def at(self, value, slope):
+        return self.slope * slope ** 3 + self.level * value ** 3
+
+
+@dataclass
 class Acquisition:
     """The input path in the sampling phase, each side against the level of that side."""
     levels: np.ndarray    # V, single-ended
@@ -53,6 +66,7 @@ class Acquisition:
     channel_n: np.ndarray
     cs: float             # F
     behind_a: float       # s, OTA1's share of the lag, the same at every level
+    absorption: Absorption = field(default_factory=Absorption)
 
     def lag(self, level, side):
         ron = np.interp(level, self.levels, self.ron_p if side == "p" else self.ron_n)
@@ -120,13 +134,15 @@ def sampled(parameters, source, moment, shift=0.0):
 
     Each side reaches x through the source resistor and S_in, so it lags by (Rsource + Ron(v))·Cs
     at its own level, plus the source resistor times S_in's own capacitance, plus OTA1's share
-    behind a."""
+    behind a. What a carries beyond that linear share is taken off the sample."""
     acquisition = parameters.acquisition
     middle = parameters.common_mode + shift
     now = source(moment)
     lag_p = acquisition.lag(middle + now / 2, "p")
     lag_n = acquisition.lag(middle - now / 2, "n")
-    return source(moment - lag_p) / 2 + source(moment - lag_n) / 2
+    slope = (source(moment + SLOPE_STEP) - source(moment - SLOPE_STEP)) / (2 * SLOPE_STEP)
+    behind = acquisition.absorption.at(now, slope)
+    return source(moment - lag_p) / 2 + source(moment - lag_n) / 2 - behind
 
 
 def settled(parameters, sample):

@@ -28,6 +28,8 @@ HARMONICS = range(2, 8)
 SEED = 1
 SETTLE_MARGIN = 20e-9     # s before phi1 rises
 SHIFT_CHECK = 1e-3        # V, input common mode of the transistor record against the one asked for
+TRACK_FREQUENCY = 490e3   # Hz, the sine of benches/model_track.sp
+TRACK_STEP = 1e-9         # s
 
 
 class BenchError(Exception):
@@ -58,11 +60,16 @@ def compose(path, top=True):
 
 
 def deck(path, header, netlist, params=None):
+    """A deck for ngspice with signoff's header and netlist. Each of params replaces the deck's own
+    .param of that name, so no value depends on which of two definitions ngspice keeps."""
+    params = params or {}
     lines = compose(path)
     title, body = lines[0], lines[1:]
+    for name in params:
+        body = [line for line in body if not re.match(rf"\s*\.param\s+{name}\s*=", line, re.I)]
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
-    extra = [f".param {name}={value:.6g}" for name, value in (params or {}).items()]
+    extra = [f".param {name}={value:.6g}" for name, value in params.items()]
     return "\n".join([title, f'.include "{netlist}"', f'.include "{header}"', *body, *extra, ".end", ""])
 
 
@@ -168,6 +175,33 @@ def acquisition(ron_folder, lag_folder, behind, vcm):
     channel_n = lags["lag_n"] - (model.SOURCE_RESISTANCE + ron_n) * cs
     at_rest = float(np.interp(vcm, lag_levels, (lags["lag_p"] + lags["lag_n"]) / 2))
     return model.Acquisition(lag_levels, ron_p, ron_n, channel_p, channel_n, cs, behind - at_rest)
+
+
+def absorption(folder):
+    """What a carries beyond a linear lag while the clock stands in phi1 and the input is the
+    record's sine: a least-squares fit of a to the slope of the voltage across Cs and its cube,
+    and to that voltage and its cube, over the last two input cycles, with an offset and a drift.
+    The linear terms belong to the lag behind a, which the .ac run gives; the cubes are kept."""
+    data = read(folder / "track.dat")
+    time = data["time"]
+    period = 1 / TRACK_FREQUENCY
+    moments = np.arange(time[-1] - 2 * period, time[-1], TRACK_STEP)
+    if moments[0] < time[0]:
+        raise BenchError(f"the tracking run holds {(time[-1] - time[0]) * 1e6:.2f} us, short of two input cycles")
+    across = np.interp(moments, time, data["x_d"] - data["a_d"])
+    at_a = np.interp(moments, time, data["a_d"])
+    slope = np.gradient(across, moments)
+    scale_slope, scale_level = np.abs(slope).max(), np.abs(across).max()
+    if scale_level < 0.5 * AMPLITUDE:
+        raise BenchError(f"the tracking run's input reaches {scale_level:.3f} V, not the record's {AMPLITUDE} V")
+    drift = (moments - moments.mean()) / period
+    basis = np.column_stack([np.ones_like(moments), drift, slope / scale_slope, (slope / scale_slope) ** 3,
+                             across / scale_level, (across / scale_level) ** 3])
+    fit, *_ = np.linalg.lstsq(basis, at_a, rcond=None)
+    rest = float(np.std(at_a - basis @ fit))
+    if not np.all(np.isfinite(fit)) or rest > 0.05 * np.std(at_a):
+        raise BenchError(f"a in the tracking run does not follow the current of Cs ({rest * 1e6:.1f} uV left over)")
+    return model.Absorption(fit[3] / scale_slope ** 3, fit[5] / scale_level ** 3), fit[2] / scale_slope
 
 
 def injection(folder, beta):
@@ -345,14 +379,16 @@ def run(folder, header, netlist, corner, record_shift=None, reuse=False):
         loops_folder = loops_job.result()
         b_level = scalar(table(loops_folder / "amp_0.dat"), "b_cm")
         inject_job = pool.submit(block, "inject", BENCHES / "model_inject.sp", ["inject.dat"], {"vb": b_level})
+        track_job = pool.submit(block, "track", BENCHES / "model_track.sp", ["track.dat"], {"cmshift": 0.0})
         ron_folder, lag_folder, dc_folder = ron_job.result(), lag_job.result(), dc_job.result()
-        inject_folder = inject_job.result()
+        inject_folder, track_folder = inject_job.result(), track_job.result()
         sine_folder = None
         if record_shift is not None:
             sine_folder = block("sine", BENCHES / "sine.sp", ["held.dat"], {"cmshift": record_shift})
 
     amps = amplifiers(loops_folder)
     acquisition_terms = acquisition(ron_folder, lag_folder, lag_at_rest(loops_folder), vcm)
+    acquisition_terms.absorption, tracked_lag = absorption(track_folder)
     dc_data, dc_samples, dc_first, transistor_pct = transistor_dc(dc_folder)
     noise_figures, floor = noise_terms(loops_folder)
     parameters = model.Parameters(amps, injection(inject_folder, amps.beta), acquisition_terms,
@@ -376,6 +412,10 @@ def run(folder, header, netlist, corner, record_shift=None, reuse=False):
     print(f"acq_ron_spread_ns = {acquisition_terms.spread(low, high, channel=False) * 1e9:.4f}")
     print(f"acq_lag_spread_ns = {acquisition_terms.spread(low, high) * 1e9:.4f}")
     print(f"acq_lag_behind_a_ns = {acquisition_terms.behind_a * 1e9:.3f}")
+    full_slope = AMPLITUDE * 2 * np.pi * TRACK_FREQUENCY
+    print(f"acq_behind_a_tracked_ns = {tracked_lag * 1e9:.3f}")
+    print(f"acq_absorb_slope_uv = {acquisition_terms.absorption.slope * full_slope ** 3 * 1e6:+.2f}")
+    print(f"acq_absorb_level_uv = {acquisition_terms.absorption.level * AMPLITUDE ** 3 * 1e6:+.2f}")
 
     # Even part of the lag at both ends of the input common mode and at vcm
     even = {shift: acquisition_terms.even_lag(vcm + shift) for shift in (-SHIFT, 0.0, SHIFT)}

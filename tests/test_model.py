@@ -115,6 +115,48 @@ def test_third_harmonic_at_each_common_mode(shift, curve):
     assert figures.h3_dbc == pytest.approx(20 * np.log10(abs(expected) / model_bench.AMPLITUDE), abs=0.3)
 
 
+def tracking_run(path, slope_cubic, level_cubic, cycles=7.1):
+    """a follows the current of Cs with a 10 ns lag, a cube of the slope and a cube of the level."""
+    time = np.arange(0, cycles / model_bench.TRACK_FREQUENCY, 1e-9)
+    omega = 2 * np.pi * model_bench.TRACK_FREQUENCY
+    across = model_bench.AMPLITUDE * np.sin(omega * time)
+    slope = model_bench.AMPLITUDE * omega * np.cos(omega * time)
+    at_a = 1e-4 + 10e-9 * slope + slope_cubic * slope ** 3 + level_cubic * across ** 3
+    write(path / "track.dat", {"time": time, "x_d": across + at_a, "a_d": at_a, "ind": across,
+                               "phi1": np.full_like(time, 1.8), "supply": np.full_like(time, 1.8)})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_absorption_from_a_tracking_run(tmp_path, sign):
+    full = model_bench.AMPLITUDE * 2 * np.pi * model_bench.TRACK_FREQUENCY
+    slope_cubic, level_cubic = sign * 400e-6 / full ** 3, -sign * 40e-6 / model_bench.AMPLITUDE ** 3
+    tracking_run(tmp_path, slope_cubic, level_cubic)
+    found, lag = model_bench.absorption(tmp_path)
+    assert found.slope == pytest.approx(slope_cubic, rel=0.02)
+    assert found.level == pytest.approx(level_cubic, rel=0.02)
+    assert lag == pytest.approx(10e-9, rel=0.01)
+
+
+def test_absorption_needs_two_cycles(tmp_path):
+    tracking_run(tmp_path, 0.0, 0.0, cycles=1.5)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.absorption(tmp_path)
+
+
+def test_absorption_comes_off_the_sample():
+    # 400 uV of cos³ at full slope leaves a third harmonic of 100 uV in quadrature, taken off
+    absorbing = parameters()
+    full = model_bench.AMPLITUDE * 2 * np.pi * 127 / 256 * 1e6
+    absorbing.acquisition.absorption = model.Absorption(400e-6 / full ** 3, 0.0)
+    absorbing.acquisition.behind_a = 0.0
+    length, cycles = 256, 127
+    moments = np.arange(length) * model.SAMPLE_PERIOD
+    source = model_bench.sine(cycles / (length * model.SAMPLE_PERIOD))
+    values = model.record(absorbing, source, moments)
+    angle = 2 * np.pi * cycles / length * np.arange(length)
+    assert 2 / length * values @ np.cos(3 * angle) == pytest.approx(-100e-6, rel=0.02)
+
+
 def test_flat_on_resistance_does_not_distort():
     moments = np.arange(256) * model.SAMPLE_PERIOD
     source = model_bench.sine(127 / 256 * 1e6)
@@ -139,7 +181,8 @@ def test_garbled_block_run(tmp_path):
 def test_bench_fails_on_garbled_runs(tmp_path, monkeypatch, capsys):
     names = {"loops": ["amp_0.dat", "amp_-0.8.dat", "amp_0.8.dat", "transfer.dat", "capacitor.dat",
                        "sampled.dat", "frozen.dat", "hold.dat"],
-             "dc": ["held.dat"], "ron": ["ron.dat", "cs.dat"], "lag": ["lag.dat"], "inject": ["inject.dat"]}
+             "dc": ["held.dat"], "ron": ["ron.dat", "cs.dat"], "lag": ["lag.dat"], "inject": ["inject.dat"],
+             "track": ["track.dat"]}
     for folder, files in names.items():
         (tmp_path / folder).mkdir()
         for name in files:
