@@ -195,6 +195,24 @@ def test_bench_fails_on_garbled_runs(tmp_path, monkeypatch, capsys):
     assert "dc_agree_pct" not in capsys.readouterr().out
 
 
+def test_record_needs_its_common_mode(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.delenv("SIGNOFF_CMSHIFT", raising=False)
+    assert model_bench.main(["--record", "--reuse"]) == 1
+
+
+@pytest.mark.parametrize("middle", [0.9, 0.8])
+def test_record_at_another_common_mode_fails(tmp_path, middle):
+    time = np.arange(0, 3e-6, 1e-9)
+    write(tmp_path / "held.dat", {"time": time, "outd": np.zeros_like(time), "ind": np.zeros_like(time),
+                                  "incm": np.full_like(time, middle), "phi1": np.zeros_like(time),
+                                  "supply": np.full_like(time, 1.8), "valid": np.zeros_like(time)})
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transistor_sine(tmp_path, 0.1, 0.9)
+
+
 def test_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main([]) == 1
