@@ -87,6 +87,10 @@ def simulate(name, path, folder, header, netlist, params=None, outputs=()):
                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
     bad = [line.strip() for line in log.splitlines() if FAILED.search(line)]
+    # The kit's models need ngspice's hsa mode, which signoff's .spiceinit sets. A deck run outside
+    # signoff loads them without it and gives other figures with no error.
+    if not bad and "Compatibility modes selected" not in log:
+        bad = ["no compatibility mode selected; run the bench through signoff"]
     if done.returncode or bad:
         raise BenchError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {done.returncode}'}); see {folder}/run.log")
     missing = [output for output in outputs if not (folder / output).is_file()]
