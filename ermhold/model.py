@@ -47,13 +47,12 @@ class Injection:
 @dataclass
 class Absorption:
     """What `a` carries beyond the linear lag behind it while OTA1 absorbs the current of Cs in
-    phi1, as a differential voltage slope·u'³ + level·u³ of the input u and its slope u'. Both
-    come from one full-scale sine at 490 kHz, so they hold near that frequency and amplitude."""
-    slope: float = 0.0    # V/(V/s)³
-    level: float = 0.0    # V/V³
+    phi1, as a differential voltage cubic·u'³ of the input's slope u'. It comes from one
+    full-scale sine at 490 kHz, so it holds near that frequency and amplitude."""
+    cubic: float = 0.0    # V/(V/s)³
 
-    def at(self, value, slope):
-        return self.slope * slope ** 3 + self.level * value ** 3
+    def at(self, slope):
+        return self.cubic * slope ** 3
 
 
 @dataclass
@@ -141,7 +140,7 @@ def sampled(parameters, source, moment, shift=0.0):
     lag_p = acquisition.lag(middle + now / 2, "p")
     lag_n = acquisition.lag(middle - now / 2, "n")
     slope = (source(moment + SLOPE_STEP) - source(moment - SLOPE_STEP)) / (2 * SLOPE_STEP)
-    behind = acquisition.absorption.at(now, slope)
+    behind = acquisition.absorption.at(slope)
     return source(moment - lag_p) / 2 + source(moment - lag_n) / 2 - behind
 
 

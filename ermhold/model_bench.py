@@ -185,7 +185,9 @@ def absorption(folder):
     """What a carries beyond a linear lag while the clock stands in phi1 and the input is the
     record's sine: a least-squares fit of a to the slope of the voltage across Cs and its cube,
     and to that voltage and its cube, over the last two input cycles, with an offset and a drift.
-    The linear terms belong to the lag behind a, which the .ac run gives; the cubes are kept."""
+    The linear slope term is the lag behind a, which the .ac run gives, and the terms in the
+    voltage are the part of a that moves with the sine's phase rather than with the current,
+    which is gone at DC. Only the cube of the slope is kept."""
     data = read(folder / "track.dat")
     time = data["time"]
     period = 1 / TRACK_FREQUENCY
@@ -205,7 +207,7 @@ def absorption(folder):
     rest = float(np.std(at_a - basis @ fit))
     if not np.all(np.isfinite(fit)) or rest > 0.05 * np.std(at_a):
         raise BenchError(f"a in the tracking run does not follow the current of Cs ({rest * 1e6:.1f} uV left over)")
-    return model.Absorption(fit[3] / scale_slope ** 3, fit[5] / scale_level ** 3), fit[2] / scale_slope
+    return model.Absorption(fit[3] / scale_slope ** 3), fit[2] / scale_slope
 
 
 def injection(folder, beta):
@@ -418,8 +420,8 @@ def run(folder, header, netlist, corner, record_shift=None, reuse=False):
     print(f"acq_lag_behind_a_ns = {acquisition_terms.behind_a * 1e9:.3f}")
     full_slope = AMPLITUDE * 2 * np.pi * TRACK_FREQUENCY
     print(f"acq_behind_a_tracked_ns = {tracked_lag * 1e9:.3f}")
-    print(f"acq_absorb_slope_uv = {acquisition_terms.absorption.slope * full_slope ** 3 * 1e6:+.2f}")
-    print(f"acq_absorb_level_uv = {acquisition_terms.absorption.level * AMPLITUDE ** 3 * 1e6:+.2f}")
+    print(f"acq_absorb_uv = {acquisition_terms.absorption.cubic * full_slope ** 3 * 1e6:+.2f}")
+    print(f"acq_absorb_lag_ns = {acquisition_terms.absorption.cubic * full_slope ** 2 * 1e9:+.4f}")
 
     # Even part of the lag at both ends of the input common mode and at vcm
     even = {shift: acquisition_terms.even_lag(vcm + shift) for shift in (-SHIFT, 0.0, SHIFT)}

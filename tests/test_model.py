@@ -116,7 +116,8 @@ def test_third_harmonic_at_each_common_mode(shift, curve):
 
 
 def tracking_run(path, slope_cubic, level_cubic, cycles=7.1):
-    """a follows the current of Cs with a 10 ns lag, a cube of the slope and a cube of the level."""
+    """a follows the current of Cs with a 10 ns lag and a cube of the slope, and carries a cube of
+    the level, which the fit must keep apart."""
     time = np.arange(0, cycles / model_bench.TRACK_FREQUENCY, 1e-9)
     omega = 2 * np.pi * model_bench.TRACK_FREQUENCY
     across = model_bench.AMPLITUDE * np.sin(omega * time)
@@ -132,8 +133,7 @@ def test_absorption_from_a_tracking_run(tmp_path, sign):
     slope_cubic, level_cubic = sign * 400e-6 / full ** 3, -sign * 40e-6 / model_bench.AMPLITUDE ** 3
     tracking_run(tmp_path, slope_cubic, level_cubic)
     found, lag = model_bench.absorption(tmp_path)
-    assert found.slope == pytest.approx(slope_cubic, rel=0.02)
-    assert found.level == pytest.approx(level_cubic, rel=0.02)
+    assert found.cubic == pytest.approx(slope_cubic, rel=0.02)
     assert lag == pytest.approx(10e-9, rel=0.01)
 
 
@@ -147,7 +147,7 @@ def test_absorption_comes_off_the_sample():
     # 400 uV of cos³ at full slope leaves a third harmonic of 100 uV in quadrature, taken off
     absorbing = parameters()
     full = model_bench.AMPLITUDE * 2 * np.pi * 127 / 256 * 1e6
-    absorbing.acquisition.absorption = model.Absorption(400e-6 / full ** 3, 0.0)
+    absorbing.acquisition.absorption = model.Absorption(400e-6 / full ** 3)
     absorbing.acquisition.behind_a = 0.0
     length, cycles = 256, 127
     moments = np.arange(length) * model.SAMPLE_PERIOD
