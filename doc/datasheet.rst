@@ -274,20 +274,25 @@ and ``rst_n`` is released 1 us after the ramp, as a power-on reset would.
 The noise figure is an estimate from a .noise run of each phase plus kT/C,
 because ngspice has no periodic noise analysis (Output noise). The model's
 held noise from the same three terms is 136 uVrms at tt, an SNR of 72.4 dB for a
-full-scale sine (Python model). The stretch SFDR of 80 dB is met at ss_cold
-(85.3 dB) and ff_hot (91.3 dB) and missed at tt (73.4 dB) and ss_hot
-(74.5 dB), where the model's acquisition term, the lag of S_in and of its
-own channel capacitance behind the 1 kOhm source, sets the third harmonic.
-The model's own DC hold error at tt is 0.0007% FS, so the agreement figure
+full-scale sine (Python model). The SFDR row of that run read the model's
+record with the input common mode at vcm. The model bench now reads it at
+the worse end of vcm ± 0.1 V, and in runs outside CI (Python model) the
+stretch SFDR of 80 dB is missed at every corner: 71.6 dB at tt, 67.3 dB at
+ss_cold and 69.3 dB at ss_hot with the input at vcm + 0.1 V, and 79.0 dB at
+ff_hot at vcm − 0.1 V. The lag of S_in and of its own channel capacitance
+behind the 1 kOhm source sets most of the third harmonic, and OTA1, which
+falls further behind as it carries the current of Cs near the zero
+crossings, sets the rest. The model's own DC hold error at tt is 0.0007% FS, so the agreement figure
 of 0.016% FS is mostly the transistors' error, which comes from the start of
 the phi1-falling kick at the end of the ADC window that the model leaves
 out (Python model).
 
 Outside CI, ``make sine`` gave a third harmonic of -71.4 dBc at tt, -77.5 dBc
 at ss_cold and -82.9 dBc at ff_hot for a 484 kHz sine on the schematic, before
-the core was drawn (Signal switches). On the extracted core, the model bench's
-100-sample transistor record at 490 kHz reads 71.1 dB SFDR at tt, beside
-73.4 dB from the model on the same samples.
+the core was drawn (Signal switches). On the extracted core, with the input
+common mode at vcm + 0.1 V, ``make record`` gave 100-sample transistor
+records at 490 kHz of 71.4 dB SFDR at tt, 67.0 dB at ss_cold and 68.2 dB at
+ss_hot, beside 71.6, 67.3 and 69.3 dB from the model on the same samples.
 
 .. list-table:: Drawn blocks, each in its own configuration at the four corners
    :header-rows: 1
@@ -348,8 +353,9 @@ from runs of its own, and ``make picture`` remakes the layout.
 
 .. figure:: model_spectrum.png
 
-   The model's 490 kHz record, and the 100-sample transistor record beside
-   the model on the same samples, at tt.
+   The model's 490 kHz record at the worse end of the input common mode,
+   and the 100-sample transistor record of ``make record`` beside the model
+   on the same samples, at tt with the input at vcm + 0.1 V.
 
 .. figure:: layout.png
 

@@ -332,3 +332,24 @@ settled value on the extracted netlist, so the start-up measures, which
 looked for the last fall of the error through 1 mV, found nothing. They now
 take the last time the error is above 1 mV (``vecmax(time*(err gt 1m))``),
 and the block's row ran at every corner.
+
+Model cleaner than the transistors on a near-Nyquist sine
+---------------------------------------------------------
+
+``make record`` at commit "Model records at both ends of the input common
+mode, and the even part of the lag over it; the transistor sine record
+leaves the model bench for make record" put the model beside 100-sample
+transistor records at 490 kHz. With the input common mode at vcm + 0.1 V the
+transistors read 71.4 dB at tt, 67.0 dB at ss_cold and 68.2 dB at ss_hot,
+and the model 73.8, 69.3 and 72.5 dB. A record at ss_hot with vcm − 0.1 V
+read 72.7 dB against the model's 82.4 dB. The missing third harmonic was in
+quadrature with the fundamental and nearly the same at both ends of the
+common mode at ss_hot (123 uV and 120 uV), so it was a lag that grows with
+the slope and not with the level. While OTA1 carries the current of Cs
+through S_az in phi1 (up to 3.4 uA a side), its input pair gives less
+current per volt as that current grows, and ``a`` falls further behind the
+input near the zero crossings. The model took the lag behind ``a`` as
+constant. ``benches/model_track.sp`` now runs the record's sine with the
+clock held in phi1, and the model bench fits the cube of the slope from it
+(0.076 ns more lag at full slope at tt, 0.139 ns at ss_hot). On the same
+samples the model then reads 71.6, 67.3, 69.3 and 74.8 dB (Python model).

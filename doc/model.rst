@@ -27,9 +27,18 @@ range (Signal switches). We write that part τch(v), so
     τ(v) = (Rsource + Ron(v))·Cs + τch(v) + τa,
 
 where τa is OTA1's share of the lag behind ``a`` and is the same at every
-level. What Cs holds is then
+level. τa is the linear part of the voltage that OTA1 needs at ``a`` to
+carry the current of Cs through S_az. Its input pair gives less current per
+volt as that current grows, so near the full slope of a 490 kHz sine ``a``
+carries a little more than τa·u' (0.076 ns more lag at tt and 0.139 ns
+at ss_hot). We write that extra ka·u'³, which ``Absorption`` holds. What
+Cs holds is then
 
-    s_n = v_p(t_n − τ(v_p)) − v_n(t_n − τ(v_n)).
+    s_n = v_p(t_n − τ(v_p)) − v_n(t_n − τ(v_n)) − ka·u'(t_n)³.
+
+The extra lag is largest at the zero crossings, where the slope is, so it
+acts as a lag whose even part falls with the level and adds to the third
+harmonic of S_in's own lag at every common mode.
 
 The input common mode sets where each side sits. For a differential input
 u, v_p = vcm + Δ + u/2 and v_n = vcm + Δ − u/2, and the specification lets
@@ -105,6 +114,16 @@ out the decks' own block files.
        1 kOhm with ``a`` at ac ground: lag of ``x`` at 490 kHz from an .ac
        run at each level from 0.2 V to 1.6 V, less (Rsource + Ron(v))·Cs
      - ``benches/model_lag.sp``
+   * - ka
+     - the whole circuit, started by eight clock cycles, then with clk held
+       high (phi1) and the record's 490 kHz sine at 99% of full scale at the
+       input, its common mode at vcm. Over the last two input cycles ``a``
+       is fitted to the slope of the voltage across Cs and its cube, to that
+       voltage and its cube, an offset and a drift. ka is the cube of the
+       slope. The linear slope term is τa again (printed as
+       ``acq_behind_a_tracked_ns``), and the terms in the voltage follow the
+       sine's phase and are gone at DC, so the model keeps neither
+     - ``benches/model_track.sp``
    * - e_inj
      - clock generator, switch array and capacitor array with OTA1's output
        held at its operating point and the output moved to each sample in
@@ -163,18 +182,14 @@ holds both records. The run goes to ``build/runs/CORNER/record_SHIFT``.
 Results
 -------
 
-Figures from ``signoff sim signoff/ermhold.toml model --corner CORNER
---out build/signoff/model_CORNER`` at commit "Model acquisition term holds
-S_in's own capacitance through the source resistor, from an .ac run of each
-input path", on the extracted core, before the sequencer was part of the
-whole circuit. In the CI run of commit "Merge the model, its bench and the
-model fault; the small-signal fixture cuts the sequencer's supply and
-outputs for .op, .ac and .noise", with the kit-cell sequencer and samples
-judged from ``valid``, tt read a dc_agree_pct of 0.01567% FS (transistors
-0.01640%, model 0.00074%), an SFDR of 73.42 dB, and 71.10 dB for the
-transistor record against 73.41 dB for the model on the same samples.
-ss_cold, ss_hot and ff_hot read 0.01167%, 0.00662% and 0.00005% FS, and
-85.32 dB, 74.47 dB and 91.29 dB.
+The block runs are from ``signoff sim signoff/ermhold.toml model --corner
+CORNER --out build/model2_CORNER`` at commit "Tests: a record needs its
+input common mode, and fails at another", on the extracted core with the
+kit-cell sequencer. The model was then built again from those runs with
+``python3 -m ermhold.model_bench --reuse`` in each run folder at commit
+"Model: keep only the cube of the slope from the tracking run", which
+changed the model but none of the decks. The even lag is that of ``x``
+alone, S_in's share. The absorption term comes on top of it.
 
 .. list-table::
    :header-rows: 1
@@ -186,24 +201,24 @@ ss_cold, ss_hot and ff_hot read 0.01167%, 0.00662% and 0.00005% FS, and
      - ff_hot
    * - A1 (dB)
      - 65.2
-     - 60.7
-     - 56.9
-     - 62.3
+     - 59.8
+     - 56.8
+     - 62.5
    * - A2 chord at ±0.8 V (dB)
-     - 56.3
-     - 56.3
-     - 34.5
-     - 54.9
+     - 56.0
+     - 56.2
+     - 34.3
+     - 55.0
    * - A2 small-signal at ±0.8 V (dB)
-     - 42.5
-     - 43.1
-     - 24.5
-     - 45.0
+     - 41.8
+     - 41.6
+     - 24.4
+     - 44.5
    * - β
      - 0.844
-     - 0.867
+     - 0.866
      - 0.850
-     - 0.815
+     - 0.814
    * - Largest e_inj (uV)
      - 12.6
      - 11.0
@@ -211,14 +226,14 @@ ss_cold, ss_hot and ff_hot read 0.01167%, 0.00662% and 0.00005% FS, and
      - 14.7
    * - SR (V/us)
      - 9.28
-     - 9.28
-     - 8.42
+     - 9.41
+     - 8.31
      - 10.32
    * - τ (ns)
      - 9.30
-     - 9.09
-     - 13.42
-     - 12.00
+     - 9.22
+     - 13.30
+     - 11.80
    * - Worst Ron of S_in (Ohm)
      - 37.0
      - 106.5
@@ -234,43 +249,104 @@ ss_cold, ss_hot and ff_hot read 0.01167%, 0.00662% and 0.00005% FS, and
      - 0.680
      - 0.641
      - 0.254
-   * - τa (ns)
-     - 9.06
-     - 9.24
-     - 11.80
-     - 9.11
+   * - τa from .ac (ns)
+     - 9.04
+     - 9.19
+     - 11.79
+     - 9.10
+   * - τa from the tracking run (ns, ``acq_behind_a_tracked_ns``)
+     - 9.02
+     - 9.18
+     - 11.77
+     - 9.08
+   * - ka·u'³ at full slope (uV, ``acq_absorb_uv``)
+     - 186
+     - 280
+     - 340
+     - 143
+   * - The same as added lag (ns, ``acq_absorb_lag_ns``)
+     - 0.076
+     - 0.115
+     - 0.139
+     - 0.059
+   * - Even lag of ``x`` at vcm − 0.1 V (ns)
+     - −0.157
+     - +0.245
+     - −0.097
+     - −0.099
+   * - Even lag of ``x`` at vcm (ns)
+     - −0.239
+     - −0.006
+     - −0.210
+     - −0.049
+   * - Even lag of ``x`` at vcm + 0.1 V (ns)
+     - −0.252
+     - −0.422
+     - −0.279
+     - −0.030
+   * - ``acq_even_lag_ns`` (budget 0.13)
+     - −0.252
+     - −0.422
+     - −0.279
+     - −0.099
    * - DC error, transistors (% FS)
-     - 0.01442
-     - 0.01228
-     - 0.01539
-     - 0.00083
+     - 0.01640
+     - 0.01227
+     - 0.00812
+     - 0.00079
    * - DC error, model (% FS)
      - 0.00074
      - 0.00060
-     - 0.00126
-     - 0.00083
+     - 0.00150
+     - 0.00084
    * - ``dc_agree_pct`` (% FS, limit 0.02 at tt)
-     - 0.01369
+     - 0.01567
      - 0.01167
-     - 0.01413
-     - 0.00001
-   * - ``sfdr_db``, 4096 samples (stretch, 80)
+     - 0.00662
+     - 0.00005
+   * - SFDR at vcm − 0.1 V (dB, ``sfdr_low_db``)
+     - 74.0
      - 73.4
-     - 85.3
-     - 74.5
-     - 91.3
+     - 74.8
+     - 79.0
+   * - SFDR at vcm (dB, ``sfdr_mid_db``)
+     - 71.3
+     - 76.9
+     - 70.6
+     - 82.8
+   * - SFDR at vcm + 0.1 V (dB, ``sfdr_high_db``)
+     - 71.6
+     - 67.3
+     - 69.3
+     - 84.6
+   * - ``sfdr_db``, the worse end (stretch, 80)
+     - 71.6 (+0.1 V)
+     - 67.3 (+0.1 V)
+     - 69.3 (+0.1 V)
+     - 79.0 (−0.1 V)
    * - Held noise (uVrms)
      - 136.2
-     - 109.3
-     - 151.8
-     - 176.3
+     - 108.9
+     - 151.7
+     - 176.4
    * - SNR for a full-scale sine (dB)
      - 72.4
      - 74.3
      - 71.4
      - 70.1
 
-OTA2 keeps little gain at full scale at ss_hot (24.5 dB small-signal, 34.5
+With the input common mode in its range, the model misses the stretch
+row's 80 dB at every corner. The worse end is vcm + 0.1 V at tt, ss_cold
+and ss_hot and vcm − 0.1 V at ff_hot. At tt, vcm itself reads 0.3 dB worse
+than the worse end. At ss_cold the even lag of ``x`` changes sign across
+the range, from +0.245 ns at vcm − 0.1 V to −0.422 ns at vcm + 0.1 V, so
+the two ends differ by 6 dB there. The absorption of the current of Cs by
+OTA1 alone leaves a third harmonic of ka·U'³/4 against a fundamental of U,
+which is −84.6 dBc at tt and −79.4 dBc at ss_hot. It adds to the even lag
+of ``x`` wherever that lag is negative, as it is at the worse end of every
+corner. So S_in alone can't bring ss_hot to 80 dB, whatever its even lag.
+
+OTA2 keeps little gain at full scale at ss_hot (24.4 dB small-signal, 34.3
 dB as a chord), but the loop gain there is still 90 dB, so finite gain
 adds under 1 uV to the held error.
 
@@ -281,41 +357,109 @@ such edge, so ``dc_agree_pct`` there is about the transistor figure itself,
 and the row is met because that figure is under 0.02% FS. The bench also
 prints ``dc_mean_agree_pct``, the largest difference between the model and
 the mean error of each transistor sample, which holds no edge. It reads
-0.0007% FS at tt (0.011 mV), 0.0018% FS at ss_cold and 0.0009% FS at
-ff_hot. At ss_hot it reads 0.042% FS, because the transistors are still
-starting up in the first judged sample there (-0.68 mV), which the model
-does not carry.
+0.0024% FS at tt (0.039 mV), 0.0017% FS at ss_cold and 0.0013% FS at
+ff_hot. At ss_hot it reads 0.020% FS, because the transistors are still
+starting up in the first judged sample there, which the model does not
+carry.
 
 Linearity against the transistors
 ---------------------------------
 
-The tt run compares the model with the transistors on the same 100
-samples.
+Each record was made with ``make record CORNER=... SHIFT=0.1`` at commit
+"Model: keep only the cube of the slope from the tracking run", with the
+input common mode at the worse end that the model gives at that corner
+(vcm + 0.1 V at tt, ss_cold and ss_hot). Transistors and model are on the
+same 100 sampling instants.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Transistors
-     - Model
+     - tt, transistors
+     - tt, model
+     - ss_cold, transistors
+     - ss_cold, model
+     - ss_hot, transistors
+     - ss_hot, model
    * - SFDR (dB)
-     - 71.05
-     - 73.42
+     - 71.37
+     - 71.59
+     - 67.04
+     - 67.29
+     - 68.20
+     - 69.26
    * - Third harmonic (dBc)
-     - -71.05
-     - -73.42
+     - -71.37
+     - -71.59
+     - -67.04
+     - -67.29
+     - -68.20
+     - -69.26
+   * - Fifth harmonic (dBc)
+     - -97.3
+     - -97.7
+     - -73.5
+     - -73.4
+     - -93.2
+     - -91.2
+   * - Seventh harmonic (dBc)
+     - -97.3
+     - -95.9
+     - -78.3
+     - -77.9
+     - -113.9
+     - -108.3
    * - Lag of the fundamental (ns)
-     - 15.0
-     - 13.0
+     - 15.1
+     - 13.1
+     - 15.2
+     - 13.5
+     - 18.8
+     - 16.3
 
-The model reads 2.4 dB cleaner than the transistors. With the acquisition
-term of R2 alone, (Rsource + Ron)·Cs, an earlier run of this bench read
-92.5 dB on the same record, because at tt the spread of that term is only 0.082 ns and the
-PMOS channel of S_in sets most of the distortion. The transistor record
-agrees with the 64-sample sine bench at 484 kHz (-71.4 dBc at tt). The
-lag of the fundamental differs by 2 ns, so the model leaves out part of
-the constant lag, which does not distort. The stretch row's 80 dB is not
-reached at tt or ss_hot by the model, in line with Signal switches.
+The model is within 0.3 dB of the transistors at tt and ss_cold and 1.1 dB
+at ss_hot. At ss_cold the fifth and seventh harmonics are large too, since
+neither half of S_in keeps its channel to the far end of the range, and the
+model follows them. The second, fourth and sixth harmonics are below -105
+dBc in both.
+
+Before the absorption term, the first records (commit "Model records at
+both ends of the input common mode, and the even part of the lag over it;
+the transistor sine record leaves the model bench for make record") had the
+model at 73.78, 69.28 and 72.50 dB on the same samples, 2.2 to 4.3 dB
+cleaner than the transistors. A fourth record at ss_hot with the input
+common mode at vcm − 0.1 V read 72.65 dB against the model's 82.41 dB then
+and 74.76 dB now. We split each record's harmonics into the part in phase
+with the input's own harmonic and the part in quadrature (a least-squares
+fit with a scratch script, not kept). What the model missed was in
+quadrature, 120 uV of third harmonic at ss_hot at both ends of the common
+mode and 47 uV at tt. A term in quadrature is a lag, and one that does not
+move with the common mode is not S_in's, so we looked at ``a``. The
+tracking run then gave the cube of the slope (Equations), which takes the
+model to the figures above. The failure note "Model cleaner than the
+transistors on a near-Nyquist sine" in Design failures has the same story.
+
+What is left:
+
+- At ss_hot, 35 uV to 39 uV of third harmonic in quadrature at both ends
+  of the common mode (about -87 dBc), beyond the absorption that the
+  tracking run gives (85 uV). So the model reads 1.1 dB clean at vcm + 0.1 V
+  and 2.1 dB clean at vcm − 0.1 V. The tracking run holds phi1 for over
+  2 us, while the circuit samples 480 ns after each phase-change kick, so
+  OTA1's state at the sampling instant may differ there. This has not been
+  run down.
+- At ss_cold, an odd part in phase with the input: 78 uV, 46 uV and 35 uV
+  at the third, fifth and seventh harmonics (about -80 dBc). It moves with
+  the level, not the slope, and the model carries no such term. The SFDR
+  still agrees, because the part in quadrature leads by 12 dB.
+- At tt, 40 uV of third harmonic in phase (-86 dBc).
+- The transistors lag about 2 ns more than the model at every corner. A
+  lag that is the same at every level does not distort, so the model
+  leaves it out.
+- The records are at 490 kHz and 99% of full scale only, the frequency and
+  amplitude at which the tracking run fits the absorption. At other
+  amplitudes the cube scales as it should, but at other frequencies the
+  term has not been checked.
 
 Planted fault
 -------------
@@ -329,6 +473,9 @@ ss_cold`` gives the figures below, and ``signoff sim signoff/ermhold.toml
 func --corner ss_cold`` gives 0.1587% FS, over the 0.1% of the function
 row, with errors of 1.6 mV and 2.5 mV on the samples at -0.3 V. The
 ``[[fault]]`` entry names the function row.
+
+These figures are from before the records took the input common mode, so
+``sfdr_db`` is the record at vcm.
 
 .. list-table:: Model bench at ss_cold
    :header-rows: 1
@@ -355,35 +502,39 @@ row, with errors of 1.6 mV and 2.5 mV on the samples at -0.3 V. The
 Run time
 --------
 
-.. list-table:: The bench at each corner (8-core machine shared with other runs)
+.. list-table:: The bench at each corner (the ``model2`` runs, 8-core machine shared with other runs)
    :header-rows: 1
 
    * - Corner
      - Wall time
      - CPU time
    * - tt
-     - 8 min 43 s
-     - 11 min 3 s
+     - 4 min 44 s
+     - 6 min 58 s
    * - ss_cold
-     - 2 min 7 s
-     - 2 min 49 s
+     - 5 min 1 s
+     - 7 min 20 s
    * - ss_hot
-     - 2 min 19 s
-     - 2 min 41 s
+     - 4 min 55 s
+     - 7 min 17 s
    * - ff_hot
-     - 2 min 18 s
-     - 2 min 43 s
+     - 5 min 6 s
+     - 7 min 28 s
 
-The block runs share three ngspice processes of one thread each. At tt the
-sine record (516 s) runs beside the others. The fault reruns only the
-function row.
+The block runs share three ngspice processes of one thread each. The
+tracking run takes 100 s to 115 s of them at each corner, about 7 minutes
+of CPU over the four corners, and the transistor sine record, which used to
+run at tt inside the bench, about 20 minutes of CPU, is gone from CI. Each
+``make record`` takes about 25 minutes of CPU, 7 of them the block runs one
+after another. The fault reruns only the function row.
 
 Not run
 -------
 
-The bench has not run inside a whole ``signoff run`` or CI, so its effect
-on the CI time is the estimate above. The fault has been checked at
-ss_cold only, and not through ``signoff run``'s fault stage. The model has
-no mismatch, so offset and its statistics stay with the offset row. The
-transistor sine record runs at tt only, and the model's SFDR at the other
-corners has not been checked against transistors at 490 kHz.
+The bench has not run inside a whole ``signoff run`` or CI. The fault has
+been checked at ss_cold only, before the records took the input common
+mode, and not through ``signoff run``'s fault stage. The model has no
+mismatch, so offset and its statistics stay with the offset row. No
+transistor record has been made at ff_hot, where the model reads 79.0 dB at
+vcm − 0.1 V, and none at tt or ss_cold at the better end of the common
+mode.

@@ -145,14 +145,14 @@ def model_spectrum(runs, out, source):
     whole.plot(frequency * 1e3, level, linewidth=0.8)
     whole.set_ylim(-140, 5)
     whole.set_ylabel("dBc")
-    whole.set_title(f"Model, 4096 samples of a 490 kHz sine at 1 MS/s, tt, input at vcm {worse:+.1f} V")
-    for name in ("transistor", "model"):
+    whole.set_title(f"Model, 4096 samples of 490 kHz at 1 MS/s, tt, input at vcm {worse:+.1f} V", fontsize=10)
+    for name, label in (("transistor", "transistors"), ("model", "model")):
         frequency, level = record_spectrum(short[name])
-        beside.plot(frequency * 1e3, level, "o-", markersize=3, linewidth=0.8, label=name)
+        beside.plot(frequency * 1e3, level, "o-", markersize=3, linewidth=0.8, label=label)
     beside.set_ylim(-120, 5)
     beside.set_xlabel("frequency (kHz)")
     beside.set_ylabel("dBc")
-    beside.set_title(f"The same 100 samples, transistors and model, input at vcm {shift:+.1f} V")
+    beside.set_title(f"The same 100 samples, transistors and model, input at vcm {shift:+.1f} V", fontsize=10)
     beside.legend()
     caption(beside, f"model bench at tt, and make record at tt, block runs and the transistor record on the "
                     f"{NETLIST}; {source}")

@@ -75,9 +75,13 @@ one cycle early (logic_bench).
 ![The drawn core](doc/layout.png)
 
 The picture is made from the GDS by `layout/plot.py` (`make picture`). The noise figure is
-an estimate from a .noise run of each phase (Output noise). On the same 100 samples of a
-490 kHz sine at tt, the transistors give an SFDR of 71.1 dB and the model 73.4 dB (Python
-model). The crossings of the corner ranges are recorded in Corner crossings.
+an estimate from a .noise run of each phase (Output noise). The sfdr row in that run was
+the model's record with the input common mode at vcm. The model bench now reads it at the
+worse end of vcm ± 0.1 V, which gives 71.6 dB at tt and 67.3 dB at ss_cold, the worst
+corner, in runs outside CI. With the input common mode at vcm + 0.1 V, 100 samples of a
+490 kHz sine (`make record`) read 71.4 dB on the transistors and 71.6 dB on the model at
+tt, 67.0 and 67.3 dB at ss_cold, and 68.2 and 69.3 dB at ss_hot (Python model). The
+crossings of the corner ranges are recorded in Corner crossings.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
