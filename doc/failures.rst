@@ -353,3 +353,16 @@ constant. ``benches/model_track.sp`` now runs the record's sine with the
 clock held in phi1, and the model bench fits the cube of the slope from it
 (0.076 ns more lag at full slope at tt, 0.139 ns at ss_hot). On the same
 samples the model then reads 71.6, 67.3, 69.3 and 74.8 dB (Python model).
+
+Block runs by hand without the kit's compatibility mode
+-------------------------------------------------------
+
+While looking for the term above, the tracking deck was first run by hand
+with the model bench's deck writer and a record run's header and netlist,
+outside signoff. ngspice then started without ``ngbehavior=hsa``, which
+signoff's ``.spiceinit`` sets, and ran without an error, but the absorption
+at tt read 249 uV at full slope against 186 uV from the same deck inside
+``signoff sim`` (``acq_absorb_uv``), and 0.8 ns more lag behind ``a``. The
+model bench now fails a block run whose log does not show the compatibility
+mode (commit "Model bench: a block run without the kit's compatibility mode
+fails"), and every figure in Python model comes from runs inside signoff.

@@ -55,7 +55,7 @@ at Δ of −0.1 V, 0 and +0.1 V (``acq_even_lag_low_ns``, ``_mid_ns`` and
 ``_high_ns``), and the one of largest magnitude as ``acq_even_lag_ns``. Its
 budget is 0.13 ns (Ermhold architecture, Acquisition and linearity). The
 same lag can curve one way at one end of the range and the other way at the
-other end, so the two ends can differ by 10 dB or more.
+other end, so the two ends differ by 5 dB to 6 dB at every corner (Results).
 
 The transfer loop settles at
 
@@ -80,7 +80,13 @@ Parameters
 ``make layout`` must have been run, since the bench simulates the drawn
 blocks as extracted. It hands each deck signoff's header (models, corner,
 temperature and vdd) and signoff's netlist of the seven blocks, and leaves
-out the decks' own block files.
+out the decks' own block files. A parameter that the bench passes, such as
+``vb`` or ``cmshift``, replaces the deck's own ``.param`` line. Each block
+run fails unless ngspice ran in the kit's compatibility mode, which
+signoff's ``.spiceinit`` sets. A deck run by hand outside signoff loads
+the kit without it and gives other figures with no error (the tracking run
+at tt read a third more absorption that way). With ``--reuse``, the bench
+builds the model again from the block runs already in its folder.
 
 .. list-table::
    :header-rows: 1
