@@ -332,8 +332,11 @@ Plots
 Each plot names the run and the netlist it comes from. These were drawn by
 ``ermhold/plots.py`` from the CI run of the commit named under Performance,
 with the model's records written again from that run's block simulations
-(``python3 -m ermhold.model_bench --reuse``). ``make plots`` remakes them
-from runs of its own, and ``make picture`` remakes the layout.
+(``python3 -m ermhold.model_bench --reuse``). The model's spectrum is the
+exception: it was drawn from the model bench's runs and the ``make record``
+run at tt that Python model names, since the transistor record is no longer
+part of CI. ``make plots`` remakes them all from runs of its own, and
+``make picture`` remakes the layout.
 
 .. figure:: held_error.png
 

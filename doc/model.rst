@@ -348,9 +348,13 @@ than the worse end. At ss_cold the even lag of ``x`` changes sign across
 the range, from +0.245 ns at vcm − 0.1 V to −0.422 ns at vcm + 0.1 V, so
 the two ends differ by 6 dB there. The absorption of the current of Cs by
 OTA1 alone leaves a third harmonic of ka·U'³/4 against a fundamental of U,
-which is −84.6 dBc at tt and −79.4 dBc at ss_hot. It adds to the even lag
-of ``x`` wherever that lag is negative, as it is at the worse end of every
-corner. So S_in alone can't bring ss_hot to 80 dB, whatever its even lag.
+which is −84.6 dBc at tt and −79.4 dBc at ss_hot. On the third harmonic it
+acts exactly as an even lag of −ka·U'², minus ``acq_absorb_lag_ns``, so it
+adds to the even lag of ``x`` wherever that lag is negative, as it is at
+the worse end of every corner. At ss_hot it takes 0.139 ns, more than the
+whole budget of 0.13 ns, so S_in alone can't bring ss_hot to 80 dB,
+whatever its even lag. That would take a more linear input pair in OTA1
+(more current or degeneration), which has not been tried.
 
 OTA2 keeps little gain at full scale at ss_hot (24.4 dB small-signal, 34.3
 dB as a chord), but the loop gain there is still 90 dB, so finite gain

@@ -43,7 +43,7 @@ def figures(path):
 
 
 def caption(axes, text):
-    axes.figure.text(0.01, 0.01, textwrap.fill(text, 120), fontsize=7, color="0.3")
+    axes.figure.text(0.01, 0.01, textwrap.fill(text, 110), fontsize=7, color="0.3")
 
 
 def held_error(runs, out, source):
