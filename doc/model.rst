@@ -431,7 +431,10 @@ The model is within 0.3 dB of the transistors at tt and ss_cold and 1.1 dB
 at ss_hot. At ss_cold the fifth and seventh harmonics are large too, since
 neither half of S_in keeps its channel to the far end of the range, and the
 model follows them. The second, fourth and sixth harmonics are below -105
-dBc in both.
+dBc in both. The held-out records of the review of the drawn core (Design
+review of the architecture plan, S1), at 477 kHz and 95% of full scale,
+read 72.5 dB at tt and 68.6 dB at ss_hot at vcm + 0.1 V, in line with these,
+and 73.9 dB at ss_cold at vcm − 0.1 V, where the model now reads 73.4 dB.
 
 Before the absorption term, the first records (commit "Model records at
 both ends of the input common mode, and the even part of the lag over it;
@@ -459,17 +462,17 @@ What is left:
   OTA1's state at the sampling instant may differ there. This has not been
   run down.
 - At ss_cold, an odd part in phase with the input: 78 uV, 46 uV and 35 uV
-  at the third, fifth and seventh harmonics (about -80 dBc). It moves with
-  the level, not the slope, and the model carries no such term. The SFDR
-  still agrees, because the part in quadrature leads by 12 dB.
+  at the third, fifth and seventh harmonics (about -80 dBc). A part in
+  phase follows the level, or near Nyquist the previous sample, which is
+  nearly its negative, and the model carries no such term beyond e_inj.
+  The SFDR still agrees, because the part in quadrature leads by 12 dB.
 - At tt, 40 uV of third harmonic in phase (-86 dBc).
 - The transistors lag about 2 ns more than the model at every corner. A
   lag that is the same at every level does not distort, so the model
   leaves it out.
 - The records are at 490 kHz and 99% of full scale only, the frequency and
   amplitude at which the tracking run fits the absorption. At other
-  amplitudes the cube scales as it should, but at other frequencies the
-  term has not been checked.
+  amplitudes and frequencies the fitted cube has not been checked.
 
 Planted fault
 -------------
