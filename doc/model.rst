@@ -184,6 +184,9 @@ within 1 mV, runs the model on the same sampling instants (phi1 falling)
 from the same previous sample, and prints the SFDR and the second to seventh
 harmonics of both, and the lag of each fundamental. ``short_record.dat``
 holds both records. The run goes to ``build/runs/CORNER/record_SHIFT``.
+``make sine CORNER=tt SHIFT=0.1`` at commit "Model: keep only the cube of
+the slope from the tracking run" read 71.37 dB with a third harmonic of
+-71.37 dBc, the same record as the transistor side of ``make record`` at tt.
 
 Results
 -------
