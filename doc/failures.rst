@@ -361,3 +361,37 @@ against 3. signoff resolves ``$ROOT`` in the deck and the files that the deck
 includes, but passes a listed cell's netlist as it is. The model now sits in
 ``benches/fixture_rtl.spice``, where signoff puts the compiled file into each
 run's folder, and the subcircuit uses it by name.
+
+Model cleaner than the transistors on a near-Nyquist sine
+---------------------------------------------------------
+
+``make record`` at commit "Model records at both ends of the input common
+mode, and the even part of the lag over it; the transistor sine record
+leaves the model bench for make record" put the model beside 100-sample
+transistor records at 490 kHz. With the input common mode at vcm + 0.1 V the
+transistors read 71.4 dB at tt, 67.0 dB at ss_cold and 68.2 dB at ss_hot,
+and the model 73.8, 69.3 and 72.5 dB. A record at ss_hot with vcm − 0.1 V
+read 72.7 dB against the model's 82.4 dB. The missing third harmonic was in
+quadrature with the fundamental and nearly the same at both ends of the
+common mode at ss_hot (123 uV and 120 uV), so it was a lag that grows with
+the slope and not with the level. While OTA1 carries the current of Cs
+through S_az in phi1 (up to 3.4 uA a side), its input pair gives less
+current per volt as that current grows, and ``a`` falls further behind the
+input near the zero crossings. The model took the lag behind ``a`` as
+constant. ``benches/model_track.sp`` now runs the record's sine with the
+clock held in phi1, and the model bench fits the cube of the slope from it
+(0.076 ns more lag at full slope at tt, 0.139 ns at ss_hot). On the same
+samples the model then reads 71.6, 67.3, 69.3 and 74.8 dB (Python model).
+
+Block runs by hand without the kit's compatibility mode
+-------------------------------------------------------
+
+While looking for the term above, the tracking deck was first run by hand
+with the model bench's deck writer and a record run's header and netlist,
+outside signoff. ngspice then started without ``ngbehavior=hsa``, which
+signoff's ``.spiceinit`` sets, and ran without an error, but the absorption
+at tt read 249 uV at full slope against 186 uV from the same deck inside
+``signoff sim`` (``acq_absorb_uv``), and 0.8 ns more lag behind ``a``. The
+model bench now fails a block run whose log does not show the compatibility
+mode (commit "Model bench: a block run without the kit's compatibility mode
+fails"), and every figure in Python model comes from runs inside signoff.

@@ -66,6 +66,97 @@ def test_slewing_leaves_a_residue():
     assert model.transferred(slow, -0.8, 0.8) == pytest.approx(-0.8 + 0.48, abs=1e-9)
 
 
+# Input common mode
+
+CURVE = 0.5e-9            # s/V², even lag about vcm
+TILT = 5e-9               # s/V³, turns the even part with the common mode
+
+
+def bent_lag():
+    """A channel lag of CURVE·u² + TILT·u³ about vcm, so the even part about vcm + shift is
+    (CURVE + 3·TILT·shift)·d²: 2 ns/V² at vcm + 0.1 V and -1 ns/V² at vcm - 0.1 V."""
+    bent = parameters()
+    levels = np.linspace(0.2, 1.6, 281)
+    offset = levels - 0.9
+    channel = CURVE * offset ** 2 + TILT * offset ** 3
+    bent.acquisition = model.Acquisition(levels, np.full(281, 50.0), np.full(281, 50.0), channel, channel,
+                                         2.5e-12, 0.0)
+    return bent
+
+
+@pytest.mark.parametrize("shift, curve", [(0.1, 2e-9), (0.0, 0.5e-9), (-0.1, -1e-9)])
+def test_even_lag_follows_the_common_mode(shift, curve):
+    acquisition = bent_lag().acquisition
+    assert acquisition.even_lag(0.9 + shift) == pytest.approx(curve * 0.4 ** 2, rel=1e-3)
+
+
+def test_even_lag_outside_the_runs_fails():
+    with pytest.raises(model.ModelError):
+        bent_lag().acquisition.even_lag(1.3)
+
+
+@pytest.mark.parametrize("shift, curve", [(0.1, 2e-9), (-0.1, -1e-9)])
+def test_third_harmonic_at_each_common_mode(shift, curve):
+    # A delay of curve·u²/4 on a sine u = A·sin(wt) leaves +(curve·A³·w/16)·cos(3wt)
+    length, cycles = 256, 127
+    frequency = cycles / (length * model.SAMPLE_PERIOD)
+    moments = np.arange(length) * model.SAMPLE_PERIOD
+    source = model_bench.sine(frequency)
+    values = model.record(bent_lag(), source, moments, shift=shift)
+    omega = 2 * np.pi * frequency
+    angle = omega * moments
+    basis = np.column_stack([np.ones(length), np.cos(angle), np.sin(angle)])
+    fit, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ fit
+    third = 2 / length * residual @ np.cos(3 * angle)
+    expected = curve * model_bench.AMPLITUDE ** 3 * omega / 16
+    assert third == pytest.approx(expected, rel=0.05)
+    figures = spectrum.analyse(values, [source(moment) for moment in moments], cycles)
+    assert figures.h3_dbc == pytest.approx(20 * np.log10(abs(expected) / model_bench.AMPLITUDE), abs=0.3)
+
+
+def tracking_run(path, slope_cubic, level_cubic, cycles=7.1):
+    """a follows the current of Cs with a 10 ns lag and a cube of the slope, and carries a cube of
+    the level, which the fit must keep apart."""
+    time = np.arange(0, cycles / model_bench.TRACK_FREQUENCY, 1e-9)
+    omega = 2 * np.pi * model_bench.TRACK_FREQUENCY
+    across = model_bench.AMPLITUDE * np.sin(omega * time)
+    slope = model_bench.AMPLITUDE * omega * np.cos(omega * time)
+    at_a = 1e-4 + 10e-9 * slope + slope_cubic * slope ** 3 + level_cubic * across ** 3
+    write(path / "track.dat", {"time": time, "x_d": across + at_a, "a_d": at_a, "ind": across,
+                               "phi1": np.full_like(time, 1.8), "supply": np.full_like(time, 1.8)})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_absorption_from_a_tracking_run(tmp_path, sign):
+    full = model_bench.AMPLITUDE * 2 * np.pi * model_bench.TRACK_FREQUENCY
+    slope_cubic, level_cubic = sign * 400e-6 / full ** 3, -sign * 40e-6 / model_bench.AMPLITUDE ** 3
+    tracking_run(tmp_path, slope_cubic, level_cubic)
+    found, lag = model_bench.absorption(tmp_path)
+    assert found.cubic == pytest.approx(slope_cubic, rel=0.02)
+    assert lag == pytest.approx(10e-9, rel=0.01)
+
+
+def test_absorption_needs_two_cycles(tmp_path):
+    tracking_run(tmp_path, 0.0, 0.0, cycles=1.5)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.absorption(tmp_path)
+
+
+def test_absorption_comes_off_the_sample():
+    # 400 uV of cos³ at full slope leaves a third harmonic of 100 uV in quadrature, taken off
+    absorbing = parameters()
+    full = model_bench.AMPLITUDE * 2 * np.pi * 127 / 256 * 1e6
+    absorbing.acquisition.absorption = model.Absorption(400e-6 / full ** 3)
+    absorbing.acquisition.behind_a = 0.0
+    length, cycles = 256, 127
+    moments = np.arange(length) * model.SAMPLE_PERIOD
+    source = model_bench.sine(cycles / (length * model.SAMPLE_PERIOD))
+    values = model.record(absorbing, source, moments)
+    angle = 2 * np.pi * cycles / length * np.arange(length)
+    assert 2 / length * values @ np.cos(3 * angle) == pytest.approx(-100e-6, rel=0.02)
+
+
 def test_flat_on_resistance_does_not_distort():
     moments = np.arange(256) * model.SAMPLE_PERIOD
     source = model_bench.sine(127 / 256 * 1e6)
@@ -90,7 +181,8 @@ def test_garbled_block_run(tmp_path):
 def test_bench_fails_on_garbled_runs(tmp_path, monkeypatch, capsys):
     names = {"loops": ["amp_0.dat", "amp_-0.8.dat", "amp_0.8.dat", "transfer.dat", "capacitor.dat",
                        "sampled.dat", "frozen.dat", "hold.dat"],
-             "dc": ["held.dat"], "ron": ["ron.dat", "cs.dat"], "lag": ["lag.dat"], "inject": ["inject.dat"]}
+             "dc": ["held.dat"], "ron": ["ron.dat", "cs.dat"], "lag": ["lag.dat"], "inject": ["inject.dat"],
+             "track": ["track.dat"]}
     for folder, files in names.items():
         (tmp_path / folder).mkdir()
         for name in files:
@@ -99,8 +191,26 @@ def test_bench_fails_on_garbled_runs(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert model_bench.main(["--reuse", "--sine", "never"]) == 1
+    assert model_bench.main(["--reuse"]) == 1
     assert "dc_agree_pct" not in capsys.readouterr().out
+
+
+def test_record_needs_its_common_mode(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.delenv("SIGNOFF_CMSHIFT", raising=False)
+    assert model_bench.main(["--record", "--reuse"]) == 1
+
+
+@pytest.mark.parametrize("middle", [0.9, 0.8])
+def test_record_at_another_common_mode_fails(tmp_path, middle):
+    time = np.arange(0, 3e-6, 1e-9)
+    write(tmp_path / "held.dat", {"time": time, "outd": np.zeros_like(time), "ind": np.zeros_like(time),
+                                  "incm": np.full_like(time, middle), "phi1": np.zeros_like(time),
+                                  "supply": np.full_like(time, 1.8), "valid": np.zeros_like(time)})
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transistor_sine(tmp_path, 0.1, 0.9)
 
 
 def test_bench_needs_signoff(monkeypatch):

@@ -75,9 +75,13 @@ one cycle early (logic_bench).
 ![The drawn core](doc/layout.png)
 
 The picture is made from the GDS by `layout/plot.py` (`make picture`). The noise figure is
-an estimate from a .noise run of each phase (Output noise). On the same 100 samples of a
-490 kHz sine at tt, the transistors give an SFDR of 71.1 dB and the model 73.4 dB (Python
-model). The crossings of the corner ranges are recorded in Corner crossings.
+an estimate from a .noise run of each phase (Output noise). The sfdr row in that run was
+the model's record with the input common mode at vcm. The model bench now reads it at the
+worse end of vcm ± 0.1 V, which gives 71.6 dB at tt and 67.3 dB at ss_cold, the worst
+corner, in runs outside CI. With the input common mode at vcm + 0.1 V, 100 samples of a
+490 kHz sine (`make record`) read 71.4 dB on the transistors and 71.6 dB on the model at
+tt, 67.0 and 67.3 dB at ss_cold, and 68.2 and 69.3 dB at ss_hot (Python model). The
+crossings of the corner ranges are recorded in Corner crossings.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
@@ -117,7 +121,8 @@ make layout             # the five core blocks as GDS, and their extracted netli
 make check              # tests, layout, then signoff run on every configuration, then signoff/pending
 make picture            # doc/layout.png from the GDS (needs klayout's Python module)
 make ron                # S_in and S_fb on-resistance at ss_cold, and Cs·ΔRon of S_in
-make sine CORNER=tt     # 64 held samples of a 484 kHz sine: SFDR, third harmonic, worst error
+make sine CORNER=tt SHIFT=0.1    # 100 valid samples of a 490 kHz sine, input common mode at vcm + SHIFT
+make record CORNER=tt SHIFT=0.1  # the same record beside the model built at that corner
 make blocks CORNER=tt   # block benches (bias, cmfb, clkgen, leak, ron, lag) at one corner
 make seq                # the sequencer as kit cells, build/seq/ermhold_seq.spice, and its RTL compiled for d_cosim
 make seqwave CORNER=tt  # that netlist clocked in ngspice: run, init and valid after en rises
@@ -126,20 +131,24 @@ make flow               # the sequencer through the OpenROAD flow, with its slac
 
 `make ron` sweeps the on-resistance of S_in and S_fb over 0.3 V to 1.35 V at ss_cold
 and prints Cs·ΔRon of S_in, which must stay at 0.3 ns or less. `make sine` runs the
-whole circuit for about 70 us, some five minutes at one corner. None of these three is
-part of CI, and their last results are recorded in Signal switches.
+whole circuit for 106 us with the input common mode at vcm + SHIFT (SHIFT is 0 unless
+given), about 20 minutes of CPU at one corner, and prints the SFDR and the harmonics of the
+100 samples that valid flags. `make record` runs the model bench's block runs at the same
+corner, then the same record, and prints the model's figures on the same sampling instants
+beside the transistors'. None of these is part of CI. The last results of `make ron` are
+recorded in Signal switches, and those of `make record` in Python model.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file, the top level `ermhold.spice` (the analog part `ermhold_core` with its wire loads, and `ermhold`, which adds the kit-cell sequencer), and `ermhold_seq_cosim.spice`, the sequencer's RTL in d_cosim behind kit buffer cells |
-| `benches/` | ngspice decks of the rows, the transient fixtures `fixture.spice` (kit-cell sequencer, for func and startup) and `fixture_rtl.spice` (the sequencer's RTL, for dc, offset, settle, droop and power) with the chip side of the pins in `pins.spice`, `loops.spice` for stab and noise, block benches, and `blocks.toml`, which runs the block benches and the crossings outside CI |
+| `benches/` | ngspice decks of the rows, the transient fixtures `fixture.spice` (kit-cell sequencer, for func and startup) and `fixture_rtl.spice` (the sequencer's RTL, for dc, offset, settle, droop, power and the sine records) with the chip side of the pins in `pins.spice`, `loops.spice` for stab and noise, block benches, and `blocks.toml`, which runs the block benches, the sine records and the crossings outside CI |
 | `ermhold/measure.py` | figures of the held output from a transient's waveform file |
 | `ermhold/noise.py` | the three-term noise estimate from the noise bench's spectra |
-| `ermhold/spectrum.py` | SFDR, third harmonic and worst error of the sine bench's held samples |
+| `ermhold/spectrum.py` | SFDR, harmonics and worst error of the sine bench's held samples |
 | `ermhold/model.py` | the Python model: each held sample from the one before it and the input |
-| `ermhold/model_bench.py` | the model bench: block runs at one corner, the model built from them, and the model against the transistors |
+| `ermhold/model_bench.py` | the model bench: block runs at one corner, the model built from them, its records at both ends of the input common mode, and with `--record` the transistors' sine record beside it |
 | `ermhold/plots.py` | the datasheet's plots from the runs of `make plots` |
 | `rtl/` | the sequencer `ermhold_seq.sv`, its testbench and reset test, `logic.sh`, which runs both in Icarus, and `ermhold_seq_cosim.sv`, the sequencer with vector ports for d_cosim |
 | `flow/` | the sequencer's flow configuration and constraints, `flow.sh` with its figures, and `spice.py`, which writes the kit-cell netlist |
