@@ -196,3 +196,51 @@ to 8).
      - medium
      - 0.2 nA per pF.
      - droop at 125 C.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read again with sine records on its extraction, and the
+plan's sections on linearity and CI time were rewritten. Cases 1, 2 and 3
+below belong to this landing. The cases on the drawn macro and on the bridge
+input variant come with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Sine records near 477 kHz on the extracted core read 72.5 dB at tt
+       and 68.6 dB at ss_hot with the input common mode at vcm + 0.1 V,
+       where the model, with its input at vcm, gave 73.4 and 74.5 dB.
+     - high
+     - Every model record takes the input common mode, and ``sfdr_db`` is
+       read at the worse end of vcm ± 0.1 V. The model also carries the lag
+       that OTA1 adds at ``a`` as it absorbs the current of Cs, which it had
+       taken as constant.
+     - The model bench prints ``sfdr_low_db``, ``sfdr_high_db`` and the
+       worse of them at every corner. ``make record`` puts a transistor
+       record beside the model; the records at tt, ss_cold and ss_hot are
+       in ``doc/model.rst``.
+   * - 2
+     - The linearity budget gave the Cs·ΔRon share more than the whole, left
+       out S_in's channel charge, and named levers (a shorter pfet, width)
+       that cannot close it.
+     - high
+     - One budget, the signed even part of the whole lag of ``x`` over the
+       range, 0.13 ns at every corner and common mode. Three recorded
+       attempts with a compensating channel on the input side; the stretch
+       row stays unmet with its best figure.
+     - The model bench prints ``acq_even_lag_ns``; the attempts, their
+       records and what would close the row are in ``doc/switches.rst``.
+   * - 3
+     - ``make`` in a fresh clone stopped at the func bench, because the
+       default target built neither the layout nor the sequencer.
+     - medium
+     - The func target builds the layout and the sequencer first.
+     - ``make`` in a fresh clone, run once before this landing.
