@@ -332,3 +332,29 @@ settled value on the extracted netlist, so the start-up measures, which
 looked for the last fall of the error through 1 mV, found nothing. They now
 take the last time the error is above 1 mV (``vecmax(time*(err gt 1m))``),
 and the block's row ran at every corner.
+
+Compensation bias taken from vdd
+--------------------------------
+
+Linearity attempts 1 and 2 (Signal switches, Linearity attempts) fed the
+vcomp replica from a long pfet with its gate at vss. Its current follows the
+supply and the headroom above vcomp, 0.29 uA at ss_cold against 1.04 uA at
+ff_hot in attempt 1. In attempt 2, vcomp sat 50 mV below and 90 mV above
+the values that the tracking runs found best at ss_cold and ff_hot. The model read 75.3 dB at ss_cold (attempt 1) and 76.8 dB at
+ff_hot (attempt 2). Attempt 3 feeds the replica 10 uA from ``vbp`` and read
+79.8 dB at both. That needs a new port on the switch array, so it stays on
+its own branch.
+
+Lag bench short of S_in's lag at ss_cold
+----------------------------------------
+
+A scratch tracking transient of S_in with the compensation of attempt 1 at
+a fixed vcomp of 1.45 V gave -72.1 dBc of third harmonic at ss_cold with
+the common mode 0.1 V high, where the lag bench's curve predicts -80 dBc.
+The same runs without the compensation agree with the bench within 1 dB.
+Near S_in's Ron peak (0.8 V to 0.95 V at ss_cold) a full-scale sine lags by
+about 0.3 ns more than the .ac run at the same level, on S_in alone as well,
+and the excess scales with frequency. A sine of 50 mV at 0.87 V agrees with
+the .ac run, so the excess comes with the large swing. The attempts were
+screened with both runs. The lag bench and the model still leave it out,
+which is one reason the transistor records fall short of the model.

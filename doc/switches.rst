@@ -374,6 +374,261 @@ margin of 73.4 deg against 74.2 deg with the first sizes, and at ff_hot 64.5 deg
 ``signoff sim signoff/ermhold.toml func --corner ss_cold`` gives 0.0131%
 FS against 0.0130% FS (limit 0.1%).
 
+Linearity attempts
+------------------
+
+The stretch row asks for an SFDR of 80 dB at 490 kHz on the model, with the
+input common mode anywhere in vcm ± 0.1 V. Its budget is the signed even
+part of the whole lag of ``x`` over the swing, about 0.13 ns at every corner
+and at both ends of the common-mode range. We made three attempts at it.
+None meets the row at every corner, so the switch array stays as drawn (S_in
+alone, as in the table at the top) and the row stays unmet with the best
+figure below.
+
+Channel compensation
+~~~~~~~~~~~~~~~~~~~~
+
+Most of the even part is a step of about 0.5 ns at tt between 0.55 V and
+0.85 V, where S_in's pfet channel forms and its charge is drawn through the
+1 kOhm source. All three attempts cancel that step on the input side. An
+nfet_01v8_lvt with its source and drain on ``in`` and its gate on a bias
+``vcomp`` has a channel while vcomp − v > Vtn(v), so its capacitance falls
+as the input rises past vcomp − Vtn, and the source resistor sees about the
+same capacitance at every level. The step of the compensation is smaller
+than the pfet's for the same gate area, because the pfet's channel also
+couples to its n-well, so the compensation has about twice the pfet's gate
+area. Together with S_in it puts a nearly constant capacitance on each
+``in`` node, about 1 pF more than before, and nothing on ``x``, so the
+transfer loop does not see it.
+
+The crossings must line up within about 50 mV at every corner. ``vcomp`` is
+therefore made by a replica: a diode-connected pfet_01v8_lvt of S_in's
+length with its body at vdd, under a diode-connected nfet_01v8_lvt of the
+compensation's length, so that vcomp ≈ |Vtp(v)| + Vtn(v) at the level where
+S_in's pfet turns on. An nfet_01v8 of 30/20 (about 5 pF) decouples it. The
+compensation draws a charge at twice the input frequency from ``vcomp``,
+and a ripple of a few tens of mV there costs several dB, so the replica's
+current sets how stiff the node is.
+
+.. list-table:: The attempts (every device is repeated on the n side)
+   :header-rows: 1
+
+   * - Attempt
+     - S_in NMOS, PMOS (um)
+     - Compensation (um)
+     - Replica current
+     - Replica nfet, pfet (um)
+   * - 1
+     - 240/0.15, 190/0.35
+     - 250/0.5
+     - pfet_01v8 0.42/16, gate at vss (0.66 uA at tt)
+     - 1/0.5, 1/0.35
+   * - 2
+     - 360/0.15, 285/0.35
+     - 375/0.5
+     - pfet_01v8 8.4/16, gate at vss (9.6 uA at tt)
+     - 8/0.5, 20/0.35
+   * - 3
+     - 360/0.15, 285/0.35
+     - 375/0.5
+     - pfet_01v8_lvt 3.5/1 from vbp (10 uA)
+     - 20/0.5, 20/0.35
+
+Attempt 1 keeps S_in and feeds the replica from a long pfet with its gate at
+vss, so the whole attempt lives in the switch array. Attempt 2 widens S_in
+by half to lower its Ron peak, which sits near 0.9 V at ss_cold with the
+common mode 0.1 V high, scales the compensation with the pfet, and runs the
+replica 15 times stiffer. Both take the replica's current from vdd, so
+vcomp sits low at ss_cold, where only 0.2 V is left above it, and high at
+ff_hot (1.35 V and 0.91 V in attempt 2, against about 1.40 V and 0.82 V or
+less that the tracking runs below ask for). Attempt 3 is attempt 2 with the
+replica fed 10 uA from the bias network's ``vbp``, the same at every corner.
+The switch array then needs ``vbp`` as a port, which changes the top level
+and the eight benches that place the block. Attempt 3 is therefore kept on
+its own branch (``attempt3``), where the top level passes ``vbp``, the
+six benches that its runs need take it from a copy of the bias network fed
+10 uA, and the clock and leakage benches are left as they were. It was not
+merged.
+
+Runs
+~~~~
+
+The figures come from scratch copies of the signoff configuration and of
+``benches/blocks.toml`` under ``build/``, in which the switch array is the
+extracted netlist of commit "Layout record names the run of its block
+figures; failure note for the voided CMFB bench" with the attempt's new
+devices added from its schematic. In attempts 2 and 3, S_in's extracted
+devices are scaled to the wider sizes, and their wiring is that of the
+drawn block. The model is that of commit "Model records at both ends of the
+input common mode, and the even part of the lag over it; the transistor
+sine record leaves the model bench for make record". The attempts are the
+commits "Linearity attempt 1: nfet channel compensation on the input side of
+S_in, biased by a pfet-nfet diode replica" and "Linearity attempt 2: S_in
+half as wide again, compensation scaled with it, and a stiffer vcomp
+replica" on main, and "Linearity attempt 3 (side branch): vcomp replica fed
+10 uA from vbp, which the switch block takes as a new port; the top level
+and the benches that place the block pass it" on ``attempt3``. The commands are
+``signoff sim CONFIG lag --corner C`` for the lag bench, ``signoff sim
+CONFIG model --corner tt,ss_cold,ss_hot,ff_hot -j 1`` for the model and
+``signoff sim CONFIG sine --corner C --at cmshift=S`` for the transistor
+record, each with its own ``--out``. The "now" figures are the same runs
+through ``signoff/ermhold.toml`` and ``benches/blocks.toml``, with that
+layout and that model.
+
+.. list-table:: Spread of the even part of the lag (ns, ``benches/lag.sp``), common mode at vdd/2 - 0.1 V, vdd/2 and vdd/2 + 0.1 V
+   :header-rows: 1
+
+   * - Corner
+     - Now
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - tt
+     - 0.159, 0.241, 0.253
+     - 0.038, 0.044, 0.057
+     - 0.064, 0.049, 0.043
+     - 0.093, 0.060, 0.028
+   * - ss_cold
+     - 0.291, 0.093, 0.413
+     - 0.192, 0.094, 0.250
+     - 0.157, 0.181, 0.157
+     - 0.112, 0.097, 0.146
+   * - ss_hot
+     - 0.099, 0.210, 0.276
+     - 0.009, 0.072, 0.114
+     - 0.027, 0.031, 0.038
+     - 0.020, 0.029, 0.026
+   * - ff_hot
+     - 0.100, 0.050, 0.032
+     - 0.064, 0.086, 0.064
+     - 0.154, 0.163, 0.114
+     - 0.115, 0.106, 0.064
+
+.. list-table:: Model at each corner: ``acq_even_lag_ns`` (ns) and ``sfdr_db`` (dB) at the worse end of the common-mode range
+   :header-rows: 1
+
+   * - Corner
+     - Now
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - tt
+     - -0.252, 73.8
+     - -0.040, 90.6
+     - +0.049, 89.1
+     - +0.080, 83.4
+   * - ss_cold
+     - -0.422, 69.3
+     - -0.236, 75.3
+     - +0.174, 78.1
+     - +0.068, 79.8
+   * - ss_hot
+     - -0.279, 72.5
+     - -0.117, 79.7
+     - -0.041, 87.4
+     - -0.029, 90.2
+   * - ff_hot
+     - -0.099, 83.4
+     - +0.087, 83.6
+     - +0.163, 76.8
+     - +0.115, 79.8
+
+The stretch row reads the worst corner. That is 69.3 dB at ss_cold for the
+switch array as drawn, 75.3 dB at ss_cold for attempt 1 (which also misses
+at ss_hot), 76.8 dB at ff_hot for attempt 2, and 79.8 dB at ff_hot and
+ss_cold alike for attempt 3, which misses by 0.2 dB. Attempt 3 keeps the
+even part of the lag within 0.13 ns at every corner, so the budget is only
+a guide at this level.
+
+.. list-table:: Transistor sine records at each attempt's worst corner and common mode (``benches/sine.sp``, 100 samples at 490 kHz)
+   :header-rows: 1
+
+   * - Attempt
+     - Corner, common mode
+     - SFDR (dB)
+     - H3 (dBc)
+     - H5 (dBc)
+     - Model there (dB)
+   * - 1
+     - ss_cold, vcm + 0.1 V
+     - 71.75
+     - -71.75
+     - -76.36
+     - 75.32
+   * - 2
+     - ff_hot, vcm - 0.1 V
+     - 81.06
+     - -81.06
+     - -91.73
+     - 76.83
+   * - 3
+     - ff_hot, vcm - 0.1 V
+     - 86.42
+     - -86.42
+     - -96.39
+     - 79.76
+   * - 3
+     - ss_cold, vcm - 0.1 V
+     - 80.73
+     - -81.25
+     - -80.73
+     - 79.80
+   * - now
+     - ss_cold, vcm + 0.1 V
+     - 67.04
+     - -67.04
+     - -73.51
+     - 69.27
+
+Attempt 3 has records at both of its worst model corners. At ss_cold it
+reads 80.7 dB, with the fifth harmonic leading, and at ff_hot 86.4 dB. As
+drawn, the switch array gives 67.0 dB at ss_cold with the common mode 0.1 V
+high, where attempt 1 gives 71.8 dB. The records and the model differ in
+both directions, by 3.6 dB below the model for attempt 1 at ss_cold and by
+4 dB to 7 dB above it at ff_hot.
+
+Tracking runs
+~~~~~~~~~~~~~
+
+The attempts were screened with a scratch transient of S_in held closed, a
+differential sine of 0.792 V at 484.375 kHz through 1 kOhm a side, Cs to a
+fixed ``a`` and the same wire loads as the lag bench, read as the harmonics
+of ``x_p`` − ``x_n``. At tt the lag bench and this run agree within 1 dB,
+for example a third harmonic of -73.4 dBc from both with the common mode at
+vdd/2. At ss_cold they do not. Near S_in's Ron peak (0.8 V to 0.95 V) the
+full-scale sine lags by about 0.3 ns more than the .ac run at the same level
+says, on S_in alone and on its schematic as well, and the excess falls with
+frequency as a lag does. The lag bench, and with it the model, cannot see
+it. With a fixed vcomp, the tracking runs want 1.35 V to 1.40 V at ss_cold
+while the lag bench wants 1.45 V to 1.50 V, and a vcomp that suits one
+costs the other several dB. The worst tracking figures over the three
+common modes were 76.7 dB (attempt 1, ss_cold), 77.1 dB (attempt 2,
+ff_hot) and 80.0 dB (attempt 3, ff_hot).
+
+What would close it
+~~~~~~~~~~~~~~~~~~~
+
+Three things stand between attempt 3 and the row. First, vcomp must be
+right within about 30 mV at ss_cold, which a replica fed from vdd cannot do
+over 1.62 V to 1.98 V, so the switch array needs a current from the bias
+network (attempt 3's ``vbp`` port, a change to the top level and to every
+bench that places the block). Second, at ss_cold the lag of S_in in a
+full-scale sine exceeds the .ac lag by about 0.3 ns near the Ron peak, so
+the compensation is tuned to a figure the model does not hold. A wider S_in
+lowers the peak, but twice the width (480/0.15 and 380/0.35) with a
+compensation of 500/0.5 gained only 2 dB at ss_cold over attempt 3's sizes
+in tracking runs with vcomp held at its best value, and it doubles the load
+on phi1d and phi1db. Third, the model and the transistor records
+differ by 4 dB to 7 dB at the corners compared here. The model of these runs
+holds the lag of ``x`` and a constant lag behind ``a``, and nothing else of
+the acquisition, so a model figure of 80 dB is not yet a transistor figure
+of 80 dB, nor the other way round.
+Attempt 3 would also need its drawing and the clock bench, whose lines its
+wider S_in loads half as much again. Neither has been done. Through its
+configuration, stab at ff_hot gave a transfer-loop margin of 59.6 deg
+(59.8 deg as drawn), func at ss_cold 0.019% FS and noise at ff_hot
+179.7 uVrms.
+
 Off leakage
 -----------
 

@@ -6,23 +6,10 @@
 * (ad = int((nf+1)/2)*w/nf*0.29, as = int((nf+2)/2)*w/nf*0.29, pd = 2*int((nf+1)/2)*(w/nf+0.29),
 * ps = 2*int((nf+2)/2)*(w/nf+0.29)). x is the drain, the side with fewer strips, because it loads
 * the output through S_fb in phi2.
-xin_np x_p phi1d in_p vss sky130_fd_pr__nfet_01v8_lvt w=360 l=0.15 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.28 $ W/L 360/0.15 in 12 um fingers: carries the range below the crossover; half as wide again as before, with the pfet, to lower the Ron peak near 0.9 V at ss_cold
-xin_pp x_p phi1db in_p vdd sky130_fd_pr__pfet_01v8_lvt w=285 l=0.35 nf=19 ad=43.5 as=43.5 pd=305.8 ps=305.8 $ W/L 285/0.35 in 15 um fingers: sets the peak near 0.9 V; its channel charge is cancelled by xcomp_p, so it can be wider than the 190 um that the channel step allowed
-xin_nn x_n phi1d in_n vss sky130_fd_pr__nfet_01v8_lvt w=360 l=0.15 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.28 $ matches xin_np
-xin_pn x_n phi1db in_n vdd sky130_fd_pr__pfet_01v8_lvt w=285 l=0.35 nf=19 ad=43.5 as=43.5 pd=305.8 ps=305.8 $ matches xin_pp
-
-* S_in channel compensation on the input side
-* Each nfet has its source and drain on in and its gate on vcomp, so its channel fades as the input
-* rises past vcomp - Vtn, where S_in's pfet channel forms, and the source resistor sees about the same
-* capacitance at every level.
-xcomp_p in_p vcomp in_p vss sky130_fd_pr__nfet_01v8_lvt w=375 l=0.5 nf=25 ad=56.55 as=56.55 pd=397.54 ps=397.54 $ W/L 375/0.5 in 15 um fingers: gate area scaled with S_in's pfet, and about twice it, since its channel step is smaller by the pfet's body charge and it must also cover the Ron peak at ss_cold
-xcomp_n in_n vcomp in_n vss sky130_fd_pr__nfet_01v8_lvt w=375 l=0.5 nf=25 ad=56.55 as=56.55 pd=397.54 ps=397.54 $ matches xcomp_p
-
-* vcomp replica: |Vtp| of a pfet diode like S_in's plus Vtn of an nfet diode like the compensation
-xcompsrc vcomp vss vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=16 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ about 10 uA at tt, less at 1.62 V, where vcomp sits close to vdd; the replica must be stiff against the compensation's charge at twice the input frequency
-xcompn vcomp vcomp compmid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same L as the compensation; narrower than the pfet, so vcomp sits where ss_cold wants it
-xcompp compmid vss vss vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same L as S_in's pfet, body at vdd like it
-xcompdecap vss vcomp vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 5 pF against the ripple of vcomp at twice the input frequency
+xin_np x_p phi1d in_p vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.28 $ W/L 240/0.15 in 8 um fingers: carries the range below the crossover and a fifth of the current at the 0.9 V peak, so the pfet can stay small
+xin_pp x_p phi1db in_p vdd sky130_fd_pr__pfet_01v8_lvt w=190 l=0.35 nf=19 ad=29 as=29 pd=205.8 ps=205.8 $ W/L 190/0.35 in 10 um fingers: sets the peak near 0.9 V, Cs*dRon 0.29 ns at ss_cold with its high cap; any wider and its channel charge, drawn through the source resistance, distorts more at tt
+xin_nn x_n phi1d in_n vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.28 $ matches xin_np
+xin_pn x_n phi1db in_n vdd sky130_fd_pr__pfet_01v8_lvt w=190 l=0.35 nf=19 ad=29 as=29 pd=205.8 ps=205.8 $ matches xin_pp
 
 * S_az, autozero feedback of OTA1 (crossed)
 xaz_p b_p phi1 a_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10/0.15: 3.3 kOhm at 1.0 V with 1.8 V on the gate (tt), the tightest corner
