@@ -540,6 +540,15 @@ ss_cold alike for attempt 3, which misses by 0.2 dB. Attempt 3 keeps the
 even part of the lag within 0.13 ns at every corner, so the budget is only
 a guide at this level.
 
+These model figures predate the model's absorption term (Python model,
+Equations), which the attempts' runs did not have. That term is OTA1's and
+moves with no change to S_in. It acts as a negative even lag of about
+0.076 ns at tt and 0.139 ns at ss_hot on top of the lag of ``x``, so with it
+the model reads lower wherever the even lag of ``x`` is negative or small,
+and attempt 3 at ss_hot would come to about 78 dB by the rule of the
+Acquisition section. The attempts have not been run through that model. The
+transistor records below hold OTA1's share whatever the model does.
+
 .. list-table:: Transistor sine records at each attempt's worst corner and common mode (``benches/sine.sp``, 100 samples at 490 kHz)
    :header-rows: 1
 
