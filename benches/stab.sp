@@ -10,31 +10,48 @@ let pm_hold_deg = 999
 let pm_cm_deg = 999
 let op_check_mv = 0
 let missing = 0
+let phase1_end = 0
 
-foreach level -0.8 0 0.8
-  * Transient with the ties open, clock running, input held at the level
+* One transient, ties open, clock running
+* The input steps 10 ns after clk falls, in phi2 while S_in is open, so each level is
+* sampled whole in the next phi1. 0 V comes first, from power-up. We give -0.8 V three
+* cycles because the output common mode at ss_cold moves by about 50 mV between 0 V and
+* full scale and follows slowly. +0.8 V keeps that common mode and needs one cycle.
+alter vdiff dc = 0
+alter @vdiff[pwl] = [ 0 0 6.010e-6 0 6.015e-6 -0.8 10.010e-6 -0.8 10.015e-6 0.8 ]
+alter @vclk[dc] = 0
+foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
+  alter rtie_{$tie} = 1e12
+  alter vtie_{$tie} dc = 0
+end
+alter rseq_run = 1
+alter rseq_init = 1
+alter rseq_vdd = 1
+alter rseq_off = 1e12
+save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
+tran 1n 11.96u 0 1n
+set tranplot = $curplot
+delete all
+
+foreach level 0 -0.8 0.8
   alter vdiff dc = $level
-  alter @vclk[dc] = 0
-  foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
-    alter rtie_{$tie} = 1e12
-    alter vtie_{$tie} dc = 0
+  if $level = 0
+    let phase1_end = 5.95u
   end
-  alter rseq_run = 1
-  alter rseq_init = 1
-  alter rseq_vdd = 1
-  alter rseq_off = 1e12
-  save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
-  tran 1n 5.96u 0 1n
-  set tranplot = $curplot
-  delete all
+  if $level = -0.8
+    let phase1_end = 9.95u
+  end
+  if $level = 0.8
+    let phase1_end = 11.95u
+  end
 
-  * Phase 2 (transfer) ends at 5.45 us, phase 1 (hold) at 5.95 us
+  * Snapshots at the end of phase 2 (transfer) and of the next phase 1 (hold)
   foreach phase 2 1
     setplot $tranplot
     if $phase = 2
-      let tend = 5.45u
+      let tend = phase1_end - 0.5u
     else
-      let tend = 5.95u
+      let tend = phase1_end
     end
     meas tran ap find v(a_p) at=tend
     meas tran an find v(a_n) at=tend
