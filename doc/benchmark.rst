@@ -370,3 +370,89 @@ against 244 s with Sparse, since the supply ramp and the power-down by
 ``en`` take far more steps with it. A scratch copy of the stab deck with KLU
 had used six minutes without finishing, against 177 s with Sparse. The
 noise bench and the model's loop runs hold .noise, which KLU breaks.
+
+One transient in the stab deck
+------------------------------
+
+stab used to run three transients of 5.96 us, one for each output level,
+each from power-up. Since commit "Stab deck: one transient holds 0 V, -0.8 V
+and +0.8 V in turn" it runs one of 11.96 us. 0 V is held from power-up as
+before and keeps its snapshots at 5.45 us (end of phi2) and 5.95 us (end of
+phi1). The input then steps to -0.8 V at 6.01 us and to +0.8 V at 10.01 us,
+10 ns after clk falls, so S_in is open and the next phi1 samples the new level
+whole. -0.8 V is read three cycles after its step (9.45 us and 9.95 us) and
++0.8 V one cycle after (11.45 us and 11.95 us). The .op check within 5 mV at
+every level and phase and the printed figures are as they were, and the lines
+now come in the order 0 V, -0.8 V, +0.8 V.
+
+CPU time is user plus system from ``/usr/bin/time`` around ``signoff sim
+signoff/ermhold.toml stab --corner CORNER --out build/stab_before_CORNER`` at
+commit "Benchmark: offset row's CPU as user plus system" and ``--out
+build/stab_final_CORNER`` at the commit above. The three corners of each
+column ran at the same time, beside other work on the 8-core machine. The same
+deck before its comments were edited took 152 s, 150 s and 152 s at tt, ff_hot
+and ss_cold. The four stab runs of CI drop from about 13 to about 10
+core-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row
+     - Before
+     - After
+   * - tt
+     - CPU
+     - 206 s
+     - 146 s
+   * - tt
+     - pm_transfer, pm_autozero, pm_hold, pm_cm
+     - 64.04, 93.65, 77.17, 85.04 deg
+     - 64.04, 93.65, 77.17, 85.04 deg
+   * - tt
+     - op check
+     - 0.0009 mV
+     - 0.041 mV
+   * - ff_hot
+     - CPU
+     - 197 s
+     - 167 s
+   * - ff_hot
+     - pm_transfer, pm_autozero, pm_hold, pm_cm
+     - 59.81, 90.30, 78.54, 89.47 deg
+     - 59.81, 90.30, 78.54, 89.47 deg
+   * - ff_hot
+     - op check
+     - 0.0024 mV
+     - 0.052 mV
+   * - ss_cold
+     - CPU
+     - 201 s
+     - 158 s
+   * - ss_cold
+     - pm_transfer, pm_autozero, pm_hold, pm_cm
+     - 68.06, 96.58, 75.04, 92.41 deg
+     - 68.06, 96.58, 75.04, 92.16 deg
+   * - ss_cold
+     - op check
+     - 0.022 mV
+     - 0.024 mV
+
+Every row figure at these corners comes from the 0 V level, whose operating
+point has not changed, except pm_autozero and pm_cm at ss_cold, which come
+from full scale (the autozero loop in phi1 and OTA1's common-mode loop in
+phi2). The margins of single loops at ±0.8 V moved by up to 0.07 deg at
+ff_hot, 0.33 deg at tt and 0.71 deg at ss_cold, the largest on the output
+CMFB. This is because the old snapshots at full scale were still settling. A
+scratch transient of 17.96 us that held -0.8 V to 10 us, 0 V to 14 us and +0.8
+V to the end, on a copy of each corner's run deck, showed the output common
+mode at 5.45 us still 11 mV short of its final value at tt and 20 mV at
+ss_cold, losing about three quarters of the rest each cycle. In that run every
+tied node settled within 0.25 mV in one cycle after a step between levels at
+tt and ff_hot. At ss_cold the output common mode sits about 50 mV lower at 0 V
+than at full scale and follows a step slowly: it moved by less than 7 mV in
+the first cycle after each step. So the deck gives -0.8 V three cycles, after
+which the common mode is 9 mV short of its settled full-scale value, and +0.8
+V, one cycle later, 2 mV short, against 20 mV for the old snapshots. 0 V at
+ss_cold did not settle within the scratch run's four cycles after its step,
+and the deck still reads it from power-up.

@@ -361,3 +361,17 @@ against 3. signoff resolves ``$ROOT`` in the deck and the files that the deck
 includes, but passes a listed cell's netlist as it is. The model now sits in
 ``benches/fixture_rtl.spice``, where signoff puts the compiled file into each
 run's folder, and the subcircuit uses it by name.
+
+Stab snapshots one cycle after a step at ss_cold
+------------------------------------------------
+
+The first cut of the single stab transient held -0.8 V from power-up, then 0 V
+and +0.8 V, and read each new level one cycle after its step (working tree
+before commit "Stab deck: one transient holds 0 V, -0.8 V and +0.8 V in
+turn"). At tt and ff_hot the row figures stayed within 0.1 deg, but at ss_cold
+the margins of single loops moved by up to 1.9 deg (the output CMFB at +0.8 V)
+and the hold loop's by 1.0 deg. The output common mode at ss_cold differs by
+about 50 mV between 0 V and full scale and had followed only part of the step,
+so the 0 V snapshots sat 55 mV above those from power-up. The deck now reads
+0 V from power-up, as before, then -0.8 V after three cycles and +0.8 V after
+one, since +0.8 V keeps the common mode of -0.8 V (Benchmark).
