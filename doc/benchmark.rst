@@ -456,3 +456,24 @@ which the common mode is 9 mV short of its settled full-scale value, and +0.8
 V, one cycle later, 2 mV short, against 20 mV for the old snapshots. 0 V at
 ss_cold did not settle within the scratch run's four cycles after its step,
 and the deck still reads it from power-up.
+
+The CI run of this landing
+--------------------------
+
+``.ci/run`` in a fresh clone of commit "Merge the stab deck on one
+transient", with an empty HOME and ``CI=true``, alone on the 8-core build
+machine, took 1161 s of wall time (19.4 minutes) and 7087 s of CPU (6982 s
+user, 105 s system), 118 core-minutes. Every configuration ended SIGNOFF
+PASS. ``signoff run signoff/ermhold.toml`` reported 840 s for the spec checks
+and 256 s for the three faults. The tests, the layout, the sequencer's
+synthesis and the five block configurations took the rest.
+
+The run meets CI's 30-minute aim on 8 cores. Its CPU is over the aim of
+about 100 core-minutes, which keeps a 2-core machine well within the
+120-minute limit: 118 core-minutes come to about an hour there. By the
+figures above, the offset row's 120 runs take about 35 core-minutes, func
+and the fault that reruns it about 17, startup about 17, the model bench
+about 20 (its loop runs, still on the kit-cell sequencer, are the largest
+share), stab about 10, and the rest about 19. The next savings in view are
+the model's loop runs on one transient, as the stab deck now does, and the
+loop fixture on the sequencer's RTL; neither has been tried.

@@ -145,14 +145,15 @@ Performance
 -----------
 
 Every transistor figure below comes from ``signoff run signoff/ermhold.toml``
-in the CI run of commit "Merge the model, its bench and the model fault; the
-small-signal fixture cuts the sequencer's supply and outputs for .op, .ac and
-.noise" (2026-12-25). Tags: *extracted* is the whole circuit with the five
-drawn blocks as Magic extracted them (capacitance only, fingers joined), the
-clock generator and the bias network as schematic, the sequencer as kit cells
-and the top-level wiring as estimated loads; *model* is the Python model with
-its parameters from block runs of that same circuit at the same corner;
-*RTL* and *routed* are the sequencer's logic bench and its OpenROAD flow.
+in the CI run of commit "Merge the stab deck on one transient" (2026-12-25).
+Tags: *extracted* is the whole circuit with the five drawn blocks as Magic
+extracted them (capacitance only, fingers joined), the clock generator and the
+bias network as schematic and the top-level wiring as estimated loads, with
+the sequencer as kit cells (func, startup, stab, noise) or as its RTL in
+d_cosim behind kit buffer cells (dc, offset, settle, droop, power, the model's
+block runs); *model* is the Python model with its parameters from block runs
+of that same circuit at the same corner; *RTL* and *routed* are the
+sequencer's logic bench and its OpenROAD flow.
 The worst figure is over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap
 high), ss_hot (1.62 V, 125 C, res and cap high) and ff_hot (1.98 V, 125 C, res
 and cap low). Samples are judged only while ``valid`` is high.
@@ -180,8 +181,8 @@ and cap low). Samples are judged only while ``valid`` is high.
      - extracted
    * - Output offset before trim, abs(mean) + 3 sigma of 30 samples
      - ≤ 1.5 mV (0.75 mV stretch)
-     - 0.074 mV
-     - 0.136 mV
+     - 0.080 mV
+     - 0.146 mV
      - ss_cold
      - extracted, mismatch
    * - Settling to 0.05% after a 1.6 V step, from the start of phi2
@@ -244,11 +245,11 @@ and cap low). Samples are judged only while ``valid`` is high.
      - 
      - tt only
      - model
-   * - SFDR, 490 kHz at 1 MS/s, 4096 samples (stretch)
+   * - SFDR, 490 kHz at 1 MS/s, 4096 samples, worse end of vcm ± 0.1 V (stretch)
      - ≥ 80 dB
-     - 73.4 dB
-     - 73.4 dB
-     - tt (stretch, unmet)
+     - 71.6 dB (vcm + 0.1 V)
+     - 67.3 dB
+     - ss_cold, vcm + 0.1 V (stretch, unmet)
      - model
    * - Sequencer testbench failures and unknown outputs after reset
      - 0 and 0
@@ -274,12 +275,10 @@ and ``rst_n`` is released 1 us after the ramp, as a power-on reset would.
 The noise figure is an estimate from a .noise run of each phase plus kT/C,
 because ngspice has no periodic noise analysis (Output noise). The model's
 held noise from the same three terms is 136 uVrms at tt, an SNR of 72.4 dB for a
-full-scale sine (Python model). The SFDR row of that run read the model's
-record with the input common mode at vcm. The model bench now reads it at
-the worse end of vcm ± 0.1 V, and in runs outside CI (Python model) the
-stretch SFDR of 80 dB is missed at every corner: 71.6 dB at tt, 67.3 dB at
-ss_cold and 69.3 dB at ss_hot with the input at vcm + 0.1 V, and 79.0 dB at
-ff_hot at vcm − 0.1 V. The lag of S_in and of its own channel capacitance
+full-scale sine (Python model). The SFDR row reads the model's record at
+the worse end of vcm ± 0.1 V, and the stretch SFDR of 80 dB is missed at
+every corner: 71.6 dB at tt, 67.3 dB at ss_cold and 69.3 dB at ss_hot with
+the input at vcm + 0.1 V, and 79.0 dB at ff_hot at vcm − 0.1 V. The lag of S_in and of its own channel capacitance
 behind the 1 kOhm source sets most of the third harmonic, and OTA1, which
 falls further behind as it carries the current of Cs near the zero
 crossings, sets the rest. The model's own DC hold error at tt is 0.0007% FS, so the agreement figure
@@ -293,6 +292,20 @@ the core was drawn (Signal switches). On the extracted core, with the input
 common mode at vcm + 0.1 V, ``make record`` gave 100-sample transistor
 records at 490 kHz of 71.4 dB SFDR at tt, 67.0 dB at ss_cold and 68.2 dB at
 ss_hot, beside 71.6, 67.3 and 69.3 dB from the model on the same samples.
+
+Three recorded attempts at the stretch SFDR put a compensating nfet channel
+on each input, biased from a replica so that its capacitance falls where
+S_in's pfet channel forms, and the 1 kOhm source sees about the same
+capacitance at every level (Signal switches, Linearity attempts). None
+reached 80 dB at every corner. The best, with S_in half as wide again and
+the replica fed from the bias network's vbp, read 79.8 dB on the model of
+that time (before its absorption term) at ss_cold and ff_hot, and 80.7 dB
+and 86.4 dB on transistor records there. It needs a new port on the switch
+array and has not been drawn, so the switch array stays as it is and the
+row stays unmet with 67.3 dB. Closing it needs that bias port, a model of
+S_in's large-signal lag near its Ron peak at ss_cold (about 0.3 ns more than
+the .ac lag), and a more linear OTA1 at ss_hot, where OTA1's absorption of
+the current of Cs alone gives -79.4 dBc.
 
 .. list-table:: Drawn blocks, each in its own configuration at the four corners
    :header-rows: 1

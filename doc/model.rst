@@ -200,6 +200,13 @@ kit-cell sequencer. The model was then built again from those runs with
 changed the model but none of the decks. The even lag is that of ``x``
 alone, S_in's share. The absorption term comes on top of it.
 
+The CI run of commit "Merge the stab deck on one transient", with the dc
+and tracking runs on the sequencer's RTL and KLU, read the same figures to
+the digits given here, except the transistors' DC error, which moved by
+0.00008% FS at most (0.01648% FS at tt, so ``dc_agree_pct`` 0.01574% FS).
+Its ``sfdr_db`` is 71.60 dB at tt, 67.29 dB at ss_cold, 69.25 dB at ss_hot
+and 78.97 dB at ff_hot.
+
 .. list-table::
    :header-rows: 1
 
@@ -537,9 +544,16 @@ Run time
      - 5 min 6 s
      - 7 min 28 s
 
-The block runs share three ngspice processes of one thread each. The
-tracking run takes 100 s to 115 s of them at each corner, about 7 minutes
-of CPU over the four corners, and the transistor sine record, which used to
+The block runs share three ngspice processes of one thread each. In these
+runs the tracking run, still on the kit-cell sequencer, took 100 s to 115 s
+of them at each corner, about 7 minutes of CPU over the four corners. It now
+runs on the sequencer's RTL with KLU, and a run of the bench at tt
+(``signoff sim signoff/ermhold.toml model --corner tt --out
+build/merged_model_tt`` at commit "Record bench: the sequencer's RTL among
+its cells, since its dc and tracking runs use it") took 304 s of CPU with
+the same figures. The loop runs are the largest share, about 3.5 minutes of
+wall time at each corner in the CI run of commit "Merge the stab deck on one
+transient", and the transistor sine record, which used to
 run at tt inside the bench, about 20 minutes of CPU, is gone from CI. Each
 ``make record`` takes about 25 minutes of CPU, 7 of them the block runs one
 after another. The fault reruns only the function row.

@@ -34,23 +34,24 @@ section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
 
 ## Results
 
-Figures from `signoff run signoff/ermhold.toml` in the CI run of commit "Merge the model,
-its bench and the model fault; the small-signal fixture cuts the sequencer's supply and
-outputs for .op, .ac and .noise" (2026-12-25). Transistor figures are tagged extracted: the
-five drawn blocks as Magic extracted them (capacitance only, fingers joined), the clock
-generator and the bias network as schematic, the sequencer as its synthesised kit cells and
-the top-level wiring as estimated loads. signoff's own table says "met on the schematic" for
-them, because three of the eight cells have no layout. Samples count only while valid is
-high. The worst corner is given for each row, and the datasheet (Ermhold datasheet) has the
-typical figures beside them.
+Figures from `signoff run signoff/ermhold.toml` in the CI run of commit "Merge the stab deck
+on one transient" (2026-12-25). Transistor figures are tagged extracted: the five drawn
+blocks as Magic extracted them (capacitance only, fingers joined), the clock generator and
+the bias network as schematic, and the top-level wiring as estimated loads. The sequencer
+acts as its synthesised kit cells in func, startup, stab and noise, and as its RTL in
+d_cosim behind kit buffer cells in dc, offset, settle, droop, power and the model's block
+runs (Sequencer). signoff's own table says "met on the schematic" for these figures,
+because three of the cells have no layout. Samples count only while valid is high. The
+worst corner is given for each row, and the datasheet (Ermhold datasheet) has the typical
+figures beside them.
 
 | Row | Limit | Worst figure | Corner | Tag | Status |
 |---|---|---|---|---|---|
 | function_tt | ≤ 0.1 % FS | 0.018 % FS | tt | extracted | met |
 | function | ≤ 0.1 % FS | 0.034 % FS | ss_hot | extracted | met |
 | dc_error | ≤ 0.1 % FS | 0.021 % FS | ss_hot | extracted | met |
-| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.136 mV | ss_cold | extracted | met |
-| offset_stretch (stretch) | ±0.75 mV | 0.136 mV | ss_cold | extracted | met |
+| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.146 mV | ss_cold | extracted | met |
+| offset_stretch (stretch) | ±0.75 mV | 0.146 mV | ss_cold | extracted | met |
 | settling | ≤ 400 ns | 255 ns | ss_hot | extracted | met |
 | droop | ≤ 200 uV over 500 ns at 125 C | 134 uV | ss, 1.62 V, 125 C | extracted | met |
 | pm_transfer | ≥ 55 deg | 59.8 deg | ff_hot | extracted | met |
@@ -61,7 +62,7 @@ typical figures beside them.
 | power | ≤ 2.6 mW at tt | 1.40 mW | tt | extracted | met |
 | startup | ≤ 20 us | 6.57 us | ss_hot | extracted | met |
 | model_agreement | ≤ 0.02 % FS | 0.016 % FS | tt | model | met |
-| sfdr (stretch) | ≥ 80 dB | 73.4 dB | tt | model | unmet (85.3 at ss_cold) |
+| sfdr (stretch) | ≥ 80 dB at either end of the input common mode | 67.3 dB | ss_cold, vcm + 0.1 V | model | unmet after three attempts (79.0 at ff_hot) |
 | logic_bench, logic_reset | no failure, no unknown output | 0 and 0 | | RTL | met |
 | flow_setup, flow_hold | ≥ 0 ns | 497.7 ns, 0.219 ns | slow, fast | routed | met |
 | flow_route | no violation | 0 | | routed | met |
@@ -75,13 +76,20 @@ one cycle early (logic_bench).
 ![The drawn core](doc/layout.png)
 
 The picture is made from the GDS by `layout/plot.py` (`make picture`). The noise figure is
-an estimate from a .noise run of each phase (Output noise). The sfdr row in that run was
-the model's record with the input common mode at vcm. The model bench now reads it at the
-worse end of vcm ± 0.1 V, which gives 71.6 dB at tt and 67.3 dB at ss_cold, the worst
-corner, in runs outside CI. With the input common mode at vcm + 0.1 V, 100 samples of a
-490 kHz sine (`make record`) read 71.4 dB on the transistors and 71.6 dB on the model at
-tt, 67.0 and 67.3 dB at ss_cold, and 68.2 and 69.3 dB at ss_hot (Python model). The
-crossings of the corner ranges are recorded in Corner crossings.
+an estimate from a .noise run of each phase (Output noise). The sfdr row reads the model's
+4096-sample record at the worse end of vcm ± 0.1 V: 71.6 dB at tt, 67.3 dB at ss_cold and
+69.3 dB at ss_hot with the input at vcm + 0.1 V, and 79.0 dB at ff_hot at vcm − 0.1 V. Outside
+CI, 100 samples of a 490 kHz sine at vcm + 0.1 V (`make record`) read 71.4 dB on the
+transistors and 71.6 dB on the model at tt, 67.0 and 67.3 dB at ss_cold, and 68.2 and 69.3 dB
+at ss_hot (Python model). Three recorded attempts with a compensating channel on S_in's
+input side did not reach 80 dB at every corner, so the stretch row stays unmet. The best,
+which also needs a bias current from the bias network, read 79.8 dB on the model before its
+absorption term and 80.7 dB on the transistors at ss_cold, the worse of its two transistor
+records (Signal switches, Linearity attempts). The crossings of
+the corner ranges are recorded in Corner crossings.
+
+CI took 19 minutes on 8 cores in that run, within its 30-minute aim, and 118 core-minutes of
+CPU, over the aim of about 100 core-minutes for a 2-core machine (Benchmark).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
