@@ -405,8 +405,8 @@ supply and the headroom above vcomp, 0.29 uA at ss_cold against 1.04 uA at
 ff_hot in attempt 1. In attempt 2, vcomp sat 50 mV below and 90 mV above
 the values that the tracking runs found best at ss_cold and ff_hot. The model read 75.3 dB at ss_cold (attempt 1) and 76.8 dB at
 ff_hot (attempt 2). Attempt 3 feeds the replica 10 uA from ``vbp`` and read
-79.8 dB at both. That needs a new port on the switch array, so it stays on
-its own branch.
+79.8 dB at both. That needs a new port on the switch array, so it was not
+merged.
 
 Lag bench short of S_in's lag at ss_cold
 ----------------------------------------

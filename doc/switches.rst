@@ -444,11 +444,11 @@ ff_hot (1.35 V and 0.91 V in attempt 2, against about 1.40 V and 0.82 V or
 less that the tracking runs below ask for). Attempt 3 is attempt 2 with the
 replica fed 10 uA from the bias network's ``vbp``, the same at every corner.
 The switch array then needs ``vbp`` as a port, which changes the top level
-and the eight benches that place the block. Attempt 3 is therefore kept on
-its own branch (``attempt3``), where the top level passes ``vbp``, the
-six benches that its runs need take it from a copy of the bias network fed
+and the eight benches that place the block. Attempt 3 was therefore run from a
+side copy of the project, in which the top level passes ``vbp``, the six
+benches that its runs need take it from a copy of the bias network fed
 10 uA, and the clock and leakage benches are left as they were. It was not
-merged.
+merged, and its devices are those of the table above.
 
 Runs
 ~~~~
@@ -465,9 +465,7 @@ sine record leaves the model bench for make record". The attempts are the
 commits "Linearity attempt 1: nfet channel compensation on the input side of
 S_in, biased by a pfet-nfet diode replica" and "Linearity attempt 2: S_in
 half as wide again, compensation scaled with it, and a stiffer vcomp
-replica" on main, and "Linearity attempt 3 (side branch): vcomp replica fed
-10 uA from vbp, which the switch block takes as a new port; the top level
-and the benches that place the block pass it" on ``attempt3``. The commands are
+replica", and attempt 3 is the side copy described above. The commands are
 ``signoff sim CONFIG lag --corner C`` for the lag bench, ``signoff sim
 CONFIG model --corner tt,ss_cold,ss_hot,ff_hot -j 1`` for the model and
 ``signoff sim CONFIG sine --corner C --at cmshift=S`` for the transistor
