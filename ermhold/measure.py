@@ -123,6 +123,16 @@ def flagged(samples, time, valid, supply):
     return [sample for sample in samples if valid_at(time, valid, supply, sample.start)]
 
 
+def valid_samples(data):
+    """All held samples of a run, and the index of the first that valid flags."""
+    valid_rises(data["time"], data["valid"], data["supply"])
+    samples = held_samples(data["time"], data["outd"], data["ind"], data["phi1"], data["supply"])
+    marked = flagged(samples, data["time"], data["valid"], data["supply"])
+    if not marked:
+        raise MeasureError("valid flags no held sample")
+    return samples, samples.index(marked[0])
+
+
 def error_pct(samples):
     if not samples:
         raise MeasureError("no held sample to judge")

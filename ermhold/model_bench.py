@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from ermhold import model, noise, spectrum
-from ermhold.measure import MeasureError, flagged, held_samples, phases, read, valid_rises
+from ermhold.measure import MeasureError, phases, read, valid_samples
 from ermhold.model import FULL_SCALE, SAMPLE_PERIOD
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -300,16 +300,6 @@ def noise_terms(folder):
 
 def sine(frequency, amplitude=AMPLITUDE, phase=0.0):
     return lambda moment: amplitude * np.sin(2 * np.pi * frequency * moment + phase)
-
-
-def valid_samples(data):
-    """All held samples of a run, and the index of the first that valid flags."""
-    valid_rises(data["time"], data["valid"], data["supply"])
-    samples = held_samples(data["time"], data["outd"], data["ind"], data["phi1"], data["supply"])
-    marked = flagged(samples, data["time"], data["valid"], data["supply"])
-    if not marked:
-        raise MeasureError("valid flags no held sample")
-    return samples, samples.index(marked[0])
 
 
 def transistor_dc(folder):

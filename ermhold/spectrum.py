@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ermhold.measure import MeasureError, flagged, held_samples, read, valid_rises
+from ermhold.measure import MeasureError, held_samples, read, valid_samples
 
 RECORD = 64               # held samples in the record
 CYCLES = 31               # input cycles in the record
@@ -98,13 +98,11 @@ def main(argv=None):
     path = options.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "held.dat"
     try:
         data = read(path)
-        samples = held_samples(data["time"], data["outd"], data["ind"], data["phi1"], data["supply"])
         if options.valid:
-            valid_rises(data["time"], data["valid"], data["supply"])
-            marked = flagged(samples, data["time"], data["valid"], data["supply"])
-            if not marked:
-                raise MeasureError("valid flags no held sample")
-            samples = samples[samples.index(marked[0]):]
+            samples, first = valid_samples(data)
+            samples = samples[first:]
+        else:
+            samples = held_samples(data["time"], data["outd"], data["ind"], data["phi1"], data["supply"])
         judged = samples[options.skip:options.skip + options.samples]
         if len(judged) < options.samples:
             raise MeasureError(f"{len(samples)} held samples, but {options.skip} of warm-up and "
