@@ -6,6 +6,16 @@
 * compiled RTL is named here and not in ermhold_seq_cosim.
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ermhold_seq_cosim.vvp"] delay=0.1n
 
+* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the sequencer's
+* bridges. xtrtol keeps the time-step control of the kit-cell runs, and this control block runs
+* ahead of the deck's own.
+.control
+set xtrtol=7
+.endc
+
+* KLU takes about a quarter less CPU than Sparse on these transients, with the same figures
+.option klu
+
 * The top level with ermhold_seq_cosim in place of the kit cells
 .subckt ermhold_rtl inp inn outp outn vcm ibias clk en rst_n valid vdd vss
 xcore inp inn outp outn vcm ibias clk run init vdd vss ermhold_core

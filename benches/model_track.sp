@@ -22,12 +22,7 @@ vdiff diff 0 sin(0 0.792 490k)
 binp inp_src 0 v = v(vdd)/2 + {cmshift} + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 + {cmshift} - v(diff)/2
 
-* KLU takes about a quarter less CPU than Sparse here, with the same figures
-.option klu
 .control
-* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the sequencer's
-* bridges. xtrtol keeps the time-step control of the kit-cell runs.
-set xtrtol=7
 save v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.a_p) v(xdut.xcore.a_n) v(inp_src) v(inn_src) v(xdut.xcore.phi1) v(vdd)
 tran 1n 14.6u 10.5u 1n
 let x_d = v(xdut.xcore.x_p) - v(xdut.xcore.x_n)

@@ -11,12 +11,7 @@ binp inp_src 0 v = v(vdd)/2
 binn inn_src 0 v = v(vdd)/2
 
 .option interp
-* KLU takes about a quarter less CPU than Sparse here, with the same figures
-.option klu
 .control
-* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the sequencer's
-* bridges. xtrtol keeps the time-step control of the kit-cell runs.
-set xtrtol=7
 * A 2 ns step, and so a 2 ns ceiling, costs a fifth less than 1 ns with the same samples. The
 * hold window still gets 230 points. Ceilings of 3 ns and more ring while the core is powered
 * down, so keep it at 2 ns.

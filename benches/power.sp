@@ -13,12 +13,7 @@ vshift shift 0 pulse(0.1 -0.1 1.010u 5n 5n 995n 2u)
 binp inp_src 0 v = v(vdd)/2 + v(shift) + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 + v(shift) - v(diff)/2
 
-* KLU takes about a quarter less CPU than Sparse here, with the same figures
-.option klu
 .control
-* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the sequencer's
-* bridges. xtrtol keeps the time-step control of the kit-cell runs.
-set xtrtol=7
 save v(vdd) i(vvdd) v(valid)
 tran 1n 9.6u
 let supply_power = -v(vdd) * i(vvdd)

@@ -26,12 +26,7 @@ binp inp_src 0 v = v(vdd)/2 + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
 .option interp
-* KLU takes about a quarter less CPU than Sparse here, with the same figures
-.option klu
 .control
-* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the sequencer's
-* bridges. xtrtol keeps the time-step control of the kit-cell runs.
-set xtrtol=7
 save v(outp) v(outn) v(xdut.xcore.phi2) v(vdd) v(valid)
 tran 0.5n 8.6u
 let outd = v(outp) - v(outn)

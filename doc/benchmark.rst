@@ -316,8 +316,9 @@ What did not help:
 KLU in the transient decks
 --------------------------
 
-ngspice solves with Sparse 1.3 unless a deck selects KLU. func, dc, offset,
-settle, droop and power now set ``.option klu``. The table gives one run at
+ngspice solves with Sparse 1.3 unless a deck selects KLU. func now sets
+``.option klu``, and so does ``benches/fixture_rtl.spice`` for dc, offset,
+settle, droop, power and the model's tracking run. The table gives one run at
 tt, user plus system from ``/usr/bin/time`` around ``signoff sim
 signoff/ermhold.toml BENCH --corner tt --out build/klu_BENCH``, against the
 CPU after the sequencer's RTL above (commit "Benchmark: func at a 2 ns step

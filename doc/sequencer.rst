@@ -243,7 +243,8 @@ A few things about d_cosim are easy to get wrong:
   uses it by name.
 - ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an
   XSPICE device, which makes the run much slower and steps it differently
-  from a kit-cell run. The decks set ``xtrtol=7`` to keep the default.
+  from a kit-cell run. ``benches/fixture_rtl.spice`` sets ``xtrtol=7`` to keep
+  the default.
 - d_cosim and the bridges add 1 ns each by default. With 0.1 ns in d_cosim
   and 10 ps in the adc_bridge, the outputs follow clk as they do through the
   kit cells.
