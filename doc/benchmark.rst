@@ -469,6 +469,14 @@ PASS. ``signoff run signoff/ermhold.toml`` reported 840 s for the spec checks
 and 256 s for the three faults. The tests, the layout, the sequencer's
 synthesis and the five block configurations took the rest.
 
+Two later clean-clone runs, of commit "Switch record and failure note:
+attempt 3 ran from a side copy and was not merged" and of commit "xtrtol and
+KLU set once in the RTL fixture, where the XSPICE bridges that need xtrtol
+are, instead of in each deck that includes it", gave every figure to the
+same digits and took 1207 s of wall time and 7182 s of CPU, and 1275 s and
+7884 s. Neither commit changes what a run simulates, so the 11% between
+these runs is the machine's own spread.
+
 The run meets CI's 30-minute aim on 8 cores. Its CPU is over the aim of
 about 100 core-minutes, which keeps a 2-core machine well within the
 120-minute limit: 118 core-minutes come to about an hour there. By the

@@ -89,7 +89,8 @@ records (Signal switches, Linearity attempts). The crossings of
 the corner ranges are recorded in Corner crossings.
 
 CI took 19 minutes on 8 cores in that run, within its 30-minute aim, and 118 core-minutes of
-CPU, over the aim of about 100 core-minutes for a 2-core machine (Benchmark).
+CPU (131 in a later run with the same figures), over the aim of about 100 core-minutes for a
+2-core machine (Benchmark).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
