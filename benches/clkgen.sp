@@ -1,6 +1,7 @@
 * ermhold_clkgen testbench
 .include ../spice/ermhold_clkgen.spice
 .include ../spice/ermhold_switches.spice
+.include ../spice/ermhold_bias.spice
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
@@ -24,7 +25,10 @@ vlevel level 0 {vdd/2}
 vlevel_p level_p 0 {vdd/2+0.5}
 vlevel_n level_n 0 {vdd/2-0.3}
 xswitches level_p level_n level_p level_n level level level level level level level_p level_n
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db body vss ermhold_switches
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbp body vss ermhold_switches
+* The compensation replica's vbp comes from a bias network on the body supply too.
+ibias body ibias 10u
+xbias ibias body vbp vbpc vbn vbnc vbn1 vbnc1 vcm1 vbcm1 vbcm2 body vss ermhold_bias
 
 * wire loads, as in the top level
 cw_phi1 phi1 0 30f

@@ -1,9 +1,10 @@
 * Acquisition lag of the input path against the input level
 .include ../spice/ermhold_switches.spice
+.include vbp.spice
 .param vdd=1.8
 
 xswitches in_p level x_p level a a a a c c out out
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbp vdd 0 ermhold_switches
 
 * supply and clocks in phi1
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * Off leakage of the hold-node switches S_az and S_casc
 .include ../spice/ermhold_switches.spice
+.include vbp.spice
 .param vdd=1.8
 .param vcm1=0.8
 
@@ -26,13 +27,13 @@ emirror mirror hold hold move 1
 
 * S_casc in phi1, b moves and c holds
 xcasc hold hold hold hold hold hold move mirror casc_c_p casc_c_n hold hold
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbp vdd 0 ermhold_switches
 vcasc_n casc_c_n hold 0
 vcasc_p casc_c_p hold 0
 
 * S_az in phi2, a holds and takes the kick itself
 xaz hold hold hold hold az_a_p az_a_n hold hold hold hold hold hold
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbp vdd 0 ermhold_switches
 vaz_p move az_a_p 0
 vaz_n mirror az_a_n 0
 

@@ -53,7 +53,7 @@ xclk clk run phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_clkge
 
 * Signal path, cut at S_fb (fb), at S_az and S_casc (bz) and at Ch (h)
 xsw inp inn x_p x_n a_p a_n bz_p bz_n c_p c_n fb_p fb_n
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbp vdd 0 ermhold_switches
 xcaps a_p x_p a_n x_n c_n h_p c_p h_n 0 ermhold_caps
 xota1 a_p a_n b_p b_n cmfb1_in vbp vbpc vbn1 vbnc1 vdd 0 ermhold_ota1
 xota2 c_p c_n outp outn cmfb2_in vbp vbpc vbn vbnc vdd 0 ermhold_ota2

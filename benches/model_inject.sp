@@ -1,6 +1,7 @@
 * Ermhold model: residual differential injection onto Cs and Ch, against the sample and the one before
 .include ../spice/ermhold_clkgen.spice
 .include ../spice/ermhold_switches.spice
+.include vbp.spice
 .include ../spice/ermhold_caps.spice
 .param vdd=1.8
 .param vb=0.7
@@ -42,7 +43,7 @@ vb_p b_p 0 {vb}
 vb_n b_n 0 {vb}
 
 xsw in_p in_n x_p x_n a_p a_n b_p b_n c_p c_n out_p out_n
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbp vdd 0 ermhold_switches
 xcaps a_p x_p a_n x_n c_n out_p c_p out_n 0 ermhold_caps
 
 * Wire loads of the top level

@@ -1,10 +1,11 @@
 * Ermhold model: lag of x behind the source on each side against the level, sampling phase
 .include ../spice/ermhold_switches.spice
+.include vbp.spice
 .include ../spice/ermhold_caps.spice
 .param vdd=1.8
 
 xsw in_p in_n x_p x_n a a a a c c out out
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbp vdd 0 ermhold_switches
 xcaps a x_p a x_n c out c out 0 ermhold_caps
 
 * Supply and clocks in phi1

@@ -1,8 +1,9 @@
 * On-resistance of the signal switches against the common level
 .include ../spice/ermhold_switches.spice
+.include vbp.spice
 .param vdd=1.8
 
-xswitches in_p in_n x_p x_n a_p a_n b_p b_n c_p c_n out_p out_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 ermhold_switches
+xswitches in_p in_n x_p x_n a_p a_n b_p b_n c_p c_n out_p out_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbp vdd 0 ermhold_switches
 
 * supply and clocks, every switch closed
 vdd vdd 0 {vdd}

@@ -16,7 +16,7 @@ xclk clk run phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss ermhold_clk
 
 * Signal path
 xsw inp inn x_p x_n a_p a_n b_p b_n c_p c_n outp outn
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss ermhold_switches
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbp vdd vss ermhold_switches
 xcaps a_p x_p a_n x_n c_n outp c_p outn vss ermhold_caps
 xota1 a_p a_n b_p b_n cmfb1 vbp vbpc vbn1 vbnc1 vdd vss ermhold_ota1
 xota2 c_p c_n outp outn cmfb2 vbp vbpc vbn vbnc vdd vss ermhold_ota2
