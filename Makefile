@@ -44,8 +44,8 @@ picture: layout
 # Datasheet plots, outside CI: the runs behind them go to build/plots
 plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
-	signoff sim signoff/ermhold.toml func noise --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/plots/corners
-	signoff sim signoff/ermhold.toml settle stab model --corner tt -j 3 --out build/plots/typical
+	signoff sim signoff/ermhold.toml func noise model --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/plots/corners
+	signoff sim signoff/ermhold.toml settle stab --corner tt -j 2 --out build/plots/typical
 	$(MAKE) record CORNER=tt SHIFT=0.1 RUNS=build/plots/record
 	$(PYTHON) -m ermhold.plots build/plots doc
 

@@ -72,5 +72,33 @@ let lag_even_spread_low_ns = even_spread[0]
 let lag_even_spread_ns = even_spread[1]
 let lag_even_spread_high_ns = even_spread[2]
 print lag_spread_ns lag_even_spread_low_ns lag_even_spread_ns lag_even_spread_high_ns
+
+* Capacitance that the source sees on in_p over the swing, sampling (S_in closed) and then
+* transfer (S_in open, the compensation and S_in's input side alone)
+let c_in_pf = vector(18)
+let index = 0
+foreach closed 1 0
+  if $closed = 0
+    alter vphi1d dc = 0
+    alter vphi1db dc = @vdd[dc]
+  end
+  repeat 9
+    alter vlevel dc = const.levels[2 + 2 * (index % 9)]
+    ac lin 1 484.375k 484.375k
+    let c_now = imag((v(level) - v(in_p)) / 1k / v(in_p)) / (2 * pi * 484.375e3) * 1e12
+    set acplot = $curplot
+    setplot const
+    let c_in_pf[index] = {$acplot}.c_now
+    destroy all
+    let index = index + 1
+  end
+end
+let c_sampling_pf = c_in_pf[0,8]
+let c_transfer_pf = c_in_pf[9,17]
+let c_in_sampling_max_pf = vecmax(c_sampling_pf)
+let c_in_sampling_min_pf = vecmin(c_sampling_pf)
+let c_in_transfer_max_pf = vecmax(c_transfer_pf)
+let c_in_transfer_min_pf = vecmin(c_transfer_pf)
+print c_in_sampling_min_pf c_in_sampling_max_pf c_in_transfer_min_pf c_in_transfer_max_pf
 .endc
 .end

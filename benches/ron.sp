@@ -82,5 +82,26 @@ let cs_pf = mag(i(vcsref)) / (2 * pi * 1e6) * 1e12
 let ron_in_delta_ohm = {$dcplot}.ron_in_delta_ohm
 let cs_delta_ron_ns = cs_pf * ron_in_delta_ohm * 1e-3
 print cs_pf ron_in_delta_ohm cs_delta_ron_ns
+
+* Supply current of the array, every switch open: the compensation replica running, then
+* powered down with the bias network's en low, where vbp rises to vdd
+alter vphi1 dc = 0
+alter vphi1d dc = 0
+alter vphi2 dc = 0
+alter vphi2d dc = 0
+alter vphi1b dc = {vdd}
+alter vphi1db dc = {vdd}
+alter vphi2b dc = {vdd}
+alter vphi2db dc = {vdd}
+alter vlevel dc = {vdd/2}
+op
+let replica_ua = (i(vsup_vbp) - i(vdd)) * 1e6
+let vcomp_v = v(xswitches.vcomp)
+print replica_ua vcomp_v
+alter ven_vbp dc = 0
+op
+let replica_down_na = (i(vsup_vbp) - i(vdd)) * 1e9
+let vbp_down_v = v(vbp)
+print replica_down_na vbp_down_v
 .endc
 .end

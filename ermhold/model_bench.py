@@ -27,6 +27,7 @@ SHIFT = 0.1               # V, input common mode either side of vcm
 HARMONICS = range(2, 8)
 SEED = 1
 SETTLE_MARGIN = 20e-9     # s before phi1 rises
+AMPLITUDE_SWEEP_DB = np.arange(0, -21, -2)   # dB below AMPLITUDE, for the datasheet's SFDR curve
 SHIFT_CHECK = 1e-3        # V, input common mode of the transistor record against the one asked for
 TRACK_FREQUENCY = 490e3   # Hz, the sine of benches/model_track.sp
 TRACK_STEP = 1e-9         # s
@@ -329,10 +330,10 @@ def transistor_sine(folder, shift, vcm):
     return moments, values, before, spectrum.analyse(values, expected, SHORT_CYCLES)
 
 
-def long_record(parameters, shift=0.0, seed=None):
+def long_record(parameters, shift=0.0, seed=None, amplitude=AMPLITUDE):
     frequency = LONG_CYCLES / (LONG_RECORD * SAMPLE_PERIOD)
     moments = np.arange(LONG_RECORD) * SAMPLE_PERIOD
-    source = sine(frequency)
+    source = sine(frequency, amplitude)
     values = model.record(parameters, source, moments, seed=seed, shift=shift)
     return values, np.array([source(moment) for moment in moments])
 
@@ -461,6 +462,16 @@ def own_records(parameters, folder, floor):
     print(f"sfdr_shift_v = {worse:+.1f}")
     print(f"  sfdr_db is the record at vcm {worse:+.1f} V, the worse end of the input common mode")
     print(f"h3_dbc = {found[worse].h3_dbc:.2f}")
+
+    # SFDR against amplitude, at the worse end
+    sweep = []
+    for level_db in AMPLITUDE_SWEEP_DB:
+        values, inputs_now = long_record(parameters, worse, amplitude=AMPLITUDE * 10 ** (level_db / 20))
+        sweep.append(spectrum.analyse(values, inputs_now, LONG_CYCLES).sfdr_db)
+    write_columns(folder / "amplitude_sweep.dat", level_db=AMPLITUDE_SWEEP_DB, sfdr_db=sweep)
+    print("  sfdr against the input level, dB below 99% of full scale, at the same common mode")
+    for level_db, value in zip(AMPLITUDE_SWEEP_DB, sweep):
+        print(f"  {level_db:+4d} dB  {value:6.2f} dB")
 
     # Noise, at the worse end
     clean = records[worse]

@@ -160,6 +160,22 @@ def model_spectrum(runs, out, source):
     figure.savefig(Path(out) / "model_spectrum.png", dpi=90)
 
 
+def sfdr_amplitude(runs, out, source):
+    figure, axes = plt.subplots(figsize=(6.4, 4))
+    for corner in CORNERS:
+        sweep = columns(run_file(runs, "model", corner, "amplitude_sweep.dat"))
+        worse = figures(run_file(runs, "model", corner, "command.log"))["sfdr_shift_v"]
+        axes.plot(sweep["level_db"], sweep["sfdr_db"], "o-", markersize=3, label=f"{corner}, vcm {worse:+.1f} V")
+    axes.axhline(80, color="0.5", linestyle="--")
+    axes.set_xlabel("input level (dB below 99% of full scale)")
+    axes.set_ylabel("SFDR (dB)")
+    axes.set_title("Model, 4096 samples of 490 kHz at 1 MS/s, worse end of the input common mode", fontsize=10)
+    axes.legend()
+    caption(axes, f"model bench at four corners, block runs on the {NETLIST}; {source}")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.savefig(Path(out) / "sfdr_amplitude.png", dpi=90)
+
+
 def main(runs="build/plots", out="doc", source=None):
     source = source or f"make plots at commit {commit()}"
     held_error(runs, out, source)
@@ -167,7 +183,9 @@ def main(runs="build/plots", out="doc", source=None):
     transfer_loop(runs, out, source)
     noise_terms(runs, out, source)
     model_spectrum(runs, out, source)
-    print(f"wrote held_error, settling, transfer_loop, noise_terms and model_spectrum in {out} from {runs}")
+    sfdr_amplitude(runs, out, source)
+    print(f"wrote held_error, settling, transfer_loop, noise_terms, model_spectrum and sfdr_amplitude in {out} "
+          f"from {runs}")
 
 
 if __name__ == "__main__":
