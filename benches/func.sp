@@ -38,6 +38,7 @@ let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
 let phi1 = v(xdut.xcore.phi1)
 let supply = v(vdd)
-wrdata held.dat outd ind phi1 supply valid
+let outc = (v(outp) + v(outn)) / 2
+wrdata held.dat outd ind phi1 supply valid outc
 .endc
 .end

@@ -339,6 +339,51 @@ The core's five blocks take about 50,400 um² (the capacitor array 30,458 um²,
 OTA1 6,600, OTA2 5,738, the switch array 2,439 and each CMFB 2,587), before
 the top-level wiring.
 
+Output common mode
+~~~~~~~~~~~~~~~~~~
+
+The output CMFB is switched-capacitor. In each phase one bank, charged to
+vcm − vbcm2 in the other phase, is placed beside the sense capacitors, so the
+loop balances with the output common mode at vcm plus the distance of OTA2's
+control (``cmfb2``) from vbcm2. That distance, and not the loop gain, sets
+where the common mode sits. At tt, with the circuit clocked at full scale,
+the control sits 38 mV below vbcm2 and the common mode 40 mV below vcm (a
+scratch copy of the dc deck at tt that also writes ``cmfb2`` and ``vbcm2``).
+Each refresh removes about half of a change, so the first samples after
+valid still carry a few millivolts of the start-up.
+
+Within one window the common mode moves while OTA2's common-mode loop pulls
+it towards the balance point of the new level. At tt this is over before the
+first decision. At ss_cold the balance point moves with the held level, and a
+sample at ±0.3 V that follows a larger level starts about 19 mV above vcm at
+the first decision and ends within 1 mV of it.
+
+func prints both figures over the windows that valid flags, from the first
+decision to the end of phi1: ``out_cm_mv``, the largest distance of
+(outp + outn)/2 from vdd/2, and ``out_cm_move_mv``, its largest movement
+within one window. They are not rows. The figures below are from ``signoff
+sim signoff/ermhold.toml func --corner CORNER`` on the commit that added
+them. ss_hot and ff_hot have not been run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest distance from vcm
+     - Largest movement within a window
+   * - tt
+     - 44.5 mV (the first flagged sample, 39 mV to 42 mV after it)
+     - 0.43 mV
+   * - ss_cold
+     - 34.3 mV
+     - 19.1 mV
+
+An ADC behind the outputs must accept an input common mode at least 45 mV
+from vdd/2 and one that changes by 20 mV between its first decision and the
+end of phi1. A SAR that takes both outputs onto its own capacitors at the
+first decision sees only the distance. One that keeps its comparator on the
+pins through the conversion must also reject the movement.
+
 Plots
 -----
 

@@ -186,6 +186,22 @@ def startup_time(time, supply, samples, limit=0.001 * FULL_SCALE):
     return samples[first].start - t90
 
 
+def common_mode(time, common, supply, samples):
+    """Largest distance of the output common mode from half the supply, and its largest movement
+    within one window, over the windows (first decision to the end of phi1) of the given samples."""
+    if not samples:
+        raise MeasureError("no held sample to judge")
+    distance = movement = 0.0
+    for sample in samples:
+        window = (time >= sample.start) & (time <= sample.end)
+        if not window.any():
+            raise MeasureError(f"the hold window from {sample.start * 1e9:.1f} ns has no point")
+        level = common[window]
+        distance = max(distance, float(np.max(np.abs(level - supply[window] / 2))))
+        movement = max(movement, float(np.ptp(level)))
+    return distance, movement
+
+
 def print_samples(samples, judged):
     print("  sample   input V    error mV (worst)   error mV (mean)")
     for number, sample in enumerate(samples):
@@ -243,6 +259,10 @@ def main(argv=None):
             print(f"offset_mv = {np.mean([sample.mean for sample in judged]) * 1e3:.4f}")
             return 0
         print(f"error_pct = {error_pct(judged):.5f}")
+        if options.figure == "held":
+            distance, movement = common_mode(time, data["outc"], supply, judged)
+            print(f"out_cm_mv = {distance * 1e3:.2f}")
+            print(f"out_cm_move_mv = {movement * 1e3:.2f}")
         return 0
     except (MeasureError, KeyError) as error:
         print(f"measure failed: {error}", file=sys.stderr)

@@ -67,6 +67,74 @@ def test_window_starts_at_first_decision():
     assert measure.error_pct(measure.held_samples(*late)) == pytest.approx(5e-3 / 1.6 * 100)
 
 
+def common_record(shifts):
+    """Output common mode that sits at vcm plus the first value of each pair through the
+    first 100 ns of a hold window and at the second value after that."""
+    time, output, source, phi1, supply = held_record([0.0] * (len(shifts) + 1), [0.0] * len(shifts))
+    common = supply / 2
+    for number, (early, late) in enumerate(shifts, start=1):
+        rise = 0.5e-6 + number * 1e-6
+        common = np.where((time >= rise) & (time < rise + 0.1e-6), VDD / 2 + early, common)
+        common = np.where((time >= rise + 0.1e-6) & (time < rise + 0.5e-6), VDD / 2 + late, common)
+    return time, common, supply, measure.held_samples(time, output, source, phi1, supply)
+
+
+def test_common_mode_of_known_windows():
+    # 30 mV high at the first decision falling to 10 mV; 4 mV low throughout
+    time, common, supply, samples = common_record([(30e-3, 10e-3), (-4e-3, -4e-3)])
+    distance, movement = measure.common_mode(time, common, supply, samples)
+    assert distance == pytest.approx(30e-3)
+    assert movement == pytest.approx(20e-3)
+
+
+@pytest.mark.parametrize("shifts", [[(-50e-3, -45e-3), (20e-3, 5e-3)], [(20e-3, 5e-3), (-50e-3, -45e-3)]])
+def test_common_mode_worst_window_in_either_order(shifts):
+    # the farthest window (50 mV low) is not the one that moves most (15 mV)
+    time, common, supply, samples = common_record(shifts)
+    distance, movement = measure.common_mode(time, common, supply, samples)
+    assert distance == pytest.approx(50e-3)
+    assert movement == pytest.approx(15e-3)
+
+
+def test_common_mode_before_first_decision_is_not_judged():
+    time, common, supply, samples = common_record([(0.0, 0.0)])
+    rise = 1.5e-6
+    common = np.where((time >= rise) & (time < rise + 30e-9), VDD / 2 + 0.2, common)
+    assert measure.common_mode(time, common, supply, samples) == (pytest.approx(0.0), pytest.approx(0.0))
+
+
+def test_common_mode_follows_the_supply():
+    # vcm is half of a supply that sits at 1.62 V, not at the nominal 1.8 V
+    time, common, supply, samples = common_record([(0.0, 0.0)])
+    supply = np.full_like(time, 1.62)
+    distance, _ = measure.common_mode(time, np.full_like(time, 0.81 + 7e-3), supply, samples)
+    assert distance == pytest.approx(7e-3)
+
+
+def test_common_mode_needs_a_sample():
+    time, common, supply, _ = common_record([(0.0, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode(time, common, supply, [])
+
+
+def test_command_prints_common_mode(tmp_path, capsys):
+    time, common, supply, _ = common_record([(12e-3, -3e-3), (6e-3, 6e-3), (-8e-3, -8e-3)])
+    _, output, source, phi1, _ = held_record([0.0] * 4, [0.0] * 3)
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                  "valid": valid_from(time, 0.1e-6), "outc": common})
+    assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 0
+    printed = capsys.readouterr().out
+    assert "out_cm_mv = 12.00" in printed
+    assert "out_cm_move_mv = 15.00" in printed
+
+
+def test_held_without_common_mode_fails(tmp_path):
+    time, output, source, phi1, supply = held_record([0.0, 0.8, -0.8], [0.0, 0.0])
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                  "valid": valid_from(time, 0.1e-6)})
+    assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 1
+
+
 def test_settling_of_known_exponential():
     tau = 30e-9
     time = np.arange(0, 3.2e-6, 0.5e-9)
@@ -114,7 +182,7 @@ def test_command_prints_error(tmp_path, capsys):
     time, output, source, phi1, supply = held_record([0.0, 0.8, -0.8, 0.8], [0.0, 0.16e-3, -0.32e-3])
     valid = valid_from(time, 2.4e-6)
     write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
-                                  "valid": valid})
+                                  "valid": valid, "outc": supply / 2})
     assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 0
     assert "error_pct = 0.02000" in capsys.readouterr().out
 
@@ -124,7 +192,7 @@ def test_samples_before_valid_are_not_judged(tmp_path, capsys):
     time, output, source, phi1, supply = held_record([0.0, 0.8, -0.8, 0.8], [5e-3, 0.16e-3, -0.32e-3])
     for moment, expected in [(2.4e-6, "error_pct = 0.02000"), (1.4e-6, "error_pct = 0.31250")]:
         write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
-                                      "valid": valid_from(time, moment)})
+                                      "valid": valid_from(time, moment), "outc": supply / 2})
         assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 0
         assert expected in capsys.readouterr().out
 
@@ -134,7 +202,7 @@ def test_valid_missing_or_late_fails(tmp_path, moment):
     time, output, source, phi1, supply = held_record([0.8] * 24, [0.0] * 23)
     valid = np.zeros_like(time) if moment is None else valid_from(time, moment)
     write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
-                                  "valid": valid})
+                                  "valid": valid, "outc": supply / 2})
     assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 1
 
 
