@@ -6,17 +6,26 @@
 
 vvdd vdd 0 {vdd}
 ven en 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+
+* Reset and clock
+* The core stays powered down until run rises on the second rising edge of clk, so a short
+* arming pulse right after the reset release brings that edge to 0.1 us. The regular clock
+* starts there, and valid rises at 4.1 us.
+.param rst_release=10n
+varm clk_src clk_regular pwl(0 0 20n 0 21n {vdd} 60n {vdd} 61n 0)
+vclk clk_regular 0 pulse(0 {vdd} 0.1u 1n 1n 499n 1u)
+
 binp inp_src 0 v = v(vdd)/2
 binn inn_src 0 v = v(vdd)/2
 
 .option interp
 .control
 * A 2 ns step, and so a 2 ns ceiling, costs a fifth less than 1 ns with the same samples. The
-* hold window still gets 230 points. Ceilings of 3 ns and more ring while the core is powered
-* down, so keep it at 2 ns.
+* hold window still gets 230 points. Ceilings of 3 ns and more ring, so keep it at 2 ns.
+* The run ends 10 ns after clk falls, past the fall of phi1 (1.5 ns at the slowest corner)
+* but before the transfer phase's switching, which costs the most steps.
 save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.xcore.phi1) v(vdd) v(valid)
-tran 2n 6.02u
+tran 2n 4.61u
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
 let phi1 = v(xdut.xcore.phi1)

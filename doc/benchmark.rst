@@ -486,3 +486,79 @@ about 20 (its loop runs, still on the kit-cell sequencer, are the largest
 share), stab about 10, and the rest about 19. The next savings in view are
 the model's loop runs on one transient, as the stab deck now does, and the
 loop fixture on the sequencer's RTL; neither has been tried.
+
+Fault aim and a shorter offset run
+----------------------------------
+
+The fault that makes S_in's PMOS half a regular pfet used to rerun the
+function row, four func runs of about 150 s each. It now lives in
+``signoff/ermhold_switches.toml`` and reruns that configuration's ron_spread
+row, a DC sweep of the drawn switch array. ``signoff run
+signoff/ermhold_switches.toml --only faults`` caught it in 10 s of wall time
+(8.4 s user, 1.7 s system, the switch array's GDS rebuilt in the copy), with
+58.6 ns against the 0.3 ns limit at ss_cold and three of the four corners
+outside the limit. It still moves the model's ``acq_lag_spread_ns`` (Python
+model, Planted fault), so it remains the circuit fault that the model sees.
+
+The fault on S_az (clocked by phi1d) stays on dc_error. No shorter row fits
+it: offset runs 120 times, settle, droop and power do not judge the held
+value against the input, and function_tt, one func run at tt, costs
+about as much as dc at its four corners. The fault has not been run against
+function_tt.
+
+The offset deck now releases rst_n at 10 ns and gives clk one short arming
+pulse at 20 ns, so that run rises on the regular clock's first edge at
+0.1 us instead of 1.5 us, and it ends 10 ns after the last fall of clk
+instead of 20 ns. The core sees the same clock from run on, and valid still
+rises on the sixth rising edge after the release. Most steps of a run fall
+in the first 20 ns after each clock edge, where the switches open and close,
+and the step sits at its 2 ns ceiling for the rest of each phase. The end
+of the run cuts most of one such edge, and the earlier start about a fifth
+of the steps spent while the core is powered down.
+
+CPU time is user plus system from ``/usr/bin/time`` around ``signoff sim
+signoff/ermhold.toml offset --corner tt,ss_cold,ss_hot,ff_hot --samples 6
+-j 2``, 24 runs, on commit "Benchmark and README: CPU of the two later
+clean-clone CI runs" and with the new deck. Other work shared the 8-core
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - 24 offset runs, CPU
+     - 361 s
+     - 326 s
+   * - one run
+     - 15.0 s
+     - 13.6 s
+   * - largest change of a run's offset
+     -
+     - 0.1 uV
+
+Every one of the 24 runs stays within 0.1 uV of its earlier value (tt, run
+1 to 6: -0.0155, 0.0006, -0.0029, 0.0566, -0.0006 and 0.0140 mV). For a CI
+run this saves about 3 core-minutes on the offset row and about 10 on the
+fault, which no longer runs func at four corners.
+
+What did not help:
+
+- A 4 ns ceiling on the shortened deck made phi1 ring from about 1.06 us,
+  after run had risen, between -62 V and more than 1 kV. The measure failed
+  and the run took more Newton iterations than at 2 ns.
+- ``.option bypass=1`` took about as many iterations and moved the first
+  offset run at tt by 7.9 uV.
+- ``itl4=40`` left the step count unchanged, since the rejected steps come
+  from the truncation error and not from Newton.
+- ``reltol=1e-3`` over the whole run took 42% fewer iterations and moved
+  the first run at tt by 0.4 uV, but it loosens the judged window too. A
+  looser tolerance over the warm-up alone cannot be had in one run, because
+  ngspice keeps the options of a stopped transient when it resumes (``stop
+  when``, ``option``, ``resume`` gave the same iteration count as the loose
+  run).
+
+dc, settle, droop and power keep their warm-up. The same start and end
+apply to them but move every edge of their input and clock sources, and
+were not run.

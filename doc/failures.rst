@@ -349,6 +349,12 @@ ringing comes from the step sequence that the solver picks, not from the
 circuit. At 2 ns no run rang at any corner, and the offset deck now steps at
 2 ns (Benchmark). The other benches keep 1 ns.
 
+A later scratch copy of the offset deck with the powered-down start cut to
+0.25 us (``tran 2n 4.77u 0 4n``, one run at tt) rang too, from about 1.06 us
+with the core running, so the ringing is not confined to the powered-down
+core. The deck stays at 2 ns (Benchmark, Fault aim and a shorter offset
+run).
+
 Compiled RTL not found from the sequencer's subcircuit
 ------------------------------------------------------
 

@@ -495,7 +495,9 @@ and ``make layout``, ``signoff sim signoff/ermhold.toml model --corner
 ss_cold`` gives the figures below, and ``signoff sim signoff/ermhold.toml
 func --corner ss_cold`` gives 0.1587% FS, over the 0.1% of the function
 row, with errors of 1.6 mV and 2.5 mV on the samples at -0.3 V. The
-``[[fault]]`` entry names the function row.
+``[[fault]]`` entry sits in ``signoff/ermhold_switches.toml`` and names its
+ron_spread row, which catches the fault at ss_cold in a DC sweep of the
+switch array instead of four whole-circuit transients.
 
 These figures are from before the records took the input common mode, so
 ``sfdr_db`` is the record at vcm.
@@ -556,7 +558,7 @@ wall time at each corner in the CI run of commit "Merge the stab deck on one
 transient", and the transistor sine record, which used to
 run at tt inside the bench, about 20 minutes of CPU, is gone from CI. Each
 ``make record`` takes about 25 minutes of CPU, 7 of them the block runs one
-after another. The fault reruns only the function row.
+after another. The fault reruns only the switch array's ron_spread row.
 
 Not run
 -------

@@ -70,7 +70,7 @@ figures beside them.
 Each drawn block also passes its own configuration (DRC, LVS, extraction and one row at
 the four corners), and the four planted faults are caught: a unit of Cs_p strapped to the
 Cs_n plate (LVS of the capacitor array), S_az clocked by phi1d (dc_error), S_in's PMOS half
-as a regular-threshold device (function, at ss_cold) and the sequencer's counter started
+as a regular-threshold device (ron_spread of the switch array, at ss_cold) and the sequencer's counter started
 one cycle early (logic_bench).
 
 ![The drawn core](doc/layout.png)
