@@ -56,7 +56,13 @@ Matching
        Each half holds S_in on the outside and S_fb inside it. S_az and
        S_casc stand side by side in the middle, so phi1 and phi2 each
        reach one device of every half at the same distance from the
-       centre.
+       centre. S_in's compensation stands beside S_in's nfet on the input
+       side, under its decoupling gate, with the ``in`` run outside both,
+       so its strips share S_in's ``in`` bar and it puts nothing on ``x``.
+       The rest of the replica stands outside the ``in`` run, and
+       ``vcomp`` and ``vbp`` cross the block in the channel between the
+       rows, ``vbp`` between two vss shields, well away from ``a``, ``c``
+       and the clock buses.
    * - ermhold_cmfb
      - Six equal 9.76 um MIM units in one row (bank2_p, bank1_p, sense_p,
        sense_n, bank1_n, bank2_n), mirrored about the centre. The switch

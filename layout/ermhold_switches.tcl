@@ -1,8 +1,12 @@
-# Signal switches: S_in and S_fb of each side, S_az and S_casc between them
+# Signal switches: S_in and S_fb of each side, S_az and S_casc between them,
+# and S_in's channel compensation with its vcomp replica
 
 # The p side is drawn left of x = 0 and the n side is its mirror image on the
 # right. Within a half, places are distances from the centre line, and a
-# device's strips are counted from its outer edge.
+# device's strips are counted from its outer edge. The compensation stands
+# outside S_in, between it and the in run, and the replica stands outside the
+# in run, so vcomp and vbp stay in the outer columns and the channel between
+# the rows, away from a, c and the clock buses.
 
 # distances from the centre line
 set az_in 1.0
@@ -14,21 +18,28 @@ set b_wire {3.24 3.74}
 set c_wire {6.5 7.0}
 set out_wire {7.8 8.6}
 set x_wire {13.4 14.4}
-set in_wire {31.6 32.6}
-set half_width 33.5
+set in_branch {31.5 32.3}
+set in_wire {54.6 55.6}
+set half_width 66.3
 
 # rows and channels
-set prow 16.2
+set prow 19.2
 set bottom -4.8
-set top 31.6
+set top 39.6
 set vss_bus {-1.3 -0.8}
 set phi1d_bus {-2.0 -1.6}
 set phi2d_bus {-2.7 -2.3}
 set phi1_bus {-3.4 -3.0}
 set phi2_bus {-4.1 -3.7}
-set vdd_bus {28.8 29.3}
-set phi1db_bus {29.7 30.1}
-set phi2db_bus {30.4 30.8}
+set vdd_bus {36.8 37.3}
+set phi1db_bus {37.7 38.1}
+set phi2db_bus {38.4 38.8}
+
+# tracks in the channel between the rows, vbp between two vss shields
+set vcomp_track {16.85 17.15}
+set vss_track {17.35 17.65}
+set vbp_track {17.85 18.15}
+set shield_track {18.35 18.65}
 
 # metal2 bars in the nfet row, and in the pfet row
 set wide_bar {1.3 3.3}
@@ -135,15 +146,43 @@ proc land {side wire bar} {
         [expr {$d2 - $d1 - 0.2}] [expr {$y2 - $y1 - 0.2}]
 }
 
+# The replica's devices have their gate pad below the channel only, 0.05 um
+# from the strips, so no strip can run down past it. A strip on the gate's net
+# is joined to the pad instead and both run down to the track together.
+proc tie {name strip track} {
+    lassign [lindex $::D($name,sd) $strip] sx1 sy1 sx2 sy2
+    lassign [lindex $::D($name,gbot) 0] gx1 gy1 gx2 gy2
+    wire metal1 $sx1 $gy1 $sx2 $sy1
+    drop [expr {min($sx1, $gx1)}] [expr {max($sx2, $gx2)}] $gy2 $track
+}
+
+# metal1 from the bottom of strip i down to a track
+proc strip_down {name i track} {
+    lassign [lindex $::D($name,sd) $i] x1 y1 x2 y2
+    drop $x1 $x2 $y1 $track
+}
+
+proc strip_up {name i bus} {
+    lassign [lindex $::D($name,sd) $i] x1 y1 x2 y2
+    drop $x1 $x2 $y2 $bus
+}
+
 # devices
 pair az nfet_01v8 inner $az_in 0 w 10 l 0.15 nf 1 viagr 100
 pair casc nfet_01v8 inner $casc_in 0 w 10 l 0.15 nf 1 viagr 100
 pair fbn nfet_01v8_lvt inner $fb_in 0 w 12 l 0.15 nf 5 viagr 100
-pair inn nfet_01v8_lvt inner $sin_in 0 w 8 l 0.15 nf 30 viagr 100
+pair inn nfet_01v8_lvt inner $sin_in 0 w 12 l 0.15 nf 30 viagr 100
+pair comp nfet_01v8_lvt inner [expr {[outer inn_n] + 2.3}] 0 w 15 l 0.5 nf 25 viagr 100
 
 # pfets with their outer edges in line with the nfets below
 pair fbp pfet_01v8_lvt outer [outer fbn_n] $prow w 10 l 0.35 nf 9 viagr 100
-pair inp pfet_01v8_lvt outer [outer inn_n] $prow w 10 l 0.35 nf 19 viagr 100
+pair inp pfet_01v8_lvt outer [outer inn_n] $prow w 15 l 0.35 nf 19 viagr 100
+
+# replica: decoupling gate over the compensation, the rest beyond the in run
+pair compdecap nfet_01v8 outer [outer comp_n] $prow w 15 l 20 nf 1 topc 1 botc 0 viagr 100
+pair compp pfet_01v8_lvt inner [expr {[lindex $in_wire 1] + 1.2}] $prow w 10 l 0.35 nf 1 topc 0 botc 1 viagr 100
+pair compn nfet_01v8_lvt inner [expr {[outer compp_n] + 1.3}] $prow w 10 l 0.5 nf 1 topc 0 botc 1 viagr 100
+pair compsrc pfet_01v8_lvt inner [expr {[outer compn_n] + 1.3}] $prow w 1.75 l 1 nf 1 topc 0 botc 1 viagr 100
 
 foreach side {p n} {
     set gate_side [outer_side $side]
@@ -168,12 +207,60 @@ foreach side {p n} {
     drop $x1 $x2 $y1 $phi2d_bus
     ring_drop $name $vss_bus
 
-    # S_in pfet
+    # compensation: every strip on in, joined by S_in's bar
+    set name comp_$side
+    sd $name 0 {*}$wide_bar
+    sd $name 1 {*}$wide_bar
+    lassign [gate $name $gate_side] x1 y1 x2 y2
+    set comp_gate_top $y2
+    ring_drop $name $vss_bus
+    ring_drop $name $vss_track
+    ring_drop $name $shield_track
+
+    # S_in pfet: in crosses to its run on metal3, over the decoupling gate
     set name inp_$side
     land $side $x_wire [bar $name $side inner $px_bar $x_near]
-    land $side $in_wire [bar $name $side outer $pwide_bar $in_far]
+    lassign $in_branch branch_near branch_far
+    bar $name $side outer $pwide_bar $branch_far
+    set branch_y [expr {[lindex $pwide_bar 0] + 1.0}]
+    hvia $side via2 [expr {($branch_near + $branch_far) / 2.0}] $branch_y 0.5 0.5
+    hwire $side metal3 $branch_near [expr {$branch_y - 0.5}] $in_far [expr {$branch_y + 0.5}]
     lassign [gate $name $gate_side] x1 y1 x2 y2
     drop $x1 $x2 $y2 $phi1db_bus
+    ring_drop $name $vdd_bus
+
+    # Decoupling gate: its gate run lines up with the compensation's below, and
+    # one metal1 run joins both to the vcomp track.
+    set name compdecap_$side
+    lassign [gate $name $gate_side] x1 y1 x2 y2
+    wire metal1 $x1 $comp_gate_top $x2 $y2
+    lassign $vcomp_track t1 t2
+    via via1 [expr {($x1 + $x2) / 2.0}] [expr {($t1 + $t2) / 2.0}] 0.3 0.26
+    strip_down $name 0 $shield_track
+    strip_down $name 1 $shield_track
+    ring_drop $name $shield_track
+
+    # Replica diodes, joined by a compmid bar. Bars on one-finger strips are kept
+    # at least 0.8 um tall, since at 0.6 um the via1 cuts lost metal1's end
+    # enclosure (via.5a).
+    set outer_strip [outer_strips compn_$side $side]
+    set inner_strip [inner_strips compn_$side $side]
+    set band [list [expr {$prow + 4.0}] [expr {$prow + 5.0}]]
+    sd compp_$side $outer_strip {*}$band [sdx compn_$side $inner_strip]
+    sd compn_$side $inner_strip {*}$band
+    tie compp_$side $inner_strip $shield_track
+    ring_drop compp_$side $vdd_bus
+    tie compn_$side $outer_strip $vcomp_track
+    ring_drop compn_$side $shield_track
+
+    # replica feed from vbp, drain joined to the nfet diode's
+    set name compsrc_$side
+    set band [list [expr {$prow + 1.3}] [expr {$prow + 2.1}]]
+    sd $name $inner_strip {*}$band [sdx compn_$side $outer_strip]
+    sd compn_$side $outer_strip {*}$band
+    lassign [lindex $::D($name,gbot) 0] x1 y1 x2 y2
+    drop $x1 $x2 $y1 $vbp_track
+    strip_up $name $outer_strip $vdd_bus
     ring_drop $name $vdd_bus
 
     # S_fb pfet, under the out run
@@ -242,9 +329,18 @@ foreach side {p n} {
     vertical $side $b_wire [lindex $b_bar 1] $cross_top
 }
 
+# vcomp between the two replicas, and the shields
+set vcomp_end [expr {[outer compn_n] + 0.2}]
+lassign $vcomp_track y1 y2
+wire metal2 -$vcomp_end $y1 $vcomp_end $y2
+foreach track [list $vss_track $shield_track] {
+    lassign $track y1 y2
+    wire metal2 -$half_width $y1 $half_width $y2
+}
+
 # buses across both halves
 foreach {net bus} [list vss $vss_bus phi1d $phi1d_bus phi2d $phi2d_bus phi1 $phi1_bus phi2 $phi2_bus \
-        vdd $vdd_bus phi1db $phi1db_bus phi2db $phi2db_bus] {
+        vbp $vbp_track vdd $vdd_bus phi1db $phi1db_bus phi2db $phi2db_bus] {
     lassign $bus y1 y2
     wire metal2 -$half_width $y1 $half_width $y2
     pin $net metal2 -$half_width $y1 [expr {1.0 - $half_width}] $y2
