@@ -34,6 +34,12 @@ def merge(lines):
         values = parameters(words[6:])
         if "nf" in values and values["nf"] != 1:
             raise SystemExit(f"{name} already has nf={values['nf']:g}")
+        # Where drain and source are one net, Magic gives one finger's source the
+        # diffusion of the whole net, other devices' strips included, and the rest
+        # none. Each finger's drain share is its half of the strips, so its source
+        # takes the same.
+        if drain == source:
+            values["as"], values["ps"] = values["ad"], values["pd"]
         key = (model, gate, body, values["l"], values["w"], tuple(sorted((drain, source))))
         if key[5][0] != drain:
             values["ad"], values["as"] = values["as"], values["ad"]

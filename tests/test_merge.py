@@ -27,6 +27,18 @@ def test_fingers_on_swapped_sides_join_with_their_junctions():
     assert float(values["as"]) == pytest.approx(1.16)
 
 
+def test_fingers_with_drain_and_source_on_one_net_keep_their_own_junctions():
+    lines = [
+        "X0 in g in vss sky130_fd_pr__nfet_01v8_lvt ad=2.175 pd=15.29 as=175.98 ps=1.18956k w=15 l=0.5\n",
+        "X1 in g in vss sky130_fd_pr__nfet_01v8_lvt ad=4.35 pd=30.58 as=0 ps=0 w=15 l=0.5\n",
+        "X2 in clk x vss sky130_fd_pr__nfet_01v8_lvt ad=62.88 pd=394.48 as=59.4 ps=369.9 w=12 l=0.15\n",
+    ]
+    nets, values = devices(merge(lines)[0])["X0"]
+    assert values["nf"] == "2"
+    assert float(values["ad"]) == pytest.approx(6.525) and float(values["as"]) == pytest.approx(6.525)
+    assert float(values["pd"]) == pytest.approx(45.87) and float(values["ps"]) == pytest.approx(45.87)
+
+
 def test_other_finger_width_stays_apart():
     found = devices(merge(read())[0])
     assert float(found["X2"][1]["w"]) == 1 and float(found["X3"][1]["w"]) == 2
