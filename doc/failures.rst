@@ -441,3 +441,29 @@ about 50 mV between 0 V and full scale and had followed only part of the step,
 so the 0 V snapshots sat 55 mV above those from power-up. The deck now reads
 0 V from power-up, as before, then -0.8 V after three cycles and +0.8 V after
 one, since +0.8 V keeps the common mode of -0.8 V (Benchmark).
+
+Via without its end enclosure on a one-finger strip
+---------------------------------------------------
+
+The first drawing of the compensation replica joined the diodes' ``compmid``
+strips with a via1 band of 0.6 um. On a one-finger device the strip is the
+ring's narrow side, so Magic's DRC flagged 32 marks of via.5a (metal1's end
+enclosure of via1). The band is now 1.0 um, and the script asks for at least
+0.8 um on such strips.
+
+Junction areas counted twice by the finger join
+-----------------------------------------------
+
+On a device whose drain and source are one net, such as each input's
+compensation (both on ``in``) and the dummies of the OTAs, Magic gives one
+finger's source the diffusion of the whole net and the other fingers'
+sources nothing. ``layout/merge.py`` added those up, so ``in_p`` and
+``in_n`` each carried about 119 um² and 792 um of n+ junction twice, OTA1's
+tail about 65 um² too much and OTA2's about 146 um², with smaller excesses
+on the OTA outputs and the CMFB's ``cmfb`` node. Such a finger now takes its
+drain share for its source as well (commit "merge.py: a finger with drain
+and source on one net takes its drain share for its source, since Magic puts
+the whole net's diffusion on one such finger"), and ``tests/test_merge.py``
+holds the case. The netlists of OTA1, OTA2 and the CMFB changed with it, so
+every whole-circuit figure of this landing is on the corrected junctions.
+func at tt read 0.01781% FS before the fix and 0.01804% FS after it.
