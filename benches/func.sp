@@ -30,7 +30,7 @@ binn inn_src 0 v = v(vdd)/2 + v(shift) - v(diff)/2
 * KLU takes about a quarter less CPU than Sparse here, with the same figures
 .option klu
 .control
-save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.xcore.phi1) v(vdd) v(valid)
+save v(outp) v(outn) v(inp_src) v(inn_src) v(inp) v(xdut.xcore.phi1) v(vdd) v(valid)
 tran 1n 17.02u
 set wr_singlescale
 set wr_vecnames
@@ -39,6 +39,7 @@ let ind = v(inp_src) - v(inn_src)
 let phi1 = v(xdut.xcore.phi1)
 let supply = v(vdd)
 let outc = (v(outp) + v(outn)) / 2
-wrdata held.dat outd ind phi1 supply valid outc
+let iin = (v(inp_src) - v(inp)) / 1k
+wrdata held.dat outd ind phi1 supply valid outc iin
 .endc
 .end

@@ -1,15 +1,20 @@
 Signal switches
 ===============
 
-The eight signal switches sit in ``spice/ermhold_switches.spice``. S_in and
-S_fb are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, because they
-must conduct over the whole signal range at 1.62 V and -40 C. S_az and S_casc
-hold charge, so they are plain nfet_01v8 with the body at vss and no PMOS
-half. The levels of ``a``, ``b`` and ``c`` stay near vcm1, low enough for an
-nfet alone. S_in is by far the widest, because the part of its on-resistance
-that moves with the input level distorts a moving input (Acquisition,
-below). Its devices are drawn as fingers, the nfet as 30 of 8 um and the
-pfet as 19 of 10 um, with ``x`` on the side with fewer strips.
+The eight signal switches sit in ``spice/ermhold_switches.spice``, with
+the channel compensation of S_in on the input side and the replica that
+biases it. S_in and S_fb are transmission gates of nfet_01v8_lvt and
+pfet_01v8_lvt, because they must conduct over the whole signal range at
+1.62 V and -40 C. S_az and S_casc hold charge, so they are plain nfet_01v8
+with the body at vss and no PMOS half. The levels of ``a``, ``b`` and ``c``
+stay near vcm1, low enough for an nfet alone. S_in is by far the widest,
+because the part of its on-resistance that moves with the input level
+distorts a moving input (Acquisition, below). Its devices are drawn as
+fingers, the nfet as 30 of 12 um and the pfet as 19 of 15 um, with ``x`` on
+the side with fewer strips. Each input also carries an nfet_01v8_lvt of
+375/0.5 um (25 fingers of 15 um) with its source and drain on ``in`` and
+its gate on ``vcomp``, whose channel fades where S_in's pfet channel forms
+(Linearity attempts, attempt 3, and Input network as drawn).
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +25,8 @@ pfet as 19 of 10 um, with ``x`` on the side with fewer strips.
      - PMOS W/L (um)
    * - S_in
      - phi1d
-     - 240/0.15 (lvt, 30 fingers)
-     - 190/0.35 (lvt, 19 fingers)
+     - 360/0.15 (lvt, 30 fingers)
+     - 285/0.35 (lvt, 19 fingers)
    * - S_az
      - phi1
      - 10/0.15

@@ -11,6 +11,7 @@ import numpy as np
 FULL_SCALE = 1.6          # V, differential
 FIRST_DECISION = 40e-9    # s after phi1 rises, when the ADC takes its first bit
 SETTLE_TOLERANCE = 0.0005 * FULL_SCALE
+SAMPLE_PERIOD = 1e-6      # s
 HOLD_TIME = 500e-9        # s of hold judged by the droop row
 STARTUP_LIMIT = 20e-6     # s from the supply at 90% to the first rise of valid
 
@@ -202,6 +203,22 @@ def common_mode(time, common, supply, samples):
     return distance, movement
 
 
+def input_charges(time, current, clock, supply, after):
+    """Charge that the source gives the input pin in each sampling phase that starts after `after`,
+    signed, from the current into the pin."""
+    charges = []
+    for rise, fall in phases(time, clock, supply):
+        if rise < after:
+            continue
+        inside = (time > rise) & (time < fall)
+        moments = np.concatenate(([rise], time[inside], [fall]))
+        values = np.interp(moments, time, current)
+        charges.append(float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(moments))))
+    if not charges:
+        raise MeasureError("no sampling phase after valid rises")
+    return charges
+
+
 def print_samples(samples, judged):
     print("  sample   input V    error mV (worst)   error mV (mean)")
     for number, sample in enumerate(samples):
@@ -263,6 +280,9 @@ def main(argv=None):
             distance, movement = common_mode(time, data["outc"], supply, judged)
             print(f"out_cm_mv = {distance * 1e3:.2f}")
             print(f"out_cm_move_mv = {movement * 1e3:.2f}")
+            charges = input_charges(time, data["iin"], data["phi1"], supply, rises[0])
+            print(f"in_charge_pc = {max(abs(charge) for charge in charges) * 1e12:.3f}")
+            print(f"in_current_ua = {np.mean(np.abs(charges)) / SAMPLE_PERIOD * 1e6:.3f}")
         return 0
     except (MeasureError, KeyError) as error:
         print(f"measure failed: {error}", file=sys.stderr)

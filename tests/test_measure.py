@@ -117,11 +117,58 @@ def test_common_mode_needs_a_sample():
         measure.common_mode(time, common, supply, [])
 
 
+def charge_record(charges, after=0.0):
+    """A rectangular current of 100 ns at the start of each sampling phase, carrying the given
+    charge, and nothing in the transfer phases."""
+    time = np.arange(0, 0.5e-6 + len(charges) * 1e-6 + 0.02e-6, STEP)
+    current = np.zeros_like(time)
+    for number, charge in enumerate(charges):
+        start = 0.5e-6 + number * 1e-6
+        current[(time >= start + 10e-9) & (time < start + 110e-9)] = charge / 100e-9
+    return time, current, clock(time), np.full_like(time, VDD)
+
+
+def test_input_charge_of_known_pulses():
+    time, current, phi1, supply = charge_record([2e-12, -1.5e-12, 0.5e-12])
+    charges = measure.input_charges(time, current, phi1, supply, 0.0)
+    assert charges == pytest.approx([2e-12, -1.5e-12, 0.5e-12], rel=0.02)
+
+
+def test_input_charge_skips_phases_before_valid():
+    time, current, phi1, supply = charge_record([9e-12, 1e-12, 2e-12])
+    assert measure.input_charges(time, current, phi1, supply, 1.2e-6) == pytest.approx([1e-12, 2e-12], rel=0.02)
+
+
+def test_input_charge_counts_only_the_sampling_phase():
+    time, current, phi1, supply = charge_record([0.0, 0.0])
+    current[(time >= 1.1e-6) & (time < 1.2e-6)] = 1e-12 / 100e-9
+    assert measure.input_charges(time, current, phi1, supply, 0.0) == pytest.approx([0.0, 0.0], abs=1e-16)
+
+
+def test_input_charge_needs_a_phase_after_valid():
+    time, current, phi1, supply = charge_record([1e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.input_charges(time, current, phi1, supply, 5e-6)
+
+
+@pytest.mark.parametrize("charges", [[1e-12, -3e-12], [-3e-12, 1e-12]])
+def test_command_prints_largest_input_charge_in_either_order(tmp_path, capsys, charges):
+    time, current, phi1, supply = charge_record(charges + [0.0])
+    _, output, source, _, _ = held_record([0.0] * 3, [0.0] * 2)
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                  "valid": valid_from(time, 0.1e-6), "outc": np.full_like(time, VDD / 2),
+                                  "iin": current})
+    assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 0
+    printed = capsys.readouterr().out
+    assert "in_charge_pc = 3.000" in printed
+    assert "in_current_ua = 1.333" in printed
+
+
 def test_command_prints_common_mode(tmp_path, capsys):
     time, common, supply, _ = common_record([(12e-3, -3e-3), (6e-3, 6e-3), (-8e-3, -8e-3)])
     _, output, source, phi1, _ = held_record([0.0] * 4, [0.0] * 3)
     write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
-                                  "valid": valid_from(time, 0.1e-6), "outc": common})
+                                  "valid": valid_from(time, 0.1e-6), "outc": common, "iin": np.zeros_like(time)})
     assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 0
     printed = capsys.readouterr().out
     assert "out_cm_mv = 12.00" in printed
@@ -131,7 +178,14 @@ def test_command_prints_common_mode(tmp_path, capsys):
 def test_held_without_common_mode_fails(tmp_path):
     time, output, source, phi1, supply = held_record([0.0, 0.8, -0.8], [0.0, 0.0])
     write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
-                                  "valid": valid_from(time, 0.1e-6)})
+                                  "valid": valid_from(time, 0.1e-6), "iin": np.zeros_like(time)})
+    assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 1
+
+
+def test_held_without_input_current_fails(tmp_path):
+    time, output, source, phi1, supply = held_record([0.0, 0.8, -0.8], [0.0, 0.0])
+    write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
+                                  "valid": valid_from(time, 0.1e-6), "outc": np.full_like(time, VDD / 2)})
     assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 1
 
 
@@ -182,7 +236,7 @@ def test_command_prints_error(tmp_path, capsys):
     time, output, source, phi1, supply = held_record([0.0, 0.8, -0.8, 0.8], [0.0, 0.16e-3, -0.32e-3])
     valid = valid_from(time, 2.4e-6)
     write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
-                                  "valid": valid, "outc": supply / 2})
+                                  "valid": valid, "outc": supply / 2, "iin": np.zeros_like(time)})
     assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 0
     assert "error_pct = 0.02000" in capsys.readouterr().out
 
@@ -192,7 +246,8 @@ def test_samples_before_valid_are_not_judged(tmp_path, capsys):
     time, output, source, phi1, supply = held_record([0.0, 0.8, -0.8, 0.8], [5e-3, 0.16e-3, -0.32e-3])
     for moment, expected in [(2.4e-6, "error_pct = 0.02000"), (1.4e-6, "error_pct = 0.31250")]:
         write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
-                                      "valid": valid_from(time, moment), "outc": supply / 2})
+                                      "valid": valid_from(time, moment), "outc": supply / 2,
+                                      "iin": np.zeros_like(time)})
         assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 0
         assert expected in capsys.readouterr().out
 
@@ -202,7 +257,7 @@ def test_valid_missing_or_late_fails(tmp_path, moment):
     time, output, source, phi1, supply = held_record([0.8] * 24, [0.0] * 23)
     valid = np.zeros_like(time) if moment is None else valid_from(time, moment)
     write(tmp_path / "held.dat", {"time": time, "outd": output, "ind": source, "phi1": phi1, "supply": supply,
-                                  "valid": valid, "outc": supply / 2})
+                                  "valid": valid, "outc": supply / 2, "iin": np.zeros_like(time)})
     assert measure.main(["held", "--file", str(tmp_path / "held.dat")]) == 1
 
 
