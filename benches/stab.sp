@@ -11,14 +11,24 @@ let pm_cm_deg = 999
 let op_check_mv = 0
 let missing = 0
 let phase1_end = 0
+let cm_moved_mv = 0
+
+* The output common mode may move by at most this much in each of the two cycles before a
+* snapshot. At ss_cold it closes about 0.6 of its remaining gap a cycle, so this leaves it within
+* 1 mV of its settled value. We judge two cycles because the common mode dips and turns back
+* after the full-scale reversal, and at the turn one cycle alone can show almost no movement.
+* Its distance from vcm is printed but not judged: at ss_cold it settles near 48 mV below vcm at
+* 0 V and near vcm at full scale.
+let cm_settle_mv = 0.5
 
 * One transient, ties open, clock running
 * The input steps 10 ns after clk falls, in phi2 while S_in is open, so each level is
-* sampled whole in the next phi1. 0 V comes first, from power-up. We give -0.8 V three
-* cycles because the output common mode at ss_cold moves by about 50 mV between 0 V and
-* full scale and follows slowly. +0.8 V keeps that common mode and needs one cycle.
+* sampled whole in the next phi1. Each level is read in the last cycle before the next step.
+* The cycles are those that ss_cold, the slowest corner, needs to settle: eleven for 0 V from
+* power-up, nine for -0.8 V after 0 V (the common mode moves by about 50 mV) and six for +0.8 V
+* after -0.8 V.
 alter vdiff dc = 0
-alter @vdiff[pwl] = [ 0 0 6.010e-6 0 6.015e-6 -0.8 10.010e-6 -0.8 10.015e-6 0.8 ]
+alter @vdiff[pwl] = [ 0 0 11.010e-6 0 11.015e-6 -0.8 20.010e-6 -0.8 20.015e-6 0.8 ]
 alter @vclk[dc] = 0
 foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
   alter rtie_{$tie} = 1e12
@@ -28,21 +38,21 @@ alter rseq_run = 1
 alter rseq_init = 1
 alter rseq_vdd = 1
 alter rseq_off = 1e12
-save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
-tran 1n 11.96u 0 1n
+save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2 vdd
+tran 1n 25.96u 0 1n
 set tranplot = $curplot
 delete all
 
 foreach level 0 -0.8 0.8
   alter vdiff dc = $level
   if $level = 0
-    let phase1_end = 5.95u
+    let phase1_end = 10.95u
   end
   if $level = -0.8
-    let phase1_end = 9.95u
+    let phase1_end = 19.95u
   end
   if $level = 0.8
-    let phase1_end = 11.95u
+    let phase1_end = 25.95u
   end
 
   * Snapshots at the end of phase 2 (transfer) and of the next phase 1 (hold)
@@ -65,6 +75,28 @@ foreach level 0 -0.8 0.8
     meas tran on find v(outn) at=tend
     meas tran m1 find v(cmfb1) at=tend
     meas tran m2 find v(cmfb2) at=tend
+    meas tran supply find v(vdd) at=tend
+
+    * Output common mode against vcm and against the same phase one and two cycles earlier
+    let tbefore = tend - 1u
+    meas tran op_before find v(outp) at=tbefore
+    meas tran on_before find v(outn) at=tbefore
+    let tbefore = tend - 2u
+    meas tran op_earlier find v(outp) at=tbefore
+    meas tran on_earlier find v(outn) at=tbefore
+    let cm_now = (op + on) / 2
+    let cm_before = (op_before + on_before) / 2
+    let cm_earlier = (op_earlier + on_earlier) / 2
+    let cm_mv = (cm_now - supply / 2) * 1000
+    let moved_mv = abs(cm_now - cm_before) * 1000
+    let moved_earlier_mv = abs(cm_before - cm_earlier) * 1000
+    if moved_earlier_mv > moved_mv
+      let moved_mv = moved_earlier_mv
+    end
+    echo "output common mode at $level V, phase $phase: $&cm_mv mV from vcm, moved up to $&moved_mv mV a cycle over the last two"
+    if moved_mv > cm_moved_mv
+      let cm_moved_mv = moved_mv
+    end
 
     * Ties at the stored voltages, clock static in this phase
     alter vtie_csp dc = ap - xp
@@ -228,15 +260,19 @@ foreach level 0 -0.8 0.8
   end
 end
 
-* Margins only from a true operating point
-print op_check_mv
+* Margins only from a true operating point of a settled circuit
+print op_check_mv cm_moved_mv
 if op_check_mv > 5
   echo "operating point differs from the transient by more than 5 mV, so no margin is printed"
 else
-  if missing > 0
-    echo "a loop had no unity-gain crossing, so no margin is printed"
+  if cm_moved_mv > cm_settle_mv
+    echo "output common mode still moving at a snapshot, so no margin is printed"
   else
-    print pm_transfer_deg pm_autozero_deg pm_hold_deg pm_cm_deg
+    if missing > 0
+      echo "a loop had no unity-gain crossing, so no margin is printed"
+    else
+      print pm_transfer_deg pm_autozero_deg pm_hold_deg pm_cm_deg
+    end
   end
 end
 .endc
