@@ -38,10 +38,10 @@ class BenchError(Exception):
 
 # Decks
 
-def compose(path, top=True):
+def compose(path, top=True, root=ROOT):
     """The lines of a deck with its fixtures read in. The cells' own files are left out,
     since the netlist that signoff hands over holds them, and so is the deck's vdd. $ROOT,
-    which signoff resolves in the decks that it runs itself, becomes the project's root."""
+    which signoff resolves in the decks that it runs itself, becomes root."""
     lines = path.read_text().splitlines()
     kept = []
     for line in lines:
@@ -50,21 +50,21 @@ def compose(path, top=True):
             target = (path.parent / include[1]).resolve()
             if target.parent.name == "spice" and target.name != "ermhold.spice":
                 continue
-            kept += compose(target, top=False)
+            kept += compose(target, top=False, root=root)
         elif re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
             continue
         elif not top and line.strip().lower() == ".end":
             continue
         else:
-            kept.append(line.replace("$ROOT", str(ROOT)))
+            kept.append(line.replace("$ROOT", str(root)))
     return kept
 
 
-def deck(path, header, netlist, params=None):
+def deck(path, header, netlist, params=None, root=ROOT):
     """A deck for ngspice with signoff's header and netlist. Each of params replaces the deck's own
     .param of that name, so no value depends on which of two definitions ngspice keeps."""
     params = params or {}
-    lines = compose(path)
+    lines = compose(path, root=root)
     title, body = lines[0], lines[1:]
     for name in params:
         body = [line for line in body if not re.match(rf"\s*\.param\s+{name}\s*=", line, re.I)]
@@ -82,7 +82,10 @@ def simulate(name, path, folder, header, netlist, params=None, outputs=()):
     """Runs one deck with ngspice in its own folder, and fails on any error or missing output."""
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(path, header, netlist, params))
+    # ngspice lowercases the file names in a .model line, such as d_cosim's, so the decks get the
+    # project's root as a path of dots from the run folder, which any checkout spells the same
+    root = os.path.relpath(ROOT, folder)
+    (folder / "run.sp").write_text(deck(path, header, netlist, params, root))
     start = time.time()
     done = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder,
                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
