@@ -94,7 +94,7 @@ sine record: layout seq
 SEQ := build/seq
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-seq: $(SEQ)/ermhold_seq.spice $(SEQ)/ermhold_seq_cosim.vvp
+seq: $(SEQ)/ermhold_seq.spice $(SEQ)/ermhold_seq_cosim.vvp $(SEQ)/verilator/ermhold_seq_cosim.so
 
 $(SEQ)/ermhold_seq.spice: rtl/ermhold_seq.sv flow/config.mk flow/constraint.sdc flow/spice.py
 	@rm -rf $(SEQ)/orfs $(SEQ)/ermhold_seq.json $@; mkdir -p $(SEQ)
@@ -111,6 +111,19 @@ $(SEQ)/ermhold_seq_cosim.vvp: rtl/ermhold_seq_cosim.sv rtl/ermhold_seq.sv
 	@mkdir -p $(@D)
 	@iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/ermhold_seq_cosim.sv rtl/ermhold_seq.sv
 	@echo "compiled $@"
+
+# The same RTL built by Verilator for the small-signal fixture. Its .op and .ac runs after the
+# transient start d_cosim again, which an Icarus simulation cannot do. ngspice's vlnggen script
+# names its library after the first .v file and skips .sv files, so it gets copies.
+VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
+
+$(SEQ)/verilator/ermhold_seq_cosim.so: rtl/ermhold_seq_cosim.sv rtl/ermhold_seq.sv
+	@rm -rf $(@D); mkdir -p $(@D)
+	@cp rtl/ermhold_seq_cosim.sv $(@D)/ermhold_seq_cosim.v
+	@cp rtl/ermhold_seq.sv $(@D)/ermhold_seq.v
+	@cd $(@D) && ngspice -b $(VLNGGEN) -- -sv ermhold_seq_cosim.v ermhold_seq.v > vlnggen.log 2>&1; \
+	if [ ! -s ermhold_seq_cosim.so ]; then tail -n 20 vlnggen.log; echo "Verilator build failed: $(@D)/vlnggen.log"; exit 1; fi
+	@echo "built $@"
 
 # The kit-cell sequencer clocked in ngspice at one corner, outside CI: make seqwave CORNER=ss_hot
 seqwave: seq

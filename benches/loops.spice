@@ -14,6 +14,12 @@
 .include ../spice/ermhold_ota1.spice
 .include ../spice/ermhold_ota2.spice
 .include ../spice/ermhold_cmfb.spice
+.include ../spice/ermhold_seq_cosim.spice
+
+* ngspice cuts trtol from 7 to 1 once the circuit holds an XSPICE device, so xtrtol restores it
+.control
+set xtrtol=7
+.endc
 
 * Chip side of the pins, as in the transient benches
 vvdd vdd 0 {vdd}
@@ -40,10 +46,13 @@ binp inp_src 0 v = v(vdd)/2 + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
 * Sequencer, bias and clocks
-xseq clk rst_n en run_q init_q valid seq_vdd 0 ermhold_seq
+* The sequencer is its RTL behind kit buffers, as in the benches of the settled circuit, but built
+* by Verilator. Icarus, which fixture_rtl.spice runs, cannot start again for the .op and .ac runs
+* after the transient, and ngspice then warns at each of them.
+.model seq_rtl d_cosim simulation="$ROOT/build/seq/verilator/ermhold_seq_cosim.so" delay=0.1n
+xseq clk rst_n en run_q init_q valid seq_vdd 0 ermhold_seq_cosim
 * The sequencer runs in the transient that sets the operating point. For .op, .ac and .noise
-* the decks cut its outputs and its supply, and the ties below hold run and init, because its
-* registers left powered stop the operating point from converging.
+* the decks cut its outputs and the buffers' supply, and the ties below hold run and init.
 rseq_run run_q run 1
 rseq_init init_q init 1
 rseq_vdd vdd seq_vdd 1

@@ -18,7 +18,9 @@ def test_same_instances_and_loads():
     for name, words in top.items():
         assert name in fixture, f"{name} of the top level is missing from the fixture"
         theirs = fixture[name]
-        assert words[-1] == theirs[-1], f"{name}: {words[-1]} against {theirs[-1]}"
+        # the fixture runs the sequencer's RTL, as the benches of the settled circuit do
+        expected = "ermhold_seq_cosim" if words[-1] == "ermhold_seq" else words[-1]
+        assert theirs[-1] == expected, f"{name}: {words[-1]} against {theirs[-1]}"
         assert len(words) == len(theirs), f"{name} has other pins in the fixture"
         if name.startswith("cw_"):
             assert words[1] == theirs[1] and words[3] == theirs[3], f"{name} differs"
@@ -27,7 +29,23 @@ def test_same_instances_and_loads():
 def test_block_files_match():
     top = re.findall(r"^\.include (\S+)", (ROOT / "spice/ermhold.spice").read_text(), re.M)
     fixture = re.findall(r"^\.include \.\./spice/(\S+)", (ROOT / "benches/loops.spice").read_text(), re.M)
-    assert sorted(top) == sorted(fixture)
+    assert sorted(top + ["ermhold_seq_cosim.spice"]) == sorted(fixture)
+
+
+def test_sequencer_library_is_built():
+    # Icarus cannot start again for the .op and .ac runs after the transient, Verilator can
+    fixture = (ROOT / "benches/loops.spice").read_text()
+    library = re.search(r'^\.model seq_rtl d_cosim simulation="\$ROOT/(\S+\.so)"', fixture, re.M)
+    assert library, "the fixture's d_cosim model must name a Verilator library under $ROOT"
+    makefile = (ROOT / "Makefile").read_text().replace("$(SEQ)", "build/seq")
+    assert re.search(rf"^{re.escape(library[1])}:", makefile, re.M), "make seq must build the library"
+
+
+def test_solver_and_step_control():
+    # KLU breaks .noise, and ngspice cuts trtol to 1 for XSPICE devices unless xtrtol is set
+    fixture = (ROOT / "benches/loops.spice").read_text()
+    assert re.search(r"^set xtrtol=7$", fixture, re.M)
+    assert not re.search(r"^\.option.*\bklu\b", fixture, re.M | re.I)
 
 
 def test_noise_reference_is_one_cs():
