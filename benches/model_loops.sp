@@ -6,23 +6,38 @@
 set nobreak
 set wr_singlescale
 set wr_vecnames
+let phase1_end = 0
+
+* One transient with the ties open and the clock running, on the stab deck's schedule, which
+* reads each level once the output common mode has settled
+alter vdiff dc = 0
+alter @vdiff[acmag] = 0
+alter @vdiff[pwl] = [ 0 0 11.010e-6 0 11.015e-6 -0.8 20.010e-6 -0.8 20.015e-6 0.8 ]
+alter @vclk[dc] = 0
+foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
+  alter rtie_{$tie} = 1e12
+  alter vtie_{$tie} dc = 0
+end
+alter rseq_run = 1
+alter rseq_init = 1
+alter rseq_vdd = 1
+alter rseq_off = 1e12
+save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
+tran 1n 25.96u 0 1n
+set tranplot = $curplot
+delete all
+
 foreach level -0.8 0 0.8
-  * Transient with the ties open, clock running, input held at the level
   alter vdiff dc = $level
-  alter @vdiff[acmag] = 0
-  alter @vclk[dc] = 0
-  foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
-    alter rtie_{$tie} = 1e12
-    alter vtie_{$tie} dc = 0
+  if $level = 0
+    let phase1_end = 10.95u
   end
-  alter rseq_run = 1
-  alter rseq_init = 1
-  alter rseq_vdd = 1
-  alter rseq_off = 1e12
-  save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
-  tran 1n 5.96u 0 1n
-  set tranplot = $curplot
-  delete all
+  if $level = -0.8
+    let phase1_end = 19.95u
+  end
+  if $level = 0.8
+    let phase1_end = 25.95u
+  end
 
   * Phase 2 only at 0 V, for the feedback factor and the frozen noise
   if $level = 0
@@ -33,9 +48,9 @@ foreach level -0.8 0 0.8
   foreach phase $phases
     setplot $tranplot
     if $phase = 2
-      let tend = 5.45u
+      let tend = phase1_end - 0.5u
     else
-      let tend = 5.95u
+      let tend = phase1_end
     end
     meas tran ap find v(a_p) at=tend
     meas tran an find v(a_n) at=tend
