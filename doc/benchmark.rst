@@ -486,3 +486,227 @@ about 20 (its loop runs, still on the kit-cell sequencer, are the largest
 share), stab about 10, and the rest about 19. The next savings in view are
 the model's loop runs on one transient, as the stab deck now does, and the
 loop fixture on the sequencer's RTL; neither has been tried.
+
+Settled snapshots and the sequencer's RTL on the small-signal fixture
+---------------------------------------------------------------------
+
+The stab deck used to read 0 V at 5.45 us and 5.95 us from power-up. A scratch
+copy of its run deck that held 0 V for 20 us showed the output common mode
+still moving there by 30 mV a cycle at tt and by 22 mV at ss_cold (Design
+failures). The CMFB precharge leaves the output common mode about 0.4 V low,
+and the output CMFB then closes 0.5 (tt) to 0.6 (ss_cold) of the remaining
+gap each cycle. At ss_cold it settles 48 mV below vcm at 0 V and 3 mV above
+it at full scale, so a step between 0 V and full scale moves it by about 50
+mV, and the reversal from -0.8 V to +0.8 V pulls it down by 1.5 mV for a
+cycle before it comes back.
+
+For each snapshot the deck now prints the distance of (outp + outn)/2 from
+vdd/2 and the larger of its two moves over the last two cycles, in the same
+phase. It prints no margin when a move exceeds 0.5 mV. At the ss_cold rate a
+move of 0.5 mV leaves the common mode within 1 mV of its settled value, and a
+common-mode error of that size moves no margin by more than about 0.05 deg
+(0 V at ss_cold moved the margins by 0.02 deg per mV between the old
+snapshots and the settled ones). We judge two cycles because a single cycle
+across the turn after the reversal shows almost no movement. The distance
+itself is printed but not judged, since the settled circuit sits up to 48 mV
+from vcm. The transient is 25.96 us and gives each level the cycles that
+ss_cold needs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Input step
+     - Snapshots (end of phi2, end of phi1)
+     - Cycles
+   * - 0 V
+     - power-up
+     - 10.45 us, 10.95 us
+     - 11
+   * - -0.8 V
+     - 11.01 us
+     - 19.45 us, 19.95 us
+     - 9
+   * - +0.8 V
+     - 20.01 us
+     - 25.45 us, 25.95 us
+     - 6
+
+The printed distances from vcm, and the largest move of any snapshot at that
+corner, were these (``signoff sim signoff/ermhold.toml stab --corner CORNER``
+at commit "Stab deck reads every level after its output common mode has
+settled, and fails a snapshot whose common mode still moves"). The two
+snapshots of a level differ by at most 0.2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 V (mV)
+     - -0.8 V (mV)
+     - +0.8 V (mV)
+     - Largest move (mV)
+   * - tt
+     - -39.5
+     - -39.6
+     - -39.6
+     - 0.130
+   * - ss_cold
+     - -47.7
+     - +3.3
+     - +3.3
+     - 0.307
+   * - ss_hot
+     - -41.6
+     - -33.0
+     - -33.0
+     - 0.061
+   * - ff_hot
+     - -27.7
+     - -28.1
+     - -28.1
+     - 0.047
+
+The row figures moved by at most 0.09 deg, and the operating-point check
+stayed under 0.03 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_transfer, pm_autozero, pm_hold, pm_cm before (deg)
+     - After (deg)
+   * - tt
+     - 64.04, 93.65, 77.17, 85.04
+     - 64.10, 93.65, 77.15, 84.95
+   * - ss_cold
+     - 68.06, 96.58, 75.04, 92.16
+     - 68.11, 96.58, 75.03, 92.18
+   * - ss_hot
+     - 61.31, 91.09, 78.05, 85.73
+     - 61.40, 91.17, 78.06, 85.70
+   * - ff_hot
+     - 59.81, 90.30, 78.54, 89.47
+     - 59.81, 90.28, 78.52, 89.50
+
+The longer transient would have cost more than twice the CPU with the
+kit-cell sequencer, so the small-signal fixture now runs the sequencer's RTL
+as well (Sequencer, RTL in d_cosim), built by Verilator rather than Icarus
+(Design failures). On the settled deck, the kit cells and the RTL gave the
+same margins within 0.001 deg at all four corners. noise gave the same
+figure and terms at tt (138.75 uVrms) and ss_cold (110.83 uVrms), and the
+model bench at tt printed every block figure to the same digits.
+
+The model's loop runs now take one transient on the stab deck's schedule
+instead of one from power-up for each level. Their block figures moved,
+because the old snapshots at ±0.8 V sat about 5 mV (tt) from the settled
+output common mode, and OTA2's gain at full scale follows that common mode.
+A run of the model bench with the kit cells on the new schedule at tt printed
+the same digits as the run with the RTL, so the whole move is the schedule's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+   * - gain1_db
+     - 65.19
+     - 65.21
+     - 59.80
+     - 59.85
+   * - gain2_db
+     - 55.97
+     - 56.30
+     - 56.20
+     - 56.30
+   * - gain2_small_signal_db
+     - 41.81
+     - 42.63
+     - 41.58
+     - 42.68
+   * - loop_gain_db
+     - 119.68
+     - 120.03
+     - 114.77
+     - 114.95
+   * - beta
+     - 0.8435
+     - 0.8437
+     - 0.8656
+     - 0.8657
+   * - injection_worst_uv
+     - 12.63
+     - 12.62
+     - 11.00
+     - 11.01
+   * - acq_lag_behind_a_ns
+     - 9.041
+     - 9.046
+     - 9.191
+     - 9.193
+   * - dc_agree_pct
+     - 0.01574
+     - 0.01574
+     - 0.01168
+     - 0.01167
+   * - sfdr_db
+     - 71.60
+     - 71.59
+     - 67.29
+     - 67.29
+   * - noise_rms_uv
+     - 136.23
+     - 136.20
+     - 108.87
+     - 108.89
+
+offset2_uv (0.004 to 0.003), injection_spread_uv (by 0.02) and the three
+noise terms (by up to 0.07 uVrms) moved in their last digits as well, and
+every other printed figure kept its digits.
+
+CPU time is user plus system from ``/usr/bin/time`` around ``signoff sim
+signoff/ermhold.toml BENCH --corner CORNER --out build/NAME``. The before
+column is commit "Benchmark and README: CPU of the two later clean-clone CI
+runs", and the model bench ran with one block simulation at a time. Two of
+these runs went side by side, with other simulations sharing the 8-core
+machine, so a figure moves by about 10% from run to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (s)
+     - Kit cells, settled (s)
+     - After (s)
+   * - stab at tt
+     - 132
+     - 327
+     - 111
+   * - stab at ss_cold
+     - 135
+     - 333
+     - 115
+   * - noise at tt
+     - 65
+     - 
+     - 25
+   * - noise at ss_cold
+     - 63
+     - 
+     - 33
+   * - model at tt
+     - 280
+     - 371
+     - 202
+   * - model at ss_cold
+     - 376
+     - 
+     - 256
+
+The loop runs in the model bench took 181 s of wall time before, 250 s with
+the kit cells on the settled schedule and 98 s after. For CI, the four stab
+runs drop from about 10 to about 8 core-minutes, the four noise runs from
+about 4.5 to about 2, and the model bench at tt from about 4.7 to about 3.4.

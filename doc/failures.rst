@@ -435,3 +435,50 @@ about 50 mV between 0 V and full scale and had followed only part of the step,
 so the 0 V snapshots sat 55 mV above those from power-up. The deck now reads
 0 V from power-up, as before, then -0.8 V after three cycles and +0.8 V after
 one, since +0.8 V keeps the common mode of -0.8 V (Benchmark).
+
+Stab snapshots before the output common mode settled
+----------------------------------------------------
+
+The stab deck of commit "Merge the stab deck on one transient" read 0 V at
+5.45 us and 5.95 us from power-up. A scratch copy of its ss_cold run deck that
+held 0 V for 20 us showed the output common mode still moving by 22 mV a cycle
+at 5.45 us and by 13 mV at 5.95 us, 11 mV and 7 mV short of where it settles
+(48 mV below vcm). At tt it moved by 30 mV and 16 mV a cycle at the same
+instants. The precharge by init leaves it about 0.4 V low, and the output
+CMFB closes 0.5 (tt) to 0.6 (ss_cold) of the gap a cycle. The deck now reads
+each level after the cycles that ss_cold needs, and fails when the common mode
+moved by more than 0.5 mV in either of the two cycles before a snapshot
+(Benchmark).
+
+The first cut of that schedule read +0.8 V two cycles after the step from
+-0.8 V. At ss_cold the common mode still moved by 1.6 mV a cycle there, so
+the deck printed no margin. The full-scale reversal pulls the common mode
+1.5 mV down for a cycle, and it then comes back at the usual rate. Between the
+two halves of that swing the movement over one cycle fell to 0.12 mV, which a
+check on the last cycle alone would have passed. The deck gives +0.8 V six
+cycles and judges the last two.
+
+Sequencer's RTL in Icarus in the small-signal fixture
+-----------------------------------------------------
+
+With ermhold_seq_cosim in Icarus in place of the kit cells in
+``benches/loops.spice`` (the model and ``xtrtol=7`` of
+``benches/fixture_rtl.spice``, Sparse), stab at tt on the settled schedule
+gave the kit cells' margins to the printed digits in 93 s of CPU against 344
+s. But d_cosim starts the co-simulator again for each analysis after the
+transient, and Icarus refuses ("This VVP simulation has already run and can
+not be reused"). ngspice then warns of mismatched XSPICE and co-simulator
+port counts (3/0) at every .op and .ac, and signoff fails the rows on those
+lines, although the outputs are cut by then and the figures are right. The
+fixture now runs the same RTL built by Verilator (``make seq``), which starts
+again without a word (Benchmark).
+
+Model bench on a checkout path with capitals
+--------------------------------------------
+
+The model bench gave d_cosim the compiled RTL as an absolute path. ngspice
+lowercases the file names in a .model line, so in a clone at ``/work/hB`` the
+dc block failed with "/work/hb/build/seq/ermhold_seq_cosim.vvp: Unable to open
+input file". signoff's own decks were not affected, since signoff copies the
+file into the run folder. The bench now writes the project's root as a
+relative path from each run folder.

@@ -7,8 +7,9 @@ drives the ``en`` pins of ermhold_bias and ermhold_clkgen, ``init``
 precharges both CMFBs while the loops start, and ``valid`` flags the held
 samples. The func and startup benches simulate it as the kit-cell netlist
 that ``make seq`` synthesises from the RTL, and the benches of the settled
-circuit (dc, offset, settle, droop and power) run the RTL itself in
-ngspice's d_cosim behind kit buffer cells (RTL in d_cosim). It is clocked by
+circuit (dc, offset, settle, droop and power, and stab, noise and the model's
+loop runs on the small-signal fixture) run the RTL itself in ngspice's
+d_cosim behind kit buffer cells (RTL in d_cosim). It is clocked by
 the same 1 MHz ``clk`` as the clock generator, so a rising edge of clk starts
 phi1, in which a new held sample appears, and a falling edge starts phi2, the
 transfer.
@@ -251,6 +252,16 @@ A few things about d_cosim are easy to get wrong:
 - Mismatch draws follow the order of the instances. Both top levels place
   the core before the sequencer, so the core gets the same draws with either
   sequencer, and an offset sample can be compared run for run.
+
+The small-signal fixture ``benches/loops.spice`` places the same
+ermhold_seq_cosim, but its d_cosim model loads a library that Verilator
+builds from the same two files (``build/seq/verilator/ermhold_seq_cosim.so``,
+made by ``make seq`` through ngspice's vlnggen script). stab, noise and the
+model's loop runs follow their transient with .op, .ac and .noise runs, and
+d_cosim starts its co-simulator again for each of them. An Icarus simulation
+cannot be started twice in one process, and ngspice then warns at every
+analysis, which fails the row (Design failures). A Verilator library starts
+again without a word. The fixture runs on Sparse, since KLU breaks .noise.
 
 A scratch copy of ``benches/seq.sp`` with ermhold_seq_cosim in place of the
 netlist, at tt in the working tree before commit "Sequencer's RTL in d_cosim

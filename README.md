@@ -133,7 +133,7 @@ make ron                # S_in and S_fb on-resistance at ss_cold, and Cs·ΔRon 
 make sine CORNER=tt SHIFT=0.1    # 100 valid samples of a 490 kHz sine, input common mode at vcm + SHIFT
 make record CORNER=tt SHIFT=0.1  # the same record beside the model built at that corner
 make blocks CORNER=tt   # block benches (bias, cmfb, clkgen, leak, ron, lag) at one corner
-make seq                # the sequencer as kit cells, build/seq/ermhold_seq.spice, and its RTL compiled for d_cosim
+make seq                # the sequencer as kit cells, build/seq/ermhold_seq.spice, and its RTL compiled for d_cosim by Icarus and by Verilator
 make seqwave CORNER=tt  # that netlist clocked in ngspice: run, init and valid after en rises
 make flow               # the sequencer through the OpenROAD flow, with its slack and route violations
 ```
