@@ -7,8 +7,12 @@ set nobreak
 set wr_singlescale
 set wr_vecnames
 let op_check_mv = 0
+let cm_moved_mv = 0
 
 * Transient with the ties open, clock running, input at 0 V
+* 0 V is read in the eleventh cycle from power-up, as in the stab deck, since the output common
+* mode at ss_cold needs that long to settle. ermhold.noise fails a run whose output common mode
+* moved by more than the stab deck's bound in either of the two cycles before a snapshot.
 alter vdiff dc = 0
 alter @vclk[dc] = 0
 foreach tie csp csn chp chn c1p c1n c2p c2n master run seqrun seqinit
@@ -19,18 +23,18 @@ alter rseq_run = 1
 alter rseq_init = 1
 alter rseq_vdd = 1
 alter rseq_off = 1e12
-save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
-tran 1n 5.96u 0 1n
+save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2 vdd
+tran 1n 10.96u 0 1n
 set tranplot = $curplot
 delete all
 
-* Phase 2 (transfer) ends at 5.45 us, phase 1 (hold) at 5.95 us
+* Phase 2 (transfer) ends at 10.45 us, phase 1 (hold) at 10.95 us
 foreach phase 2 1
   setplot $tranplot
   if $phase = 2
-    let tend = 5.45u
+    let tend = 10.45u
   else
-    let tend = 5.95u
+    let tend = 10.95u
   end
   meas tran ap find v(a_p) at=tend
   meas tran an find v(a_n) at=tend
@@ -44,6 +48,28 @@ foreach phase 2 1
   meas tran on find v(outn) at=tend
   meas tran m1 find v(cmfb1) at=tend
   meas tran m2 find v(cmfb2) at=tend
+  meas tran supply find v(vdd) at=tend
+
+  * Output common mode against vcm and against the same phase one and two cycles earlier
+  let tbefore = tend - 1u
+  meas tran op_before find v(outp) at=tbefore
+  meas tran on_before find v(outn) at=tbefore
+  let tbefore = tend - 2u
+  meas tran op_earlier find v(outp) at=tbefore
+  meas tran on_earlier find v(outn) at=tbefore
+  let cm_now = (op + on) / 2
+  let cm_before = (op_before + on_before) / 2
+  let cm_earlier = (op_earlier + on_earlier) / 2
+  let cm_mv = (cm_now - supply / 2) * 1000
+  let moved_mv = abs(cm_now - cm_before) * 1000
+  let moved_earlier_mv = abs(cm_before - cm_earlier) * 1000
+  if moved_earlier_mv > moved_mv
+    let moved_mv = moved_earlier_mv
+  end
+  echo "output common mode in phase $phase: $&cm_mv mV from vcm, moved up to $&moved_mv mV a cycle over the last two"
+  if moved_mv > cm_moved_mv
+    let cm_moved_mv = moved_mv
+  end
 
   * Ties at the stored voltages, clock static in this phase
   alter vtie_csp dc = ap - xp
@@ -122,6 +148,7 @@ setplot new
 let cs = {$acplot}.cs
 let kelvin = {$opplot}.kelvin
 let op_check_mv = const.op_check_mv
-wrdata conditions.dat cs kelvin op_check_mv
+let cm_moved_mv = const.cm_moved_mv
+wrdata conditions.dat cs kelvin op_check_mv cm_moved_mv
 .endc
 .end

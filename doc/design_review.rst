@@ -244,3 +244,52 @@ input variant come with that work.
      - medium
      - The func target builds the layout and the sequencer first.
      - ``make`` in a fresh clone, run once before this landing.
+
+Review of the input network and the bridge variant plan
+-------------------------------------------------------
+
+The CI run of commit "Benchmark and README: CPU of the two later clean-clone
+CI runs" on a clean clone, runs outside CI on that commit, and one reading
+of the plan's changed sections (S_in's compensation, CI time and the bridge
+variant). The reading found no fault in the compensation itself: with en low
+vbp rises to vdd and the replica stops, its node charges in about 1 us at
+start-up, well before valid, and its mismatch sits on ``in``, not on the
+held charge. Cases T5 and T6 belong to this landing. The cases on the bridge
+variant come with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T5
+     - Ermhold's configurations took 109 to 131 core-minutes against a
+       budget of 100, and the bridge variant would take the whole run to
+       about 230 core-minutes, some 115 minutes on a 2-core machine.
+     - high
+     - Budgets of 100 core-minutes for Ermhold, 90 for the variant and
+       200 for the whole run, met by cheaper runs and never by fewer rows,
+       corners or samples: the S_in fault on the switch array's own short
+       row, a shorter powered-down start in the offset deck, the
+       small-signal fixture on the sequencer's RTL, and the model's loop
+       runs on one transient.
+     - The clean-clone CI measurement of each landing, with the bench
+       shares, in ``doc/benchmark.rst``.
+   * - T6
+     - On the extracted core at ss_cold the output common mode stays
+       within 52 mV of vcm while valid is high, but moves by up to 25 mV
+       within one hold window. stab took its 0 V snapshot from power-up,
+       before that common mode had settled.
+     - medium
+     - func prints the largest distance of the output common mode from
+       vcm and its largest movement within a window, and the datasheet
+       states both with what an ADC behind the outputs must accept. stab
+       and noise read every level after the cycles that ss_cold needs, and
+       fail a snapshot whose output common mode moved by more than 0.5 mV
+       in either of the two cycles before it.
+     - func's printed ``out_cm_mv`` and ``out_cm_move_mv`` at every corner;
+       the printed movement in stab and noise.

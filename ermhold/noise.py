@@ -17,6 +17,7 @@ BOLTZMANN = 1.380649e-23
 LOWEST = 1e3      # Hz, both ends of the integration
 HIGHEST = 10e9
 OP_CHECK_MV = 5   # the operating point against the transient
+CM_SETTLE_MV = 0.5   # output common-mode movement a cycle before the snapshots, as in the stab deck
 TERMS = ("sampled", "frozen", "hold")
 
 
@@ -52,6 +53,9 @@ def estimate(folder):
         raise MeasureError(f"Cs of {capacitance:.3g} F at {kelvin:.1f} K is not a capacitor on a die")
     if op_check > OP_CHECK_MV:
         raise MeasureError(f"the operating point is {op_check:.3g} mV off the transient")
+    moved = float(conditions["cm_moved_mv"][0])
+    if moved > CM_SETTLE_MV:
+        raise MeasureError(f"the output common mode still moved by {moved:.3g} mV a cycle before the snapshots")
     terms = {}
     for term in TERMS:
         spectrum = read(folder / f"{term}.dat", scale="frequency")

@@ -23,9 +23,10 @@ def write_spectrum(path, density, frequency=FREQUENCY):
     path.write_text("frequency onoise_spectrum\n" + rows + "\n")
 
 
-def write_folder(folder, sampled, frozen, hold, capacitance=CS, kelvin=KELVIN, op_check=0.01):
+def write_folder(folder, sampled, frozen, hold, capacitance=CS, kelvin=KELVIN, op_check=0.01, moved=0.1):
     (folder / "conditions.dat").write_text(
-        f"cs cs kelvin op_check_mv\n{capacitance:.6e} {capacitance:.6e} {kelvin:.4f} {op_check:.6e}\n")
+        f"cs cs kelvin op_check_mv cm_moved_mv\n"
+        f"{capacitance:.6e} {capacitance:.6e} {kelvin:.4f} {op_check:.6e} {moved:.6e}\n")
     for name, density in (("sampled", sampled), ("frozen", frozen), ("hold", hold)):
         write_spectrum(folder / f"{name}.dat", density)
 
@@ -87,6 +88,13 @@ def test_sampled_below_ktc_fails(tmp_path):
 def test_operating_point_off_the_transient_fails(tmp_path):
     write_folder(tmp_path, white(90e-6), white(120e-6), white(50e-6), op_check=6.0)
     assert noise.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_unsettled_output_common_mode_fails(tmp_path):
+    write_folder(tmp_path, white(90e-6), white(120e-6), white(50e-6), moved=0.8)
+    assert noise.main(["--folder", str(tmp_path)]) == 1
+    write_folder(tmp_path, white(90e-6), white(120e-6), white(50e-6), moved=0.4)
+    assert noise.main(["--folder", str(tmp_path)]) == 0
 
 
 def test_short_band_fails():
