@@ -22,7 +22,7 @@ alter rseq_run = 1
 alter rseq_init = 1
 alter rseq_vdd = 1
 alter rseq_off = 1e12
-save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2
+save a_p a_n x_p x_n b_p b_n c_p c_n outp outn cmfb1 cmfb2 vdd
 tran 1n 25.96u 0 1n
 set tranplot = $curplot
 delete all
@@ -64,6 +64,20 @@ foreach level -0.8 0 0.8
     meas tran on find v(outn) at=tend
     meas tran m1 find v(cmfb1) at=tend
     meas tran m2 find v(cmfb2) at=tend
+
+    * Largest movement of the output common mode over the two cycles before the snapshot, which
+    * the noise script judges as the stab deck does
+    let tbefore = tend - 1u
+    meas tran op_before find v(outp) at=tbefore
+    meas tran on_before find v(outn) at=tbefore
+    let tbefore = tend - 2u
+    meas tran op_earlier find v(outp) at=tbefore
+    meas tran on_earlier find v(outn) at=tbefore
+    let moved_mv = abs(op + on - op_before - on_before) / 2 * 1000
+    let moved_earlier_mv = abs(op_before + on_before - op_earlier - on_earlier) / 2 * 1000
+    if moved_earlier_mv > moved_mv
+      let moved_mv = moved_earlier_mv
+    end
 
     * Ties at the stored voltages, clock static in this phase
     alter vtie_csp dc = ap - xp
@@ -149,7 +163,8 @@ foreach level -0.8 0 0.8
       let lag = {$lagplot}.lag
       let stored = {$lagplot}.stored
       let op_check_mv = {$opplot}.dev_mv
-      wrdata amp_{$level}.dat level a_d b_d c_d out_d a_cm b_cm c_cm gain1 gain2 lag stored op_check_mv
+      let cm_moved_mv = {$tranplot}.moved_mv
+      wrdata amp_{$level}.dat level a_d b_d c_d out_d a_cm b_cm c_cm gain1 gain2 lag stored op_check_mv cm_moved_mv
     end
 
     * Noise terms at 0 V, as the noise bench reads them
@@ -168,7 +183,8 @@ foreach level -0.8 0 0.8
         let c_cm = {$opplot}.c_cm
         let b_cm = {$opplot}.b_cm
         let op_check_mv = {$opplot}.dev_mv
-        wrdata transfer.dat beta b_cm c_cm op_check_mv
+        let cm_moved_mv = {$tranplot}.moved_mv
+        wrdata transfer.dat beta b_cm c_cm op_check_mv cm_moved_mv
         noise v(frozen) vdiff dec 20 1k 10g
         setplot previous
         wrdata frozen.dat onoise_spectrum

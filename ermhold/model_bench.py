@@ -292,10 +292,12 @@ def transfer_figures(data):
 
 def noise_terms(folder):
     capacitor = table(folder / "capacitor.dat")
-    checks = [scalar(table(path), "op_check_mv") for path in sorted(folder.glob("amp_*.dat")) + [folder / "transfer.dat"]]
+    snapshots = [table(path) for path in sorted(folder.glob("amp_*.dat")) + [folder / "transfer.dat"]]
+    checks = [scalar(snapshot, "op_check_mv") for snapshot in snapshots]
+    moved = [scalar(snapshot, "cm_moved_mv") for snapshot in snapshots]
     (folder / "conditions.dat").write_text(
-        "cs kelvin op_check_mv\n"
-        f"{scalar(capacitor, 'cs'):.10e} {scalar(capacitor, 'kelvin'):.6f} {max(checks):.6f}\n")
+        "cs kelvin op_check_mv cm_moved_mv\n"
+        f"{scalar(capacitor, 'cs'):.10e} {scalar(capacitor, 'kelvin'):.6f} {max(checks):.6f} {max(moved):.6f}\n")
     terms, floor, _, _ = noise.estimate(folder)
     return model.Noise(terms["sampled"], terms["frozen"], terms["hold"]), floor
 
