@@ -40,6 +40,22 @@ The extra lag is largest at the zero crossings, where the slope is, so it
 acts as a lag whose even part falls with the level and adds to the third
 harmonic of S_in's own lag at every common mode.
 
+The top plate of Cs has its own capacitance Cp to ground (OTA1's input
+pair, S_az and the wiring). When S_az opens, the charge on Cp is frozen
+along with that on Cs, and the transfer brings ``a`` back to its autozero
+level. So the held sample carries what ``a`` held at that instant
+(1 + Cp/Cs) times, not once. We take Cp/Cs = 1/β − 1 from the transfer
+phase's feedback factor, and the sample becomes
+
+    s_n = v_p(t_n − τ(v_p)) − v_n(t_n − τ(v_n)) − ka·u'(t_n)³ − (1/β − 1)·(τa·u'(t_n) + ka·u'(t_n)³).
+
+The linear part is a fixed extra lag of (1/β − 1)·τa, about 2 ns at every
+corner (``acq_top_plate_lag_ns``), and the cubic part makes the absorption
+about a sixth larger. In a sine record at ss_hot, vcm + 0.1 V (a scratch copy
+of ``benches/sine.sp`` that also saves ``x`` and ``a``, not kept),
+saved, ``a`` followed ``x`` by 0.856 while floating between S_az and S_in
+opening, which is Cp/Cs = 0.168 against 0.176 from β.
+
 The input common mode sets where each side sits. For a differential input
 u, v_p = vcm + Δ + u/2 and v_n = vcm + Δ − u/2, and the specification lets
 Δ lie anywhere from −0.1 V to +0.1 V. Every record takes Δ (``shift`` in
@@ -477,9 +493,9 @@ What is left:
   nearly its negative, and the model carries no such term beyond e_inj.
   The SFDR still agrees, because the part in quadrature leads by 12 dB.
 - At tt, 40 uV of third harmonic in phase (-86 dBc).
-- The transistors lag about 2 ns more than the model at every corner. A
-  lag that is the same at every level does not distort, so the model
-  leaves it out.
+- The transistors lagged about 2 ns more than the model at every corner.
+  That was the top plate's capacitance (Equations), which the model now
+  carries.
 - The records are at 490 kHz and 99% of full scale only, the frequency and
   amplitude at which the tracking run fits the absorption. At other
   amplitudes and frequencies the fitted cube has not been checked.

@@ -133,7 +133,11 @@ def sampled(parameters, source, moment, shift=0.0):
 
     Each side reaches x through the source resistor and S_in, so it lags by (Rsource + Ron(v))·Cs
     at its own level, plus the source resistor times S_in's own capacitance, plus OTA1's share
-    behind a. What a carries beyond that linear share is taken off the sample."""
+    behind a. What a carries beyond that linear share is taken off the sample.
+
+    The top plate's own capacitance Cp is frozen with Cs when S_az opens, and the transfer brings
+    a back to its autozero level, so the held sample carries what a held (1 + Cp/Cs) times.
+    Cp/Cs is 1/β - 1."""
     acquisition = parameters.acquisition
     middle = parameters.common_mode + shift
     now = source(moment)
@@ -141,7 +145,9 @@ def sampled(parameters, source, moment, shift=0.0):
     lag_n = acquisition.lag(middle - now / 2, "n")
     slope = (source(moment + SLOPE_STEP) - source(moment - SLOPE_STEP)) / (2 * SLOPE_STEP)
     behind = acquisition.absorption.at(slope)
-    return source(moment - lag_p) / 2 + source(moment - lag_n) / 2 - behind
+    across = source(moment - lag_p) / 2 + source(moment - lag_n) / 2 - behind
+    top_plate = 1 / parameters.amplifiers.beta - 1
+    return across - top_plate * (acquisition.behind_a * slope + behind)
 
 
 def settled(parameters, sample):

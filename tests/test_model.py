@@ -157,6 +157,31 @@ def test_absorption_comes_off_the_sample():
     assert 2 / length * values @ np.cos(3 * angle) == pytest.approx(-100e-6, rel=0.02)
 
 
+@pytest.mark.parametrize("beta", [0.8, 0.9])
+def test_top_plate_carries_a_into_the_sample(beta):
+    # With Cp/Cs = 1/beta - 1, a's 10 ns share of the lag and 400 uV of cube at full slope
+    # reach the sample (1 + Cp/Cs) times, read at a zero crossing of the input
+    frequency = 490e3
+    full = model_bench.AMPLITUDE * 2 * np.pi * frequency
+    plain = parameters(ron=0.0)
+    plain.acquisition.cs = 1e-15
+    plain.acquisition.absorption = model.Absorption(400e-6 / full ** 3)
+    loaded = parameters(beta=beta, ron=0.0)
+    loaded.acquisition = plain.acquisition
+    source = model_bench.sine(frequency)
+    extra = model.sampled(loaded, source, 0.0) - model.sampled(plain, source, 0.0)
+    assert extra == pytest.approx(-(1 / beta - 1) * (10e-9 * full + 400e-6), rel=1e-3)
+
+
+def test_top_plate_adds_to_the_lag():
+    moments = np.arange(256) * model.SAMPLE_PERIOD
+    source = model_bench.sine(127 / 256 * 1e6)
+    inputs = [source(moment) for moment in moments]
+    plain = spectrum.analyse(model.record(parameters(), source, moments), inputs, 127)
+    loaded = spectrum.analyse(model.record(parameters(beta=0.8), source, moments), inputs, 127)
+    assert loaded.lag - plain.lag == pytest.approx(0.25 * 10e-9, abs=0.02e-9)
+
+
 def test_flat_on_resistance_does_not_distort():
     moments = np.arange(256) * model.SAMPLE_PERIOD
     source = model_bench.sine(127 / 256 * 1e6)
