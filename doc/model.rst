@@ -53,7 +53,7 @@ The linear part is a fixed extra lag of (1/β − 1)·τa, about 2 ns at every
 corner (``acq_top_plate_lag_ns``), and the cubic part makes the absorption
 about a sixth larger. In a sine record at ss_hot, vcm + 0.1 V (a scratch copy
 of ``benches/sine.sp`` that also saves ``x`` and ``a``, not kept),
-saved, ``a`` followed ``x`` by 0.856 while floating between S_az and S_in
+``a`` followed ``x`` by 0.856 while floating between S_az and S_in
 opening, which is Cp/Cs = 0.168 against 0.176 from β.
 
 The input common mode sets where each side sits. For a differential input
