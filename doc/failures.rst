@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while building the circuit, with its cause and
-the fix that went in. Every run named here was made on 2026-12-25, with
+the fix that went in. Every run named here was made on 2026-12-25 or 2026-12-26, with
 ``signoff sim signoff/ermhold.toml BENCH --corner CORNER`` unless the entry
 says otherwise. A commit is named by its subject line, and "the working tree
 after" a commit means a change that was measured before it was committed.
@@ -514,3 +514,18 @@ dc block failed with "/work/hb/build/seq/ermhold_seq_cosim.vvp: Unable to open
 input file". signoff's own decks were not affected, since signoff copies the
 file into the run folder. The bench now writes the project's root as a
 relative path from each run folder.
+
+Model lag 2 ns short of the transistors
+---------------------------------------
+
+With the input network in place, ``make record`` at tt, ss_cold and ss_hot
+read a linear lag of the held samples 2.0, 1.8 and 2.5 ns longer than the
+model's, and at tt and ss_hot the model was 2.5 dB and 3.4 dB cleaner than
+the transistors. A copy of the sine deck that also saved ``x`` and ``a``
+showed the cause. When S_az opens, ``a`` floats with the capacitance of its
+top plate (OTA1's input pair, S_az and wiring), and in the 12 ns until S_in
+opens it follows ``x`` by 0.856. The held sample therefore carries ``a``
+(1 + Cp/Cs) times, not once. Cp/Cs read 0.168 there against 1/β − 1 = 0.176
+from the loops run. The model's sampled value now takes (1/β − 1) times
+OTA1's share of the lag as well (Python model, Equations), which brings the
+lag within about 0.35 ns at every corner and the tt record within 0.1 dB.
