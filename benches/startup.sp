@@ -4,12 +4,12 @@
 .param vdd=1.8
 
 * Supply and clock rise together; rst_n is released 1 us after the ramp, as a power-on
-* reset would, and en is low from 20.2 us to 23.2 us.
+* reset would, and en is low from 17.2 us to 20.2 us, after two valid samples.
 .param rst_release=11u
 vvdd vdd 0 pwl(0 0 10u {vdd})
 vunit clk_unit 0 pulse(0 1 0.5u 1n 1n 499n 1u)
 bclk clk_src 0 v = v(vdd) * v(clk_unit)
-ven_unit en_unit 0 pwl(0 1 20.2u 1 20.201u 0 23.2u 0 23.201u 1)
+ven_unit en_unit 0 pwl(0 1 17.2u 1 17.201u 0 20.2u 0 20.201u 1)
 ben en 0 v = v(vdd) * v(en_unit)
 
 * Input alternating between +0.8 V and -0.8 V from the start
@@ -20,7 +20,7 @@ binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 .option interp
 .control
 save v(outp) v(outn) v(inp_src) v(inn_src) v(xdut.xcore.phi1) v(vdd) v(valid) v(en)
-tran 1n 32.02u
+tran 1n 29.02u
 let outd = v(outp) - v(outn)
 let ind = v(inp_src) - v(inn_src)
 let phi1 = v(xdut.xcore.phi1)

@@ -386,9 +386,9 @@ The stretch row asks for an SFDR of 80 dB at 490 kHz on the model, with the
 input common mode anywhere in vcm ± 0.1 V. Its budget is the signed even
 part of the whole lag of ``x`` over the swing, about 0.13 ns at every corner
 and at both ends of the common-mode range. We made three attempts at it.
-None meets the row at every corner, so the switch array stays as drawn (S_in
-alone, as in the table at the top) and the row stays unmet with the best
-figure below.
+None met the row at every corner. Attempt 3, the best, is now the design,
+drawn and judged with every row (Input network as drawn). The row stays
+unmet, with the figures of that section.
 
 Channel compensation
 ~~~~~~~~~~~~~~~~~~~~
@@ -640,6 +640,90 @@ wider S_in loads half as much again. Neither has been done. Through its
 configuration, stab at ff_hot gave a transfer-loop margin of 59.6 deg
 (59.8 deg as drawn), func at ss_cold 0.019% FS and noise at ff_hot
 179.7 uVrms.
+
+Input network as drawn
+----------------------
+
+Attempt 3's network is the switch array's input side. S_in is 360/0.15 and
+285/0.35, each input carries its compensation of 375/0.5, and ``vcomp``
+comes from a replica in two mirrored halves, each a pfet_01v8_lvt of
+1.75/1 from ``vbp`` feeding a diode nfet_01v8_lvt of 10/0.5 over a diode
+pfet_01v8_lvt of 10/0.35, with an nfet_01v8 of 15/20 (about 2.5 pF) to
+hold the node. The array gets ``vbp`` as a port from ``ermhold_bias``, and
+every bench that places the array without the top level takes it from a
+copy of the bias network fed 10 uA (``benches/vbp.spice``). In the drawing
+the compensation sits beside S_in's nfet, between it and the ``in`` run,
+and shares S_in's ``in`` bar, so it puts nothing on ``x``. ``vcomp`` and
+``vbp`` cross the block between the two device rows, ``vbp`` between vss
+shields. The block grew from 2,439 um² to 5,887 um² (132.6 by 44.4 um).
+
+The figures below come from ``signoff run signoff/ermhold_switches.toml``
+(the ron bench on the extracted array, with the replica's current printed
+after the sweep) and from ``signoff sim benches/blocks.toml lag --corner
+CORNER``, both at commit "Merge the drawn input network of the switch
+array". The current is that of the whole array with every switch open, so
+with en low it is the junction leakage of the array, and the replica itself
+stops, since ``vbp`` then sits at vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cs·ΔRon (ns)
+     - Worst Ron of S_in (Ohm)
+     - Replica current (uA)
+     - vcomp (V)
+     - Array with en low (nA)
+     - Input capacitance, sampling (pF)
+     - Input capacitance, transfer (pF)
+   * - tt
+     - 0.056
+     - 24.7 at 1.16 V
+     - 12.5
+     - 1.145
+     - 0.24
+     - 4.69 to 5.30
+     - 0.78 to 2.03
+   * - ss_cold
+     - 0.194
+     - 71.5 at 0.90 V
+     - 10.0
+     - 1.388
+     - 0.16
+     - 4.95 to 5.92
+     - 0.83 to 2.37
+   * - ss_hot
+     - 0.096
+     - 38.5 at 1.01 V
+     - 11.9
+     - 1.034
+     - 2.3
+     - 5.10 to 5.74
+     - 0.85 to 2.08
+   * - ff_hot
+     - 0.031
+     - 16.6 at 1.35 V
+     - 13.1
+     - 0.839
+     - 44.7
+     - 4.44 to 4.85
+     - 0.74 to 1.28
+
+The input capacitance is read by the lag bench at 484 kHz on ``in_p``
+behind its 1 kOhm source, over 0.5 V to 1.3 V, with S_in closed (Cs, S_in's
+channel and the compensation) and open (the compensation and S_in's input
+side alone). The spread of the even part of the lag over a 0.4 V swing,
+with the common mode 0.1 V low, at vdd/2 and 0.1 V high, reads 0.085,
+0.058 and 0.034 ns at tt, 0.109, 0.089 and 0.151 ns at ss_cold, 0.018,
+0.033 and 0.026 ns at ss_hot and 0.119, 0.112 and 0.069 ns at ff_hot.
+
+The clock generator's bench loads the clock lines with the whole array
+(``signoff sim benches/blocks.toml clkgen --corner CORNER``, same commit).
+S_in's wider gates slow phi1d and phi1db to rise times of 1.0 ns to 1.6 ns,
+and the least gap between phases is 7.41 ns at tt, 11.37 ns at ss_cold,
+12.07 ns at ss_hot, 5.81 ns at ff_hot and 4.75 ns at ff_cold, where it is
+shortest, against the 2 ns that the clocks need. The largest skew of a
+complement is 0.29 ns (ss_cold), within its 0.3 ns.
 
 Off leakage
 -----------
