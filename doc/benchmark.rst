@@ -458,8 +458,8 @@ V, one cycle later, 2 mV short, against 20 mV for the old snapshots. 0 V at
 ss_cold did not settle within the scratch run's four cycles after its step,
 and the deck still reads it from power-up.
 
-The CI run of this landing
---------------------------
+The CI run of the drawn core's linearity landing
+------------------------------------------------
 
 ``.ci/run`` in a fresh clone of commit "Merge the stab deck on one
 transient", with an empty HOME and ``CI=true``, alone on the 8-core build
@@ -786,3 +786,14 @@ The loop runs in the model bench took 181 s of wall time before, 250 s with
 the kit cells on the settled schedule and 98 s after. For CI, the four stab
 runs drop from about 10 to about 8 core-minutes, the four noise runs from
 about 4.5 to about 2, and the model bench at tt from about 4.7 to about 3.4.
+
+Since commit "Noise deck reads its snapshots after the output common mode
+has settled, and fails when it still moves", the noise deck also reads 0 V
+in the eleventh cycle (10.45 us and 10.95 us) and fails a run whose output
+common mode moved by more than 0.5 mV in either of the two cycles before a
+snapshot, as stab does. At ss_cold it printed 0.30 mV and 0.19 mV of
+movement and 111.09 uVrms, against 110.83 uVrms from power-up, and took
+56 s of CPU instead of 33 s (``signoff sim signoff/ermhold.toml noise
+--corner ss_cold --out build/lead_noise_ss_cold``, beside other runs). The
+model's loop runs carry the same movement into the noise script, which
+judges it there too.

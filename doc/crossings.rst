@@ -749,6 +749,66 @@ S_in's Cs·ΔRon on the extracted switch array stays under 0.3 ns at every
 crossing (0.225 ns at ss_cold_low_rc). The even lag spread is at most
 0.254 ns (ff_cold), against 0.241 ns at tt.
 
+Switch array with its input network
+-----------------------------------
+
+The switch array's input network (Signal switches, Input network as drawn)
+changed the block, so its shortest bench ran again at every crossing on the
+drawn array, with ``signoff sim benches/blocks.toml ron --corner CORNER`` at
+commit "Failure note: model lag 2 ns short of the transistors". func ran at
+the crossing with the least margin before (ff, 1.62 V, 125 C, res and cap
+high) and at ss, 1.98 V, -40 C, where the compensation's bias sits highest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Cs·ΔRon (ns)
+     - Replica current (uA)
+     - vcomp (V)
+     - func (% FS)
+   * - ss_cold_1v98
+     - 0.063
+     - 12.3
+     - 1.449
+     - 0.0125
+   * - ff_hot_1v62
+     - 0.049
+     - 12.5
+     - 0.792
+     -
+   * - ff_cold
+     - 0.030
+     - 12.9
+     - 1.195
+     -
+   * - ss_cold_low_rc
+     - 0.150
+     - 10.1
+     - 1.389
+     -
+   * - ss_hot_low_rc
+     - 0.075
+     - 12.0
+     - 1.035
+     -
+   * - ff_hot_high_rc
+     - 0.039
+     - 12.9
+     - 0.838
+     -
+   * - ff_hot_1v62_high_rc
+     - 0.063
+     - 12.5
+     - 0.792
+     - 0.0231
+
+Every crossing meets the 0.3 ns of the array's row and the 0.1% FS of the
+function row. At ss_cold_1v98 func also read 54.5 mV of output common mode
+from vcm, the most of any run (Ermhold datasheet, Output common mode). The
+clock generator's bench with the wider S_in ran at ff_cold and the locked
+corners only (Signal switches).
+
 Not run
 -------
 
@@ -766,3 +826,7 @@ Not run
 - offset, droop, power and startup on the extracted core at the crossings,
   for the same reasons as in the first pass, and leak and cmfb, whose
   extracted blocks have their own configurations.
+- With the switch array's input network, only ron at every crossing and
+  func at two of them ran again. stab, settle, dc and noise at the
+  crossings, and the clock generator's bench at crossings other than
+  ff_cold, were not rerun on it.

@@ -108,6 +108,67 @@ Operating conditions
      -
      - kOhm
 
+Input
+-----
+
+Each input sees its 1 kOhm source charge a capacitance that changes with
+the phase. In phi1 S_in joins the pin to Cs, so the source drives Cs,
+S_in's channel and the channel compensation on the pin. In phi2 S_in is
+open and only the compensation and S_in's input side are left. The
+compensation is an nfet channel whose capacitance falls where S_in's pfet
+channel forms, so in phi1 the source sees nearly the same capacitance at
+every level, which keeps the lag of the sample nearly the same at every
+level (Signal switches, Input network as drawn).
+
+Each phi1 the source also moves Cs from the previous held output to the new
+input, and that charge is drawn at the start of the phase. Over func's
+full-scale sequence, with the input common mode stepping between vcm − 0.1 V
+and vcm + 0.1 V, the largest charge in one sampling phase is 3.3 pC (ss_hot)
+and the mean input current 1.8 uA. The rows of this datasheet hold for a
+source of 1 kOhm on each pin. A source of higher resistance settles that
+charge more slowly and lags the sample more at high frequency, and
+distortion grows with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Unit
+   * - Input capacitance in phi1, 0.5 V to 1.3 V
+     - 4.7 to 5.3
+     - 5.0 to 5.9
+     - 5.1 to 5.7
+     - 4.4 to 4.9
+     - pF
+   * - Input capacitance in phi2, 0.5 V to 1.3 V
+     - 0.8 to 2.0
+     - 0.8 to 2.4
+     - 0.9 to 2.1
+     - 0.7 to 1.3
+     - pF
+   * - Largest charge drawn in one phi1, full-scale sequence
+     - 3.0
+     - 2.9
+     - 3.3
+     - 2.7
+     - pC
+   * - Mean input current, full-scale sequence at 1 MS/s
+     - 1.6
+     - 1.6
+     - 1.8
+     - 1.5
+     - uA
+
+The capacitance comes from the lag bench at 484 kHz (``signoff sim
+benches/blocks.toml lag --corner CORNER`` at commit "Merge the drawn input
+network of the switch array", extracted switch array), and the charge and
+current from func's ``in_charge_pc`` and ``in_current_ua`` in the CI run
+named under Performance, both on the extracted core.
+
 Timing
 ------
 
@@ -361,9 +422,10 @@ the first decision and ends within 1 mV of it.
 func prints both figures over the windows that valid flags, from the first
 decision to the end of phi1: ``out_cm_mv``, the largest distance of
 (outp + outn)/2 from vdd/2, and ``out_cm_move_mv``, its largest movement
-within one window. They are not rows. The figures below are from ``signoff
-sim signoff/ermhold.toml func --corner CORNER`` on the commit that added
-them. ss_hot and ff_hot have not been run.
+within one window. They are not rows. The corner figures below are from the
+CI run named under Performance, and the two crossings from ``signoff sim
+benches/blocks.toml func --corner CORNER`` on the same circuit (Corner
+crossings).
 
 .. list-table::
    :header-rows: 1
@@ -372,13 +434,25 @@ them. ss_hot and ff_hot have not been run.
      - Largest distance from vcm
      - Largest movement within a window
    * - tt
-     - 44.5 mV (the first flagged sample, 39 mV to 42 mV after it)
-     - 0.43 mV
+     - 44.4 mV (the first flagged sample)
+     - 0.46 mV
    * - ss_cold
      - 34.3 mV
      - 19.1 mV
+   * - ss_hot
+     - 45.9 mV
+     - 0.89 mV
+   * - ff_hot
+     - 28.5 mV
+     - 0.36 mV
+   * - ss, 1.98 V, -40 C (crossing)
+     - 54.5 mV
+     - 0.78 mV
+   * - ff, 1.62 V, 125 C, res and cap high (crossing)
+     - 29.6 mV
+     - 0.96 mV
 
-An ADC behind the outputs must accept an input common mode at least 45 mV
+An ADC behind the outputs must accept an input common mode at least 55 mV
 from vdd/2 and one that changes by 20 mV between its first decision and the
 end of phi1. A SAR that takes both outputs onto its own capacitors at the
 first decision sees only the distance. One that keeps its comparator on the

@@ -99,9 +99,8 @@ holds Magic's capacitance before it simulates it. The dc bench at tt gives
 0.01461% FS on the joined netlists and 0.01458% FS on Magic's own, in the runs that Design failures names.
 
 The areas, wiring and row figures below are those of the five block
-configurations in the CI run of commit "Merge the model, its bench and the
-model fault; the small-signal fixture cuts the sequencer's supply and
-outputs for .op, .ac and .noise".
+configurations in the clean-clone CI run of commit "Failure note: model lag
+2 ns short of the transistors", with the switch array's input network drawn.
 
 .. list-table::
    :header-rows: 1
@@ -126,16 +125,16 @@ outputs for .op, .ac and .noise".
      - 56.5 dB (ss_hot)
    * - ermhold_ota2
      - 5738
-     - 688
+     - 687
      - open-loop DC gain
      - ≥ 50 dB
      - 57.3 dB (ss_hot)
    * - ermhold_switches
-     - 2439
-     - 487
+     - 5887
+     - 847
      - Cs·ΔRon of S_in, 0.3 V to 1.35 V
      - ≤ 0.3 ns
-     - 0.2935 ns (ss_cold)
+     - 0.194 ns (ss_cold)
    * - ermhold_cmfb
      - 2587
      - 258
@@ -170,13 +169,17 @@ Magic extracts about 28 fF of plate-to-plate wiring per 17.5 um unit on top
 of the MIM device, about 112 fF per capacitor or 4.5% more than the
 schematic. It is the same on all four capacitors, so the ratio holds.
 
-``x_p`` carries 113 fF of wiring in the switch array, 67 fF of it to
-``in_p`` and 22 fF to ``out_p``, mostly between the interleaved strips of
-S_in and S_fb. Narrowing S_in's bars from 2 um to 0.5 um saved only about
-4 fF.
+``x_p`` carries 147 fF of wiring in the switch array, 96 fF of it to
+``in_p``, mostly between the interleaved strips of S_in, whose fingers grew
+from 8 um to 12 um with the input network (113 fF and 67 fF before). The
+compensation shares S_in's ``in`` bar and adds nothing to ``x``.
+Narrowing S_in's bars from 2 um to 0.5 um had saved only about 4 fF.
+Between ``in`` and either ``c`` node the extraction holds no coupling, and
+``vcomp`` and ``vbp`` couple to no ``a`` or ``c`` node and by at most
+0.14 fF to a clock line.
 
-S_in's Cs·ΔRon at ss_cold reads 0.2935 ns on the layout against 0.2887 ns
-on the schematic. The sweep is DC and only capacitance is extracted, but
+With S_in alone, Cs·ΔRon at ss_cold read 0.2935 ns on the layout against
+0.2887 ns on the schematic; the wider S_in reads 0.194 ns drawn. The sweep is DC and only capacitance is extracted, but
 Magic extracts one device a finger, and at ss the kit's models give
 separate fingers slightly more resistance than one many-finger device. A
 schematic with only the pfet split into 19 instances gave 0.2906 ns.

@@ -504,19 +504,15 @@ Planted fault
 -------------
 
 ``tests/faults/sin_pmos_regular_vt.patch`` makes S_in's PMOS half a regular
-pfet_01v8 in both the schematic and the layout, so LVS still passes
-(``signoff run signoff/ermhold_switches.toml --only lvs`` with the patch
-applied) and the extracted netlist carries it. In a clone with the patch
-and ``make layout``, ``signoff sim signoff/ermhold.toml model --corner
-ss_cold`` gives the figures below, and ``signoff sim signoff/ermhold.toml
-func --corner ss_cold`` gives 0.1587% FS, over the 0.1% of the function
-row, with errors of 1.6 mV and 2.5 mV on the samples at -0.3 V. The
-``[[fault]]`` entry sits in ``signoff/ermhold_switches.toml`` and names its
-ron_spread row, which catches the fault at ss_cold in a DC sweep of the
-switch array instead of four whole-circuit transients.
-
-These figures are from before the records took the input common mode, so
-``sfdr_db`` is the record at vcm.
+pfet_01v8 in both the schematic and the layout, so LVS still passes and the
+extracted netlist carries it. Its ``[[fault]]`` entry is in
+``signoff/ermhold_switches.toml`` and names that configuration's ron_spread
+row, which catches it at three of the four corners (Benchmark). In a clone
+with the patch and ``make layout seq``, ``signoff sim signoff/ermhold.toml
+model --corner ss_cold --out build/fault_model`` gives the figures below,
+beside the model bench of the clean-clone CI run of commit "Failure note:
+model lag 2 ns short of the transistors" at the same corner. Both read
+``sfdr_db`` at the worse end of the input common mode.
 
 .. list-table:: Model bench at ss_cold
    :header-rows: 1
@@ -525,20 +521,23 @@ These figures are from before the records took the input common mode, so
      - Design
      - With the fault
    * - Worst Ron of S_in (Ohm)
-     - 106.5
-     - 19954
+     - 70.7
+     - 13561
    * - ``acq_ron_spread_ns``
-     - 0.288
-     - 56.0
+     - 0.191
+     - 38.1
    * - ``acq_lag_spread_ns``
-     - 0.680
-     - 68.0
+     - 0.955
+     - 48.0
    * - ``sfdr_db``
-     - 85.3
-     - 31.9
+     - 78.63 (vcm + 0.1 V)
+     - 34.54 (vcm − 0.1 V)
    * - Largest e_inj (uV)
-     - 11.0
-     - 132.5
+     - 10.6
+     - 12.6
+   * - ``dc_agree_pct``
+     - 0.0117
+     - 0.0116
 
 Run time
 --------
@@ -575,14 +574,19 @@ transient", and the transistor sine record, which used to
 run at tt inside the bench, about 20 minutes of CPU, is gone from CI. Each
 ``make record`` takes about 25 minutes of CPU, 7 of them the block runs one
 after another. The fault reruns only the switch array's ron_spread row.
+Since the loop runs moved to one transient on the settled schedule, with
+the sequencer's RTL built by Verilator (Benchmark), the bench at tt took
+244 s of CPU (``signoff sim signoff/ermhold.toml model --corner tt --out
+build/lead_model2_tt`` at commit "Model's loop runs carry the output common
+mode's movement before each snapshot, and the noise script judges it",
+beside other runs), of which the loop runs are still the largest share.
 
 Not run
 -------
 
-The bench has not run inside a whole ``signoff run`` or CI. The fault has
-been checked at ss_cold only, before the records took the input common
-mode, and not through ``signoff run``'s fault stage. The model has no
-mismatch, so offset and its statistics stay with the offset row. No
-transistor record has been made at ff_hot, where the model reads 79.0 dB at
-vcm − 0.1 V, and none at tt or ss_cold at the better end of the common
-mode.
+The model has no mismatch, so offset and its statistics stay with the
+offset row. No transistor record has been made at ff_hot, where the model
+reads 85.7 dB at vcm − 0.1 V, and none at the better end of the common mode
+at any corner. The records are at 99% of full scale only, so the model's
+curve of SFDR against level (datasheet) has no transistor record beside it.
+The fault's model figures are from ss_cold only.

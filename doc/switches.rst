@@ -725,6 +725,107 @@ and the least gap between phases is 7.41 ns at tt, 11.37 ns at ss_cold,
 shortest, against the 2 ns that the clocks need. The largest skew of a
 complement is 0.29 ns (ss_cold), within its 0.3 ns.
 
+Figures that moved
+~~~~~~~~~~~~~~~~~~
+
+The rows that the network could move, from ``signoff run
+signoff/ermhold.toml`` in the clean-clone CI run of commit "Failure note:
+model lag 2 ns short of the transistors" against the same runs on commit
+"Benchmark and README: CPU of the two later clean-clone CI runs", which
+still had S_in alone. The "after" figures also carry the corrected junctions
+of ``layout/merge.py`` (Design failures) and the settled stab schedule
+(Benchmark).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Before
+     - After
+     - Limit
+   * - function
+     - ss_cold
+     - 0.0194 % FS
+     - 0.0191 % FS
+     - ≤ 0.1 % FS
+   * - pm_transfer
+     - ff_hot
+     - 59.81 deg
+     - 59.60 deg
+     - ≥ 55 deg
+   * - droop
+     - ss_hot (125 C)
+     - 134 uV
+     - 136 uV
+     - ≤ 200 uV
+   * - power
+     - tt
+     - 1.402 mW
+     - 1.426 mW
+     - ≤ 2.6 mW
+   * - noise (estimate)
+     - tt, ff_hot
+     - 138.8, 179.7 uVrms
+     - 139.0, 179.9 uVrms
+     - ≤ 200 uVrms
+
+The replica's 12.5 uA at tt accounts for the 24 uW of power. S_in's wider
+nfet adds junction capacitance on ``x``, which sits behind S_fb in phi2, and
+that costs the transfer loop 0.2 deg at ff_hot.
+
+Where the stretch row stands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench of that CI run reads ``sfdr_db`` at the worse end of the
+input common mode as 86.9 dB at tt, 78.6 dB at ss_cold, 76.1 dB at ss_hot
+(each at vcm + 0.1 V) and 85.7 dB at ff_hot (vcm − 0.1 V), so the row stays
+unmet with 76.1 dB at ss_hot. It was 67.3 dB at ss_cold with S_in alone.
+The model now also carries the top plate's share of OTA1's lag (Python
+model), which costs about 1 dB to 2.5 dB at every corner against the
+attempts' figures above.
+
+What is left at ss_hot is OTA1's. In phi1 OTA1 holds ``a`` while it
+carries the current of Cs through S_az, about 3 uA a side at the full slope
+of a 490 kHz tone against an input pair biased at 8.5 uA a side. The pair
+works in weak inversion, where the current per volt falls as the current
+grows, so ``a`` carries a part that goes as the cube of the slope
+(``acq_absorb_lag_ns``, 0.141 ns at ss_hot against 0.077 ns at tt), and the
+held sample carries it 1/β times. We rebuilt the model from the block runs
+of that CI run at ss_hot with each share changed in turn (a scratch script,
+not part of the project):
+
+.. list-table:: Model at ss_hot, vcm + 0.1 V, full-scale 490 kHz
+   :header-rows: 1
+
+   * - Change
+     - SFDR (dB)
+   * - none (as built)
+     - 76.1
+   * - OTA1's cubic term halved
+     - 80.7
+   * - OTA1's cubic term at a quarter
+     - 84.3
+   * - OTA1's cubic term removed
+     - 90.5
+   * - lag of ``x`` made flat, OTA1 as built
+     - 77.7
+
+At ss_cold the same script gives 80.4 dB with OTA1's cubic term removed,
+where the fifth harmonic of S_in's own lag then leads.
+
+The lever is OTA1's input pair. At a fixed gm/ID the cubic voltage goes as
+the cube of the current of Cs over the pair's current, so a pair run at
+1.6 times its current (and width) cuts it to a quarter, and twice the
+current to an eighth. That costs about 30 uW to 60 uW of the power row's
+margin, raises gm1 and with it the transfer loop's crossover, so
+pm_transfer at ff_hot (59.6 deg against 55) would need its compensation
+moved, and adds input capacitance to ``a``, which lowers β and raises the
+top plate's share. The transistor record at ss_hot also reads 2 dB to 3 dB
+under the model, because the held output drifts with its own level after
+phi1 rises there (Python model, What the model leaves out), so the row
+needs margin on the model. No further attempt is made in this landing.
+
 Off leakage
 -----------
 
