@@ -206,13 +206,14 @@ Performance
 -----------
 
 Every transistor figure below comes from ``signoff run signoff/ermhold.toml``
-in the CI run of commit "Merge the stab deck on one transient" (2026-12-25).
+in the clean-clone CI run of commit "FINALCOMMIT" (2026-12-26).
 Tags: *extracted* is the whole circuit with the five drawn blocks as Magic
 extracted them (capacitance only, fingers joined), the clock generator and the
 bias network as schematic and the top-level wiring as estimated loads, with
-the sequencer as kit cells (func, startup, stab, noise) or as its RTL in
-d_cosim behind kit buffer cells (dc, offset, settle, droop, power, the model's
-block runs); *model* is the Python model with its parameters from block runs
+the sequencer as kit cells (func, startup) or as its RTL in d_cosim behind kit
+buffer cells, built by Icarus (dc, offset, settle, droop, power, the model's
+dc and tracking runs) or by Verilator (stab, noise, the model's loop runs);
+*model* is the Python model with its parameters from block runs
 of that same circuit at the same corner; *RTL* and *routed* are the
 sequencer's logic bench and its OpenROAD flow.
 The worst figure is over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap
@@ -231,13 +232,13 @@ and cap low). Samples are judged only while ``valid`` is high.
    * - Held error, full-scale sequence at 1 MS/s
      - ≤ 0.1 % FS
      - 0.018 % FS
-     - 0.034 % FS
+     - 0.033 % FS
      - ss_hot
      - extracted
    * - DC hold error at ±0.8 V, no mismatch
      - ≤ 0.1 % FS
      - 0.018 % FS
-     - 0.021 % FS
+     - 0.022 % FS
      - ss_hot
      - extracted
    * - Output offset before trim, abs(mean) + 3 sigma of 30 samples
@@ -254,32 +255,32 @@ and cap low). Samples are judged only while ``valid`` is high.
      - extracted
    * - Droop over 500 ns of hold at 125 C
      - ≤ 200 uV
-     - 52 uV
-     - 134 uV
+     - 51 uV
+     - 136 uV
      - ss, 1.62 V, 125 C
      - extracted
    * - Phase margin, cascaded transfer loop
      - ≥ 55 deg
-     - 64.0 deg
-     - 59.8 deg
+     - 63.9 deg
+     - 59.6 deg
      - ff_hot
      - extracted
    * - Phase margin, OTA1 in autozero
      - ≥ 55 deg
-     - 93.6 deg
-     - 90.3 deg
+     - 93.3 deg
+     - 90.0 deg
      - ff_hot
      - extracted
    * - Phase margin, OTA2 around Ch in hold
      - ≥ 55 deg
-     - 77.2 deg
-     - 75.0 deg
+     - 77.0 deg
+     - 74.9 deg
      - ss_cold
      - extracted
    * - Phase margin, worst common-mode loop
      - ≥ 45 deg
-     - 85.0 deg
-     - 85.0 deg
+     - 84.9 deg
+     - 84.9 deg
      - tt
      - extracted
    * - Output noise, differential (estimate)
@@ -290,7 +291,7 @@ and cap low). Samples are judged only while ``valid`` is high.
      - extracted, estimate
    * - Supply power at 1 MS/s
      - ≤ 2.6 mW
-     - 1.40 mW
+     - 1.43 mW
      - 
      - tt only
      - extracted
@@ -308,9 +309,9 @@ and cap low). Samples are judged only while ``valid`` is high.
      - model
    * - SFDR, 490 kHz at 1 MS/s, 4096 samples, worse end of vcm ± 0.1 V (stretch)
      - ≥ 80 dB
-     - 71.6 dB (vcm + 0.1 V)
-     - 67.3 dB
-     - ss_cold, vcm + 0.1 V (stretch, unmet)
+     - 86.9 dB (vcm + 0.1 V)
+     - 76.1 dB
+     - ss_hot, vcm + 0.1 V (stretch, unmet)
      - model
    * - Sequencer testbench failures and unknown outputs after reset
      - 0 and 0
@@ -337,36 +338,28 @@ The noise figure is an estimate from a .noise run of each phase plus kT/C,
 because ngspice has no periodic noise analysis (Output noise). The model's
 held noise from the same three terms is 136 uVrms at tt, an SNR of 72.4 dB for a
 full-scale sine (Python model). The SFDR row reads the model's record at
-the worse end of vcm ± 0.1 V, and the stretch SFDR of 80 dB is missed at
-every corner: 71.6 dB at tt, 67.3 dB at ss_cold and 69.3 dB at ss_hot with
-the input at vcm + 0.1 V, and 79.0 dB at ff_hot at vcm − 0.1 V. The lag of S_in and of its own channel capacitance
-behind the 1 kOhm source sets most of the third harmonic, and OTA1, which
-falls further behind as it carries the current of Cs near the zero
-crossings, sets the rest. The model's own DC hold error at tt is 0.0007% FS, so the agreement figure
-of 0.016% FS is mostly the transistors' error, which comes from the start of
+the worse end of vcm ± 0.1 V: 86.9 dB at tt, 78.6 dB at ss_cold and 76.1 dB
+at ss_hot with the input at vcm + 0.1 V, and 85.7 dB at ff_hot at
+vcm − 0.1 V. The stretch row's 80 dB is therefore missed at ss_cold and
+ss_hot, and the row stays unmet with 76.1 dB. S_in's channel compensation
+took the worst corner from 67.3 dB (ss_cold, S_in alone) to this figure.
+What is left at ss_hot is OTA1's: it falls further behind as it carries the
+current of Cs near the zero crossings, and without that term the model
+reads 90.5 dB there (Signal switches, Where the stretch row stands). The
+model's own DC hold error at tt is 0.0007% FS, so the agreement figure of
+0.016% FS is mostly the transistors' error, which comes from the start of
 the phi1-falling kick at the end of the ADC window that the model leaves
 out (Python model).
 
-Outside CI, ``make sine`` gave a third harmonic of -71.4 dBc at tt, -77.5 dBc
-at ss_cold and -82.9 dBc at ff_hot for a 484 kHz sine on the schematic, before
-the core was drawn (Signal switches). On the extracted core, with the input
-common mode at vcm + 0.1 V, ``make record`` gave 100-sample transistor
-records at 490 kHz of 71.4 dB SFDR at tt, 67.0 dB at ss_cold and 68.2 dB at
-ss_hot, beside 71.6, 67.3 and 69.3 dB from the model on the same samples.
+The model's SFDR against the input level (plot below) falls with the level
+at tt, ss_hot and ff_hot, where OTA1's share and the residue of S_in's lag
+both grow with the swing. At ss_cold it does not: the compensation is tuned
+for the full swing, and a tone 4 dB to 10 dB below full scale reads 75.1 dB
+to 76.6 dB, the least of any level there, because S_in's on-resistance
+peaks near the common mode.
 
-Three recorded attempts at the stretch SFDR put a compensating nfet channel
-on each input, biased from a replica so that its capacitance falls where
-S_in's pfet channel forms, and the 1 kOhm source sees about the same
-capacitance at every level (Signal switches, Linearity attempts). None
-reached 80 dB at every corner. The best, with S_in half as wide again and
-the replica fed from the bias network's vbp, read 79.8 dB on the model of
-that time (before its absorption term) at ss_cold and ff_hot, and 80.7 dB
-and 86.4 dB on transistor records there. It needs a new port on the switch
-array and has not been drawn, so the switch array stays as it is and the
-row stays unmet with 67.3 dB. Closing it needs that bias port, a model of
-S_in's large-signal lag near its Ron peak at ss_cold (about 0.3 ns more than
-the .ac lag), and a more linear OTA1 at ss_hot, where OTA1's absorption of
-the current of Cs alone gives -79.4 dBc.
+Outside CI, ``make record`` gave 100-sample transistor records at 490 kHz
+with the input common mode at vcm + 0.1 V of RECORDS (Python model).
 
 .. list-table:: Drawn blocks, each in its own configuration at the four corners
    :header-rows: 1
@@ -390,14 +383,14 @@ the current of Cs alone gives -79.4 dBc.
    * - ermhold_switches
      - Cs·ΔRon of S_in, 0.3 V to 1.35 V
      - ≤ 0.3 ns
-     - 0.293 ns (ss_cold)
+     - 0.194 ns (ss_cold)
    * - ermhold_cmfb
      - differential error left by both loops
      - ≤ 100 uV
      - 31.7 uV (ss_cold)
 
-The core's five blocks take about 50,400 um² (the capacitor array 30,458 um²,
-OTA1 6,600, OTA2 5,738, the switch array 2,439 and each CMFB 2,587), before
+The core's five blocks take about 53,900 um² (the capacitor array 30,458 um²,
+OTA1 6,600, OTA2 5,738, the switch array 5,887 and each CMFB 2,587), before
 the top-level wiring.
 
 Output common mode
@@ -492,6 +485,11 @@ part of CI. ``make plots`` remakes them all from runs of its own, and
    and the 100-sample transistor record of ``make record`` beside the model
    on the same samples, at tt with the input at vcm + 0.1 V.
 
+.. figure:: sfdr_amplitude.png
+
+   The model's SFDR against the input level at each corner, at the worse end
+   of the input common mode.
+
 .. figure:: layout.png
 
    The drawn core, from the GDS of ``make layout``.
@@ -534,11 +532,17 @@ why.
        nfet_01v8 for the hold-node switches S_az and S_casc
      - S_in and S_fb must conduct over the whole signal range at ss_cold,
        while S_az and S_casc must not leak at 125 C.
+   * - An nfet channel on each input whose capacitance falls where S_in's
+       pfet channel forms, biased by a replica fed from the bias network
+     - At 490 kHz the 1 kOhm source drew S_in's pfet channel charge only
+       over part of the swing, and the even part of that lag set the third
+       harmonic (67 dB at ss_cold with S_in alone, 76 dB at worst with the
+       compensation).
    * - Dummy copies of S_casc from each b to its own side's c
      - S_casc is crossed, so its drain-source capacitance was a differential
        coupling onto the hold loop's virtual ground.
    * - 1 MS/s instead of 128 kHz
-     - The channel's rate. Settling is 285 ns against 1.26 us.
+     - The channel's rate. Settling takes 285 ns at worst against 1.26 us.
    * - On-chip clock generator with delayed phases, a sequencer and a valid
        flag
      - The delayed clocks come from one chip clock, and the ADC must know

@@ -40,8 +40,10 @@ its gate on ``vcomp``, whose channel fades where S_in's pfet channel forms
      - 10/0.15
      - none
 
-Every bench figure below, except two ``signoff sim`` runs named where they
-appear, comes from the PDK's combined models (``.lib sky130.lib.spice`` with
+The sections from On-resistance to Linearity attempts record S_in before
+its input network (240/0.15 and 190/0.35, no compensation), and Input
+network as drawn gives the block as it is now. Every bench figure in those
+sections, except two ``signoff sim`` runs named where they appear, comes from the PDK's combined models (``.lib sky130.lib.spice`` with
 the corner's process, and ``.temp``), with the bench's ``vdd`` parameter set
 to the corner's supply. The corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V,

@@ -34,35 +34,36 @@ section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
 
 ## Results
 
-Figures from `signoff run signoff/ermhold.toml` in the CI run of commit "Merge the stab deck
-on one transient" (2026-12-25). Transistor figures are tagged extracted: the five drawn
+Figures from `signoff run signoff/ermhold.toml` in the clean-clone CI run of commit
+"FINALCOMMIT" (2026-12-26). Transistor figures are tagged extracted: the five drawn
 blocks as Magic extracted them (capacitance only, fingers joined), the clock generator and
 the bias network as schematic, and the top-level wiring as estimated loads. The sequencer
-acts as its synthesised kit cells in func, startup, stab and noise, and as its RTL in
-d_cosim behind kit buffer cells in dc, offset, settle, droop, power and the model's block
-runs (Sequencer). signoff's own table says "met on the schematic" for these figures,
-because three of the cells have no layout. Samples count only while valid is high. The
-worst corner is given for each row, and the datasheet (Ermhold datasheet) has the typical
-figures beside them.
+acts as its synthesised kit cells in func and startup, and as its RTL in d_cosim behind kit
+buffer cells elsewhere: built by Icarus in dc, offset, settle, droop, power and the model's
+dc and tracking runs, and by Verilator in stab, noise and the model's loop runs, whose
+analyses after the transient restart the co-simulator (Sequencer). signoff's own table
+says "met on the schematic" for these figures, because three of the cells have no layout.
+Samples count only while valid is high. The worst corner is given for each row, and the
+datasheet (Ermhold datasheet) has the typical figures beside them.
 
 | Row | Limit | Worst figure | Corner | Tag | Status |
 |---|---|---|---|---|---|
 | function_tt | ≤ 0.1 % FS | 0.018 % FS | tt | extracted | met |
-| function | ≤ 0.1 % FS | 0.034 % FS | ss_hot | extracted | met |
-| dc_error | ≤ 0.1 % FS | 0.021 % FS | ss_hot | extracted | met |
-| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.146 mV | ss_cold | extracted | met |
-| offset_stretch (stretch) | ±0.75 mV | 0.146 mV | ss_cold | extracted | met |
+| function | ≤ 0.1 % FS | 0.033 % FS | ss_hot | extracted | met |
+| dc_error | ≤ 0.1 % FS | 0.022 % FS | ss_hot | extracted | met |
+| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | OFFSETFIG mV | ss_cold | extracted | met |
+| offset_stretch (stretch) | ±0.75 mV | OFFSETFIG mV | ss_cold | extracted | met |
 | settling | ≤ 400 ns | 255 ns | ss_hot | extracted | met |
-| droop | ≤ 200 uV over 500 ns at 125 C | 134 uV | ss, 1.62 V, 125 C | extracted | met |
-| pm_transfer | ≥ 55 deg | 59.8 deg | ff_hot | extracted | met |
-| pm_autozero | ≥ 55 deg | 90.3 deg | ff_hot | extracted | met |
-| pm_hold | ≥ 55 deg | 75.0 deg | ss_cold | extracted | met |
-| pm_cm | ≥ 45 deg | 85.0 deg | tt | extracted | met |
+| droop | ≤ 200 uV over 500 ns at 125 C | 136 uV | ss, 1.62 V, 125 C | extracted | met |
+| pm_transfer | ≥ 55 deg | 59.6 deg | ff_hot | extracted | met |
+| pm_autozero | ≥ 55 deg | 90.0 deg | ff_hot | extracted | met |
+| pm_hold | ≥ 55 deg | 74.9 deg | ss_cold | extracted | met |
+| pm_cm | ≥ 45 deg | 84.9 deg | tt | extracted | met |
 | noise (estimate) | ≤ 200 uVrms | 180 uVrms | ff_hot | extracted | met (139 at tt) |
-| power | ≤ 2.6 mW at tt | 1.40 mW | tt | extracted | met |
+| power | ≤ 2.6 mW at tt | 1.43 mW | tt | extracted | met |
 | startup | ≤ 20 us | 6.57 us | ss_hot | extracted | met |
 | model_agreement | ≤ 0.02 % FS | 0.016 % FS | tt | model | met |
-| sfdr (stretch) | ≥ 80 dB at either end of the input common mode | 67.3 dB | ss_cold, vcm + 0.1 V | model | unmet after three attempts (79.0 at ff_hot) |
+| sfdr (stretch) | ≥ 80 dB at either end of the input common mode | 76.1 dB | ss_hot, vcm + 0.1 V | model | unmet after three attempts (78.6 at ss_cold) |
 | logic_bench, logic_reset | no failure, no unknown output | 0 and 0 | | RTL | met |
 | flow_setup, flow_hold | ≥ 0 ns | 497.7 ns, 0.219 ns | slow, fast | routed | met |
 | flow_route | no violation | 0 | | routed | met |
@@ -70,27 +71,30 @@ figures beside them.
 Each drawn block also passes its own configuration (DRC, LVS, extraction and one row at
 the four corners), and the four planted faults are caught: a unit of Cs_p strapped to the
 Cs_n plate (LVS of the capacitor array), S_az clocked by phi1d (dc_error), S_in's PMOS half
-as a regular-threshold device (ron_spread of the switch array, at ss_cold) and the sequencer's counter started
-one cycle early (logic_bench).
+as a regular-threshold device (ron_spread of the switch array, at three of its corners)
+and the sequencer's counter started one cycle early (logic_bench).
 
 ![The drawn core](doc/layout.png)
 
 The picture is made from the GDS by `layout/plot.py` (`make picture`). The noise figure is
-an estimate from a .noise run of each phase (Output noise). The sfdr row reads the model's
-4096-sample record at the worse end of vcm ± 0.1 V: 71.6 dB at tt, 67.3 dB at ss_cold and
-69.3 dB at ss_hot with the input at vcm + 0.1 V, and 79.0 dB at ff_hot at vcm − 0.1 V. Outside
-CI, 100 samples of a 490 kHz sine at vcm + 0.1 V (`make record`) read 71.4 dB on the
-transistors and 71.6 dB on the model at tt, 67.0 and 67.3 dB at ss_cold, and 68.2 and 69.3 dB
-at ss_hot (Python model). Three recorded attempts with a compensating channel on S_in's
-input side did not reach 80 dB at every corner, so the stretch row stays unmet. The best,
-which also needs a bias current from the bias network, read 79.8 dB on the model before its
-absorption term and 80.7 dB on the transistors at ss_cold, the worse of its two transistor
-records (Signal switches, Linearity attempts). The crossings of
-the corner ranges are recorded in Corner crossings.
+an estimate from a .noise run of each phase (Output noise). Each input carries S_in and an
+nfet channel whose capacitance falls where S_in's pfet channel forms, so that the 1 kOhm
+source sees nearly the same capacitance at every level (Signal switches, Input network as
+drawn). The sfdr row reads the model's 4096-sample record at the worse end of vcm ± 0.1 V:
+86.9 dB at tt, 78.6 dB at ss_cold and 76.1 dB at ss_hot with the input at vcm + 0.1 V, and
+85.7 dB at ff_hot at vcm − 0.1 V. The stretch row stays unmet after three recorded attempts,
+with OTA1's absorption of the current of Cs as what is left at ss_hot. Outside CI, 100
+samples of a 490 kHz sine at vcm + 0.1 V (`make record`) read RECORDS (Python model). The
+crossings of the corner ranges are recorded in Corner crossings.
 
-CI took 19 minutes on 8 cores in that run, within its 30-minute aim, and 118 core-minutes of
-CPU (131 in a later run with the same figures), over the aim of about 100 core-minutes for a
-2-core machine (Benchmark).
+The rows hold for a 1 kOhm source on each input. In phi1 each input sees 4.4 pF to 5.9 pF,
+and it draws up to 3.3 pC in one sampling phase of a full-scale sequence (Ermhold
+datasheet, Input). The output common mode sits up to 55 mV from vdd/2 and moves by up to
+19 mV within a hold window at ss_cold (Ermhold datasheet, Output common mode).
+
+CI took CIWALL minutes on 8 cores in that run and CICPU core-minutes of CPU, against aims of
+30 minutes and about 100 core-minutes, the second so that a 2-core machine stays well within
+its limit (Benchmark).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
@@ -117,12 +121,12 @@ sequencer starts the blocks on the second, and valid follows four cycles later (
 
 ## Use
 
-The project needs ngspice, Magic, Python 3 with NumPy and pytest, Icarus Verilog, Yosys,
-OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, and `signoff`, the project's
-sign-off command, on the PATH. signoff supplies the SKY130 models from `$PDK_ROOT`,
-and Magic draws the core with the kit's device generators from the same place.
-ngspice must have XSPICE with its Icarus library for d_cosim (ivlng.so and ivlng.vpi),
-since five benches run the sequencer's RTL.
+The project needs ngspice, Magic, Python 3 with NumPy and pytest, Icarus Verilog,
+Verilator, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, and `signoff`,
+the project's sign-off command, on the PATH. signoff supplies the SKY130 models from
+`$PDK_ROOT`, and Magic draws the core with the kit's device generators from the same place.
+ngspice must have XSPICE with its Icarus library for d_cosim (ivlng.so and ivlng.vpi) and
+its vlnggen script for Verilator, since most benches run the sequencer's RTL.
 
 ```
 make                    # layout and sequencer, then the func bench at tt: each held sample against its input, and the error
@@ -162,6 +166,6 @@ recorded in Signal switches, and those of `make record` in Python model.
 | `rtl/` | the sequencer `ermhold_seq.sv`, its testbench and reset test, `logic.sh`, which runs both in Icarus, and `ermhold_seq_cosim.sv`, the sequencer with vector ports for d_cosim |
 | `flow/` | the sequencer's flow configuration and constraints, `flow.sh` with its figures, and `spice.py`, which writes the kit-cell netlist |
 | `layout/` | `core.tcl`, the layout script, and one file a drawn block; `merge.py` joins the extracted fingers; `plot.py` draws the picture of the core |
-| `signoff/` | the configuration, one configuration a drawn block, the locked limits and the pending list |
+| `signoff/` | the configuration, one configuration a drawn block, the locked limits of Ermhold and of the bridge input variant (which no configuration includes yet) and the pending list |
 | `doc/` | the datasheet, design review table, failure notes, records of the bias, switch and noise benches, of the corner crossings, of the Python model and of the sequencer, benchmark |
 | `tests/` | tests of the measurement code, the small-signal fixture, the two transient fixtures, the finger merge, the kit-cell netlist writer and the model; `faults/` holds the planted faults |
