@@ -797,3 +797,82 @@ movement and 111.09 uVrms, against 110.83 uVrms from power-up, and took
 --corner ss_cold --out build/lead_noise_ss_cold``, beside other runs). The
 model's loop runs carry the same movement into the noise script, which
 judges it there too.
+
+Offset and start-up decks
+-------------------------
+
+The offset deck sets ``.option reltol=3e-4`` over the configuration's
+1e-4. The row judges the mean of each held window, and on the same draws
+(``signoff sim signoff/ermhold.toml offset --corner tt,ss_cold,ss_hot,ff_hot
+--samples 6 -j 4``, 24 runs) every run stayed within 0.4 uV of its value
+at 1e-4, while the 24 runs took 255 s of CPU against 343 s. A reltol of
+1e-3 took 220 s but moved runs by up to 1.8 uV, over the 1 uV that we hold
+the offset runs to, so it was not used. The row's 30 samples at ss_cold
+read 0.1305 mV in the CI run below against 0.1300 mV before.
+
+The start-up deck now takes en low from 17.2 us to 20.2 us instead of
+20.2 us to 23.2 us and ends at 29.02 us instead of 32.02 us. Two samples are
+judged before the power-down and three after it, against four and four.
+``time_us`` read 6.557 us at tt and 6.565 us at ss_hot both ways, and the
+two corners took 477 s of CPU against 538 s (``signoff sim
+signoff/ermhold.toml startup --corner tt,ss_hot -j 2``, side by side). KLU
+stayed slower than Sparse for stab on the sequencer's RTL too: a copy of the
+deck with ``.option klu`` had used over 320 s at tt when it was stopped,
+against 121 s.
+
+The CI run of this landing
+--------------------------
+
+``.ci/run`` in a fresh clone of commit "README and datasheet for the input
+network; records of the model beside the transistors at three corners",
+with an empty HOME and ``CI=true``, alone on the 8-core build machine, took
+852 s of wall time (14.2 minutes) and 5800 s of CPU (5707 s user, 93 s
+system), 96.7 core-minutes. Every configuration ended SIGNOFF PASS. A run of
+the commit before the offset and start-up changes ("Failure note: model lag
+2 ns short of the transistors"), also alone, took 926 s and 6236 s
+(103.9 core-minutes), with the same figures but for the offset row.
+
+The shares below are estimates from the single runs of this section and of
+the sections above, each at its corners, since signoff reports only the
+wall time of its stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Runs
+     - Estimate (core-minutes)
+   * - offset
+     - 120
+     - 21
+   * - startup
+     - 4
+     - 16
+   * - model
+     - 4
+     - 16
+   * - func
+     - 4
+     - 10
+   * - stab
+     - 4
+     - 8
+   * - dc and the S_az fault
+     - 8
+     - 5.5
+   * - settle, droop, power
+     - 9
+     - 6
+   * - noise
+     - 4
+     - 3.7
+   * - blocks and their faults, logic, flow, layout, synthesis, tests
+     -
+     - 6
+   * - total
+     -
+     - 92
+
+The estimate comes out 5% under the measured 96.7 core-minutes. A 2-core
+machine needs about 50 minutes for this run. The bridge variant's configuration has a
+budget of 90 core-minutes beside it, for 200 in all.

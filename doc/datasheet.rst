@@ -206,7 +206,9 @@ Performance
 -----------
 
 Every transistor figure below comes from ``signoff run signoff/ermhold.toml``
-in the clean-clone CI run of commit "FINALCOMMIT" (2026-12-26).
+in the clean-clone CI run of commit "README and datasheet for the input
+network; records of the model beside the transistors at three corners"
+(2026-12-26).
 Tags: *extracted* is the whole circuit with the five drawn blocks as Magic
 extracted them (capacitance only, fingers joined), the clock generator and the
 bias network as schematic and the top-level wiring as estimated loads, with
@@ -243,8 +245,8 @@ and cap low). Samples are judged only while ``valid`` is high.
      - extracted
    * - Output offset before trim, abs(mean) + 3 sigma of 30 samples
      - ≤ 1.5 mV (0.75 mV stretch)
-     - 0.080 mV
-     - 0.146 mV
+     - 0.068 mV
+     - 0.130 mV
      - ss_cold
      - extracted, mismatch
    * - Settling to 0.05% after a 1.6 V step, from the start of phi2
@@ -359,7 +361,10 @@ to 76.6 dB, the least of any level there, because S_in's on-resistance
 peaks near the common mode.
 
 Outside CI, ``make record`` gave 100-sample transistor records at 490 kHz
-with the input common mode at vcm + 0.1 V of RECORDS (Python model).
+with the input common mode at vcm + 0.1 V of 86.9 dB SFDR at tt, 78.0 dB at
+ss_cold and 73.9 dB at ss_hot, beside 87.0, 78.6 and 76.1 dB from the model
+on the same samples. At ss_hot the held output drifts with its own level
+after phi1 rises, which the model leaves out (Python model).
 
 .. list-table:: Drawn blocks, each in its own configuration at the four corners
    :header-rows: 1
@@ -455,13 +460,10 @@ Plots
 -----
 
 Each plot names the run and the netlist it comes from. These were drawn by
-``ermhold/plots.py`` from the CI run of the commit named under Performance,
-with the model's records written again from that run's block simulations
-(``python3 -m ermhold.model_bench --reuse``). The model's spectrum is the
-exception: it was drawn from the model bench's runs and the ``make record``
-run at tt that Python model names, since the transistor record is no longer
-part of CI. ``make plots`` remakes them all from runs of its own, and
-``make picture`` remakes the layout.
+``ermhold/plots.py`` from the func, noise, settle, stab and model folders of
+the CI run named under Performance, and the model's spectrum also from the
+``make record`` run at tt named in Python model. ``make plots`` remakes them
+all from runs of its own, and ``make picture`` remakes the layout.
 
 .. figure:: held_error.png
 

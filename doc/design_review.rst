@@ -274,9 +274,10 @@ variant come with that work.
      - Budgets of 100 core-minutes for Ermhold, 90 for the variant and
        200 for the whole run, met by cheaper runs and never by fewer rows,
        corners or samples: the S_in fault on the switch array's own short
-       row, a shorter powered-down start in the offset deck, the
-       small-signal fixture on the sequencer's RTL, and the model's loop
-       runs on one transient.
+       row, a shorter powered-down start and a reltol of 3e-4 in the offset
+       deck, an earlier power-down in the start-up deck, the small-signal
+       fixture on the sequencer's RTL, and the model's loop runs on one
+       transient. This landing's CI run took 96.7 core-minutes.
      - The clean-clone CI measurement of each landing, with the bench
        shares, in ``doc/benchmark.rst``.
    * - T6

@@ -401,6 +401,95 @@ carry.
 Linearity against the transistors
 ---------------------------------
 
+With the input network
+~~~~~~~~~~~~~~~~~~~~~~
+
+These records are of the switch array with S_in's channel compensation
+(Signal switches, Input network as drawn), made with ``make record
+CORNER=... SHIFT=0.1 RUNS=build/records2`` at commit "Offset deck at reltol
+3e-4, start-up deck with its power-down 3 us earlier; pending lists the
+bridge variant as not built", whose circuit and model are those of the CI
+run named in the datasheet. vcm + 0.1 V is the worse end of the common mode
+that the model gives at tt, ss_cold and ss_hot. Transistors and model are
+on the same 100 sampling instants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, transistors
+     - tt, model
+     - ss_cold, transistors
+     - ss_cold, model
+     - ss_hot, transistors
+     - ss_hot, model
+   * - SFDR (dB)
+     - 86.89
+     - 86.96
+     - 78.03
+     - 78.64
+     - 73.92
+     - 76.14
+   * - Third harmonic (dBc)
+     - -86.9
+     - -87.0
+     - -78.0
+     - -78.6
+     - -73.9
+     - -76.1
+   * - Fifth harmonic (dBc)
+     - -92.3
+     - -93.2
+     - -79.7
+     - -80.4
+     - -93.5
+     - -109.6
+   * - Seventh harmonic (dBc)
+     - -99.5
+     - -99.0
+     - -81.8
+     - -81.7
+     - -111.1
+     - -117.4
+   * - Lag of the fundamental (ns)
+     - 16.24
+     - 15.89
+     - 16.57
+     - 16.27
+     - 19.97
+     - 19.58
+
+The model is within 0.1 dB of the transistors at tt and 0.6 dB at ss_cold.
+At ss_hot it reads 2.2 dB clean, over the 2 dB that we hold it to, and the
+rest of this section says why. Before the top plate's term (Equations), the
+model read 89.40, 79.91 and 77.29 dB on the first records of this network
+(commit "Merge the drawn input network of the switch array", the same
+transistor figures at tt and ss_hot), 2.5 dB and 3.4 dB clean at tt and
+ss_hot, and lagged 2 ns to 2.5 ns less than the transistors (Design
+failures, Model lag 2 ns short of the transistors).
+
+A copy of the sine deck that also saved ``x``, ``a``, ``b`` and the
+delayed clocks ran once at ss_hot (vcm + 0.1 V, a scratch configuration,
+not kept). Split into the part in phase with the input's own third
+harmonic and the part in quadrature, the held samples carry −43 uV and
++153 uV of third harmonic, and ``x − (1 + Cp/Cs)(a − a_ref)`` at the
+instant S_az opens carries +7 uV and +123 uV, which the model now matches
+(−8 uV and +123 uV). The output at the end of phi2 carries the sampled
+charge to within 4 uV, so the transfer is faithful. The rest arises in the
+hold phase. After phi1 rises the held output keeps moving with its own
+level, by about −100 uV at +0.8 V and +100 uV at −0.8 V, and settles over
+60 ns to 100 ns. The ADC window's mean then holds about −51 uV and +31 uV
+of third harmonic (about −84 dBc) that the model does not carry. Neither
+the injection run, which forces the output and leaves OTA2 out, nor any
+other block run measures this drift. It is most likely OTA2 or its CMFB
+recovering from the phase change at full scale, where OTA2 has only 24 dB
+of small-signal gain at ss_hot, and it has not been run down. The model
+also leaves out a lag of about 0.35 ns at every corner and about 15 uV of
+third harmonic in phase in the acquisition at ss_hot.
+
+S_in alone
+~~~~~~~~~~
+
 Each record was made with ``make record CORNER=... SHIFT=0.1`` at commit
 "Model: keep only the cube of the slope from the tracking run", with the
 input common mode at the worse end that the model gives at that corner

@@ -825,7 +825,7 @@ pm_transfer at ff_hot (59.6 deg against 55) would need its compensation
 moved, and adds input capacitance to ``a``, which lowers β and raises the
 top plate's share. The transistor record at ss_hot also reads 2 dB to 3 dB
 under the model, because the held output drifts with its own level after
-phi1 rises there (Python model, What the model leaves out), so the row
+phi1 rises there (Python model, Linearity against the transistors), so the row
 needs margin on the model. No further attempt is made in this landing.
 
 Off leakage

@@ -15,7 +15,7 @@ from ermhold.spectrum import amplitudes  # noqa: E402
 from ermhold.measure import FULL_SCALE, SETTLE_TOLERANCE, flagged, held_samples, phases, read  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-NETLIST = "extracted core (drawn blocks from Magic, bias and clocks schematic, sequencer as kit cells)"
+NETLIST = "extracted core (drawn blocks from Magic, bias and clocks schematic)"
 
 
 def commit():
@@ -169,7 +169,7 @@ def sfdr_amplitude(runs, out, source):
     axes.axhline(80, color="0.5", linestyle="--")
     axes.set_xlabel("input level (dB below 99% of full scale)")
     axes.set_ylabel("SFDR (dB)")
-    axes.set_title("Model, 4096 samples of 490 kHz at 1 MS/s, worse end of the input common mode", fontsize=10)
+    axes.set_title("Model, 4096 samples of 490 kHz at 1 MS/s, worse end of input common mode", fontsize=9)
     axes.legend()
     caption(axes, f"model bench at four corners, block runs on the {NETLIST}; {source}")
     figure.tight_layout(rect=(0, 0.06, 1, 1))

@@ -35,8 +35,9 @@ section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
 ## Results
 
 Figures from `signoff run signoff/ermhold.toml` in the clean-clone CI run of commit
-"FINALCOMMIT" (2026-12-26). Transistor figures are tagged extracted: the five drawn
-blocks as Magic extracted them (capacitance only, fingers joined), the clock generator and
+"README and datasheet for the input network; records of the model beside the transistors at
+three corners" (2026-12-26). Transistor figures are tagged extracted: the five drawn blocks
+as Magic extracted them (capacitance only, fingers joined), the clock generator and
 the bias network as schematic, and the top-level wiring as estimated loads. The sequencer
 acts as its synthesised kit cells in func and startup, and as its RTL in d_cosim behind kit
 buffer cells elsewhere: built by Icarus in dc, offset, settle, droop, power and the model's
@@ -51,8 +52,8 @@ datasheet (Ermhold datasheet) has the typical figures beside them.
 | function_tt | ≤ 0.1 % FS | 0.018 % FS | tt | extracted | met |
 | function | ≤ 0.1 % FS | 0.033 % FS | ss_hot | extracted | met |
 | dc_error | ≤ 0.1 % FS | 0.022 % FS | ss_hot | extracted | met |
-| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | OFFSETFIG mV | ss_cold | extracted | met |
-| offset_stretch (stretch) | ±0.75 mV | OFFSETFIG mV | ss_cold | extracted | met |
+| offset | ±1.5 mV (abs(mean) + 3 sigma, 30 samples) | 0.130 mV | ss_cold | extracted | met |
+| offset_stretch (stretch) | ±0.75 mV | 0.130 mV | ss_cold | extracted | met |
 | settling | ≤ 400 ns | 255 ns | ss_hot | extracted | met |
 | droop | ≤ 200 uV over 500 ns at 125 C | 136 uV | ss, 1.62 V, 125 C | extracted | met |
 | pm_transfer | ≥ 55 deg | 59.6 deg | ff_hot | extracted | met |
@@ -84,7 +85,10 @@ drawn). The sfdr row reads the model's 4096-sample record at the worse end of vc
 86.9 dB at tt, 78.6 dB at ss_cold and 76.1 dB at ss_hot with the input at vcm + 0.1 V, and
 85.7 dB at ff_hot at vcm − 0.1 V. The stretch row stays unmet after three recorded attempts,
 with OTA1's absorption of the current of Cs as what is left at ss_hot. Outside CI, 100
-samples of a 490 kHz sine at vcm + 0.1 V (`make record`) read RECORDS (Python model). The
+samples of a 490 kHz sine at vcm + 0.1 V (`make record`) read 86.9 dB on the transistors
+and 87.0 dB on the model at tt, 78.0 and 78.6 dB at ss_cold, and 73.9 and 76.1 dB at ss_hot,
+where the held output drifts with its level after phi1 rises and the model leaves that out
+(Python model). The
 crossings of the corner ranges are recorded in Corner crossings.
 
 The rows hold for a 1 kOhm source on each input. In phi1 each input sees 4.4 pF to 5.9 pF,
@@ -92,7 +96,7 @@ and it draws up to 3.3 pC in one sampling phase of a full-scale sequence (Ermhol
 datasheet, Input). The output common mode sits up to 55 mV from vdd/2 and moves by up to
 19 mV within a hold window at ss_cold (Ermhold datasheet, Output common mode).
 
-CI took CIWALL minutes on 8 cores in that run and CICPU core-minutes of CPU, against aims of
+CI took 14 minutes on 8 cores in that run and 97 core-minutes of CPU, against aims of
 30 minutes and about 100 core-minutes, the second so that a 2-core machine stays well within
 its limit (Benchmark).
 
