@@ -353,12 +353,12 @@ model's own DC hold error at tt is 0.0007% FS, so the agreement figure of
 the phi1-falling kick at the end of the ADC window that the model leaves
 out (Python model).
 
-The model's SFDR against the input level (plot below) falls with the level
-at tt, ss_hot and ff_hot, where OTA1's share and the residue of S_in's lag
-both grow with the swing. At ss_cold it does not: the compensation is tuned
-for the full swing, and a tone 4 dB to 10 dB below full scale reads 75.1 dB
-to 76.6 dB, the least of any level there, because S_in's on-resistance
-peaks near the common mode.
+At tt, ss_hot and ff_hot the model's SFDR improves as the input level falls
+(plot below), since OTA1's share and the residue of S_in's lag both grow
+with the swing. At ss_cold it does not. The compensation is tuned for the
+full swing, and a tone 4 dB to 10 dB below full scale reads 75.1 dB to
+76.6 dB, less than at full scale, because S_in's on-resistance peaks near
+the common mode. The row is read at 99% of full scale only.
 
 Outside CI, ``make record`` gave 100-sample transistor records at 490 kHz
 with the input common mode at vcm + 0.1 V of 86.9 dB SFDR at tt, 78.0 dB at
