@@ -84,13 +84,13 @@ source sees nearly the same capacitance at every level (Signal switches, Input n
 drawn). The sfdr row reads the model's 4096-sample record at the worse end of vcm ± 0.1 V:
 86.9 dB at tt, 78.6 dB at ss_cold and 76.1 dB at ss_hot with the input at vcm + 0.1 V, and
 85.7 dB at ff_hot at vcm − 0.1 V. The stretch row stays unmet after three recorded attempts,
-with OTA1's absorption of the current of Cs as what is left at ss_hot. The row is read at 99% of full scale;
-at ss_cold a tone 6 dB below full scale reads less, 75.1 dB on the model (Ermhold datasheet). Outside CI, 100
-samples of a 490 kHz sine at vcm + 0.1 V (`make record`) read 86.9 dB on the transistors
-and 87.0 dB on the model at tt, 78.0 and 78.6 dB at ss_cold, and 73.9 and 76.1 dB at ss_hot,
-where the held output drifts with its level after phi1 rises and the model leaves that out
-(Python model). The
-crossings of the corner ranges are recorded in Corner crossings.
+with OTA1's absorption of the current of Cs as what is left at ss_hot. The row is read at
+99% of full scale; at ss_cold a tone 6 dB below full scale reads less, 75.1 dB on the model
+(Ermhold datasheet). Outside CI, 100 samples of a 490 kHz sine at vcm + 0.1 V (`make
+record`) read 86.9 dB on the transistors and 87.0 dB on the model at tt, 78.0 and 78.6 dB at
+ss_cold, and 73.9 and 76.1 dB at ss_hot, where the held output drifts with its level after
+phi1 rises and the model leaves that out (Python model). The crossings of the corner ranges
+are recorded in Corner crossings.
 
 The rows hold for a 1 kOhm source on each input. In phi1 each input sees 4.4 pF to 5.9 pF,
 and it draws up to 3.3 pC in one sampling phase of a full-scale sequence (Ermhold
