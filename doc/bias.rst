@@ -12,7 +12,12 @@ moves in phi2.
 The figures below come from ``make blocks CORNER=... BLOCK_BENCHES=bias``,
 which runs the bench through ``signoff sim`` with ``benches/blocks.toml`` and
 so with signoff's corner setup, at commit "S_in pfet at 190 um, and block
-benches through signoff's corner setup" of 2026-12-25.
+benches through signoff's corner setup" of 2026-12-25, before the OTAs were
+drawn. Since then ``benches/blocks.toml`` hands the bench the OTAs'
+extracted netlists, whose device names its margin lines do not find, so
+``make blocks`` fails on this bench (``signoff sim benches/blocks.toml bias
+--corner tt`` on 2026-12-26). It has not been mended, and the figures below
+are those of the schematic OTAs.
 
 .. list-table::
    :header-rows: 1
