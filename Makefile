@@ -94,7 +94,7 @@ sine record: layout seq
 SEQ := build/seq
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-seq: $(SEQ)/ermhold_seq.spice $(SEQ)/ermhold_seq_cosim.vvp $(SEQ)/verilator/ermhold_seq_cosim.so
+seq: $(SEQ)/ermhold_seq.spice $(SEQ)/verilator/ermhold_seq_cosim.so
 
 $(SEQ)/ermhold_seq.spice: rtl/ermhold_seq.sv flow/config.mk flow/constraint.sdc flow/spice.py
 	@rm -rf $(SEQ)/orfs $(SEQ)/ermhold_seq.json $@; mkdir -p $(SEQ)
@@ -106,15 +106,10 @@ $(SEQ)/ermhold_seq.spice: rtl/ermhold_seq.sv flow/config.mk flow/constraint.sdc 
 	  hierarchy -check -top ermhold_seq; write_json $(SEQ)/ermhold_seq.json"
 	@$(PYTHON) flow/spice.py $(SEQ)/ermhold_seq.json $@ --kit $(HD)/spice/sky130_fd_sc_hd.spice
 
-# The RTL compiled for d_cosim, which the benches of the settled circuit run in place of the kit cells
-$(SEQ)/ermhold_seq_cosim.vvp: rtl/ermhold_seq_cosim.sv rtl/ermhold_seq.sv
-	@mkdir -p $(@D)
-	@iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/ermhold_seq_cosim.sv rtl/ermhold_seq.sv
-	@echo "compiled $@"
-
-# The same RTL built by Verilator for the small-signal fixture. Its .op and .ac runs after the
-# transient start d_cosim again, which an Icarus simulation cannot do. ngspice's vlnggen script
-# names its library after the first .v file and skips .sv files, so it gets copies.
+# The RTL built by Verilator for d_cosim, which the benches of the settled circuit run in place
+# of the kit cells. The small-signal fixture's .op and .ac runs after the transient start
+# d_cosim again, which an Icarus simulation cannot do. ngspice's vlnggen script names its
+# library after the first .v file and skips .sv files, so it gets copies.
 VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
 $(SEQ)/verilator/ermhold_seq_cosim.so: rtl/ermhold_seq_cosim.sv rtl/ermhold_seq.sv

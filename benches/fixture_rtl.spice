@@ -3,8 +3,9 @@
 .include ../spice/ermhold_seq_cosim.spice
 
 * signoff resolves $ROOT in a deck and its includes but not in a cell's netlist, so the
-* compiled RTL is named here and not in ermhold_seq_cosim.
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ermhold_seq_cosim.vvp"] delay=0.1n
+* compiled RTL is named here and not in ermhold_seq_cosim. It is the Verilator build, as in
+* the small-signal fixture, which costs about a tenth less than Icarus with the same figures.
+.model seq_rtl d_cosim simulation="$ROOT/build/seq/verilator/ermhold_seq_cosim.so" delay=0.1n
 
 * ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the sequencer's
 * bridges. xtrtol keeps the time-step control of the kit-cell runs, and this control block runs

@@ -832,9 +832,18 @@ the commit before the offset and start-up changes ("Failure note: model lag
 2 ns short of the transistors"), also alone, took 926 s and 6236 s
 (103.9 core-minutes), with the same figures but for the offset row.
 
-The shares below are estimates from the single runs of this section and of
-the sections above, each at its corners, since signoff reports only the
-wall time of its stages.
+A second clean-clone run, of commit "README: reflow", which changes only
+docs and plot captions, took 905 s of wall time and 6206 s of CPU
+(6109 s user, 98 s system), 103.4 core-minutes, with every figure the same
+and every configuration at SIGNOFF PASS. Two runs of the same circuit thus
+read 96.7 and 103.4 core-minutes, and the aim of 100 core-minutes is met
+in one and missed by 3.4% in the other. The earlier landing's three runs
+spread by 11% in the same way.
+
+The shares below are estimates, since signoff reports only the wall time
+of its stages. The model bench's share comes from the wall time of its
+block runs in the second run (each one ngspice of one thread), the others
+from the single runs of this section and of the sections above.
 
 .. list-table::
    :header-rows: 1
@@ -842,13 +851,14 @@ wall time of its stages.
    * - Share
      - Runs
      - Estimate (core-minutes)
+   * - model (block runs: loops 174 s to 198 s, track 61 s to 78 s,
+       inject 57 s to 69 s, dc 47 s to 57 s a corner)
+     - 4
+     - 25
    * - offset
      - 120
      - 21
    * - startup
-     - 4
-     - 16
-   * - model
      - 4
      - 16
    * - func
@@ -871,8 +881,15 @@ wall time of its stages.
      - 6
    * - total
      -
-     - 92
+     - 101
 
-The estimate comes out 5% under the measured 96.7 core-minutes. A 2-core
-machine needs about 50 minutes for this run. The bridge variant's configuration has a
-budget of 90 core-minutes beside it, for 200 in all.
+A 2-core machine needs about 50 minutes for this run. The bridge variant's
+configuration has a budget of 90 core-minutes beside it, for 200 in all, so
+Ermhold's share should come down further before the variant lands. The
+largest shares are the model's loop runs and the offset row. ``.option
+reltol=3e-4`` in the func, stab and start-up decks was tried side by side
+with the committed decks (one run each at two corners, twelve runs on the
+8-core machine at once). It saved 7% to 15% on func but moved its error at
+ss_cold by 0.0004% FS, 10% on stab with every margin the same to 0.001 deg,
+and 5% on startup with the same figures, about 2 core-minutes in all, so it
+was left out.

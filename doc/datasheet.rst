@@ -212,9 +212,9 @@ network; records of the model beside the transistors at three corners"
 Tags: *extracted* is the whole circuit with the five drawn blocks as Magic
 extracted them (capacitance only, fingers joined), the clock generator and the
 bias network as schematic and the top-level wiring as estimated loads, with
-the sequencer as kit cells (func, startup) or as its RTL in d_cosim behind kit
-buffer cells, built by Icarus (dc, offset, settle, droop, power, the model's
-dc and tracking runs) or by Verilator (stab, noise, the model's loop runs);
+the sequencer as kit cells (func, startup) or as its RTL, built by Verilator,
+in d_cosim behind kit buffer cells (the other benches and the model's block
+runs);
 *model* is the Python model with its parameters from block runs
 of that same circuit at the same corner; *RTL* and *routed* are the
 sequencer's logic bench and its OpenROAD flow.

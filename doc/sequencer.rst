@@ -216,9 +216,13 @@ transient. The benches that judge the settled circuit therefore use
 ermhold_seq_cosim (``spice/ermhold_seq_cosim.spice``), which has the pins of
 ermhold_seq. Each input passes a sky130_fd_sc_hd__buf_1, so clk, en and
 rst_n see a kit cell's gate, and an adc_bridge reads the buffer's output at
-half the supply. d_cosim runs ``rtl/ermhold_seq_cosim.sv`` in Icarus. That
-wrapper gives ermhold_seq one input and one output vector, and ``make seq``
-compiles it with the RTL into ``build/seq/ermhold_seq_cosim.vvp``. A
+half the supply. d_cosim runs ``rtl/ermhold_seq_cosim.sv`` as a library that
+Verilator builds with the RTL (``build/seq/verilator/ermhold_seq_cosim.so``,
+made by ``make seq`` through ngspice's vlnggen script). That wrapper gives
+ermhold_seq one input and one output vector. Until commit "Transient fixture
+on the Verilator build of the sequencer" the transient fixture ran the same
+wrapper in Icarus; the Verilator build gave the same figures for about a
+tenth less CPU (Benchmark). A
 dac_bridge turns each output into a 0.2 ns edge at the input of another
 buf_1, and that buffer drives run, init or valid. No ideal source drives
 these nets.
@@ -254,9 +258,7 @@ A few things about d_cosim are easy to get wrong:
   sequencer, and an offset sample can be compared run for run.
 
 The small-signal fixture ``benches/loops.spice`` places the same
-ermhold_seq_cosim, but its d_cosim model loads a library that Verilator
-builds from the same two files (``build/seq/verilator/ermhold_seq_cosim.so``,
-made by ``make seq`` through ngspice's vlnggen script). stab, noise and the
+ermhold_seq_cosim with the same library. stab, noise and the
 model's loop runs follow their transient with .op, .ac and .noise runs, and
 d_cosim starts its co-simulator again for each of them. An Icarus simulation
 cannot be started twice in one process, and ngspice then warns at every

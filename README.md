@@ -39,10 +39,8 @@ Figures from `signoff run signoff/ermhold.toml` in the clean-clone CI run of com
 three corners" (2026-12-26). Transistor figures are tagged extracted: the five drawn blocks
 as Magic extracted them (capacitance only, fingers joined), the clock generator and
 the bias network as schematic, and the top-level wiring as estimated loads. The sequencer
-acts as its synthesised kit cells in func and startup, and as its RTL in d_cosim behind kit
-buffer cells elsewhere: built by Icarus in dc, offset, settle, droop, power and the model's
-dc and tracking runs, and by Verilator in stab, noise and the model's loop runs, whose
-analyses after the transient restart the co-simulator (Sequencer). signoff's own table
+acts as its synthesised kit cells in func and startup, and as its RTL, built by Verilator,
+in d_cosim behind kit buffer cells elsewhere (Sequencer). signoff's own table
 says "met on the schematic" for these figures, because three of the cells have no layout.
 Samples count only while valid is high. The worst corner is given for each row, and the
 datasheet (Ermhold datasheet) has the typical figures beside them.
@@ -130,8 +128,8 @@ The project needs ngspice, Magic, Python 3 with NumPy and pytest, Icarus Verilog
 Verilator, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, and `signoff`,
 the project's sign-off command, on the PATH. signoff supplies the SKY130 models from
 `$PDK_ROOT`, and Magic draws the core with the kit's device generators from the same place.
-ngspice must have XSPICE with its Icarus library for d_cosim (ivlng.so and ivlng.vpi) and
-its vlnggen script for Verilator, since most benches run the sequencer's RTL.
+ngspice must have XSPICE with d_cosim and its vlnggen script for Verilator, since most
+benches run the sequencer's RTL. Icarus runs the sequencer's own testbench and reset test.
 
 ```
 make                    # layout and sequencer, then the func bench at tt: each held sample against its input, and the error
@@ -142,7 +140,7 @@ make ron                # S_in and S_fb on-resistance at ss_cold, and Cs·ΔRon 
 make sine CORNER=tt SHIFT=0.1    # 100 valid samples of a 490 kHz sine, input common mode at vcm + SHIFT
 make record CORNER=tt SHIFT=0.1  # the same record beside the model built at that corner
 make blocks CORNER=tt   # block benches (bias, cmfb, clkgen, leak, ron, lag) at one corner
-make seq                # the sequencer as kit cells, build/seq/ermhold_seq.spice, and its RTL compiled for d_cosim by Icarus and by Verilator
+make seq                # the sequencer as kit cells, build/seq/ermhold_seq.spice, and its RTL built by Verilator for d_cosim
 make seqwave CORNER=tt  # that netlist clocked in ngspice: run, init and valid after en rises
 make flow               # the sequencer through the OpenROAD flow, with its slack and route violations
 ```
