@@ -820,29 +820,72 @@ stayed slower than Sparse for stab on the sequencer's RTL too: a copy of the
 deck with ``.option klu`` had used over 320 s at tt when it was stopped,
 against 121 s.
 
-The CI run of this landing
---------------------------
+Transient fixture on the Verilator build
+----------------------------------------
 
-``.ci/run`` in a fresh clone of commit "README and datasheet for the input
-network; records of the model beside the transistors at three corners",
-with an empty HOME and ``CI=true``, alone on the 8-core build machine, took
-852 s of wall time (14.2 minutes) and 5800 s of CPU (5707 s user, 93 s
-system), 96.7 core-minutes. Every configuration ended SIGNOFF PASS. A run of
-the commit before the offset and start-up changes ("Failure note: model lag
-2 ns short of the transistors"), also alone, took 926 s and 6236 s
-(103.9 core-minutes), with the same figures but for the offset row.
+Since commit "Transient fixture on the Verilator build of the sequencer",
+``benches/fixture_rtl.spice`` loads the same Verilator library as the
+small-signal fixture instead of running the wrapper in Icarus. Twelve
+offset runs (``--samples 6`` at tt and ss_cold, ``-j 3``) took 137 s of CPU
+against 155 s with Icarus, side by side, with every run the same to 0.1 uV.
+dc, settle, droop and power at tt gave 0.01792% FS, 211.74 ns, 51.122 uV
+and 1.4262 mW, the figures of the Icarus runs in the CI run below, in 38 s,
+44 s, 30 s and 39 s of CPU. The model bench at tt gave the same figures
+(``dc_agree_pct`` 0.0158, ``sfdr_db`` 86.87) in 236 s. ``make seq`` no
+longer compiles the wrapper for Icarus, which still runs the sequencer's
+testbench and reset test.
 
-A second clean-clone run, of commit "README: reflow", which changes only
-docs and plot captions, took 905 s of wall time and 6206 s of CPU
-(6109 s user, 98 s system), 103.4 core-minutes, with every figure the same
-and every configuration at SIGNOFF PASS. Two runs of the same circuit thus
-read 96.7 and 103.4 core-minutes, and the aim of 100 core-minutes is met
-in one and missed by 3.4% in the other. The earlier landing's three runs
-spread by 11% in the same way.
+The CI runs of this landing
+---------------------------
+
+``.ci/run`` ran in a fresh clone with an empty HOME and ``CI=true``, alone
+on the 8-core build machine, on three commits. Every configuration ended
+SIGNOFF PASS in each, with the same figures but for the offset row, which
+moved from 0.1300 mV to 0.1305 mV with the offset deck's reltol.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - What it changed
+     - Wall (s)
+     - CPU (s, user + system)
+     - Core-minutes
+   * - "Failure note: model lag 2 ns short of the transistors"
+     - the input network, the settled stab and noise decks, the fixtures
+       on the sequencer's RTL, the fault aim
+     - 926
+     - 6236
+     - 103.9
+   * - "README and datasheet for the input network; records of the model
+       beside the transistors at three corners"
+     - offset at reltol 3e-4, the start-up deck's earlier power-down
+     - 852
+     - 5800
+     - 96.7
+   * - "README: reflow"
+     - docs and plot captions only
+     - 905
+     - 6206
+     - 103.4
+   * - "Transient fixture on the Verilator build of the sequencer"
+     - the transient fixture on Verilator instead of Icarus
+     - 922
+     - 6312
+     - 105.2
+
+The second and third commits simulate the same circuit with the same decks,
+so the 7% between them is the machine's own spread, and the 12% that the
+fourth commit saved on single benches side by side does not show against
+it. The earlier landing's three runs spread by 11% in the same way. All
+runs meet the 30-minute aim on 8 cores, but the aim of 100 core-minutes is
+met in one of the four runs only, so it stands as not met, with 105.2
+core-minutes in the last run. A 2-core machine needs about 55 minutes for
+the whole run.
 
 The shares below are estimates, since signoff reports only the wall time
 of its stages. The model bench's share comes from the wall time of its
-block runs in the second run (each one ngspice of one thread), the others
+block runs in the "README: reflow" run (each one ngspice of one thread), the others
 from the single runs of this section and of the sections above.
 
 .. list-table::
@@ -883,9 +926,11 @@ from the single runs of this section and of the sections above.
      -
      - 101
 
-A 2-core machine needs about 50 minutes for this run. The bridge variant's
-configuration has a budget of 90 core-minutes beside it, for 200 in all, so
-Ermhold's share should come down further before the variant lands. The
+These shares are from before the transient fixture moved to Verilator,
+which takes about a tenth off offset, dc, settle, droop, power and the
+model's dc and tracking runs. The bridge variant's configuration has a
+budget of 90 core-minutes beside Ermhold's 100, for 200 in all, so
+Ermhold's share must come down further before the variant lands. The
 largest shares are the model's loop runs and the offset row. ``.option
 reltol=3e-4`` in the func, stab and start-up decks was tried side by side
 with the committed decks (one run each at two corners, twelve runs on the

@@ -206,9 +206,8 @@ Performance
 -----------
 
 Every transistor figure below comes from ``signoff run signoff/ermhold.toml``
-in the clean-clone CI run of commit "README and datasheet for the input
-network; records of the model beside the transistors at three corners"
-(2026-12-26).
+in the clean-clone CI run of commit "Transient fixture on the Verilator build
+of the sequencer" (2026-12-26).
 Tags: *extracted* is the whole circuit with the five drawn blocks as Magic
 extracted them (capacitance only, fingers joined), the clock generator and the
 bias network as schematic and the top-level wiring as estimated loads, with

@@ -35,9 +35,8 @@ section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
 ## Results
 
 Figures from `signoff run signoff/ermhold.toml` in the clean-clone CI run of commit
-"README and datasheet for the input network; records of the model beside the transistors at
-three corners" (2026-12-26). Transistor figures are tagged extracted: the five drawn blocks
-as Magic extracted them (capacitance only, fingers joined), the clock generator and
+"Transient fixture on the Verilator build of the sequencer" (2026-12-26). Transistor figures
+are tagged extracted: the five drawn blocks as Magic extracted them (capacitance only, fingers joined), the clock generator and
 the bias network as schematic, and the top-level wiring as estimated loads. The sequencer
 acts as its synthesised kit cells in func and startup, and as its RTL, built by Verilator,
 in d_cosim behind kit buffer cells elsewhere (Sequencer). signoff's own table
@@ -95,9 +94,10 @@ and it draws up to 3.3 pC in one sampling phase of a full-scale sequence (Ermhol
 datasheet, Input). The output common mode sits up to 55 mV from vdd/2 and moves by up to
 19 mV within a hold window at ss_cold (Ermhold datasheet, Output common mode).
 
-CI took 14 minutes on 8 cores in that run and 97 core-minutes of CPU, against aims of
-30 minutes and about 100 core-minutes, the second so that a 2-core machine stays well within
-its limit (Benchmark).
+CI took 15 minutes on 8 cores in that run, within its 30-minute aim, and 105 core-minutes of
+CPU. Two clean-clone runs of the commits before it, with the same figures, took 97 and 103
+core-minutes. The aim of 100 core-minutes, which keeps a 2-core machine well within its
+limit, is met in one of the three runs only, so it is not met yet (Benchmark).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
