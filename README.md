@@ -36,13 +36,14 @@ section II.1), moved from a 5 V class-AB process to 1.8 V folded-cascode OTAs.
 
 Figures from `signoff run signoff/ermhold.toml` in the clean-clone CI run of commit
 "Transient fixture on the Verilator build of the sequencer" (2026-12-26). Transistor figures
-are tagged extracted: the five drawn blocks as Magic extracted them (capacitance only, fingers joined), the clock generator and
-the bias network as schematic, and the top-level wiring as estimated loads. The sequencer
-acts as its synthesised kit cells in func and startup, and as its RTL, built by Verilator,
-in d_cosim behind kit buffer cells elsewhere (Sequencer). signoff's own table
-says "met on the schematic" for these figures, because three of the cells have no layout.
-Samples count only while valid is high. The worst corner is given for each row, and the
-datasheet (Ermhold datasheet) has the typical figures beside them.
+are tagged extracted: the five drawn blocks as Magic extracted them (capacitance only,
+fingers joined), the clock generator and the bias network as schematic, and the top-level
+wiring as estimated loads. The sequencer acts as its synthesised kit cells in func and
+startup, and as its RTL, built by Verilator, in d_cosim behind kit buffer cells elsewhere
+(Sequencer). signoff's own table says "met on the schematic" for these figures, because
+three of the cells have no layout. Samples count only while valid is high. The worst corner
+is given for each row, and the datasheet (Ermhold datasheet) has the typical figures beside
+them.
 
 | Row | Limit | Worst figure | Corner | Tag | Status |
 |---|---|---|---|---|---|
@@ -91,13 +92,14 @@ are recorded in Corner crossings.
 
 The rows hold for a 1 kOhm source on each input. In phi1 each input sees 4.4 pF to 5.9 pF,
 and it draws up to 3.3 pC in one sampling phase of a full-scale sequence (Ermhold
-datasheet, Input). The output common mode sits up to 55 mV from vdd/2 and moves by up to
-19 mV within a hold window at ss_cold (Ermhold datasheet, Output common mode).
+datasheet, Input). The output common mode sits up to 46 mV from vdd/2 at the corners (55 mV
+at the crossing of ss, 1.98 V and -40 C) and moves by up to 19 mV within a hold window at
+ss_cold (Ermhold datasheet, Output common mode).
 
 CI took 15 minutes on 8 cores in that run, within its 30-minute aim, and 105 core-minutes of
-CPU. Two clean-clone runs of the commits before it, with the same figures, took 97 and 103
-core-minutes. The aim of 100 core-minutes, which keeps a 2-core machine well within its
-limit, is met in one of the three runs only, so it is not met yet (Benchmark).
+CPU. Three earlier clean-clone runs of this landing took 96.7 to 103.9 core-minutes. The aim
+of 100 core-minutes, which keeps a 2-core machine well within its limit, is met in one of
+the four runs only, so it is not met yet (Benchmark).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
