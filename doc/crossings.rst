@@ -755,7 +755,8 @@ Switch array with its input network
 The switch array's input network (Signal switches, Input network as drawn)
 changed the block, so its shortest bench ran again at every crossing on the
 drawn array, with ``signoff sim benches/blocks.toml ron --corner CORNER`` at
-commit "Failure note: model lag 2 ns short of the transistors". func ran at
+commit "Offset deck at reltol 3e-4, start-up deck with its power-down 3 us
+earlier; pending lists the bridge variant as not built". func ran at
 the crossing with the least margin before (ff, 1.62 V, 125 C, res and cap
 high) and at ss, 1.98 V, -40 C, where the compensation's bias sits highest.
 

@@ -164,8 +164,8 @@ distortion grows with it.
      - uA
 
 The capacitance comes from the lag bench at 484 kHz (``signoff sim
-benches/blocks.toml lag --corner CORNER`` at commit "Merge the drawn input
-network of the switch array", extracted switch array), and the charge and
+benches/blocks.toml lag --corner CORNER`` on the circuit of commit "Merge
+the drawn input network of the switch array", extracted switch array), and the charge and
 current from func's ``in_charge_pc`` and ``in_current_ua`` in the CI run
 named under Performance, both on the extracted core.
 

@@ -662,8 +662,8 @@ shields. The block grew from 2,439 um² to 5,887 um² (132.6 by 44.4 um).
 The figures below come from ``signoff run signoff/ermhold_switches.toml``
 (the ron bench on the extracted array, with the replica's current printed
 after the sweep) and from ``signoff sim benches/blocks.toml lag --corner
-CORNER``, both at commit "Merge the drawn input network of the switch
-array". The current is that of the whole array with every switch open, so
+CORNER``, both on the circuit of commit "Merge the drawn input network of
+the switch array", which later commits of this landing leave as it is. The current is that of the whole array with every switch open, so
 with en low it is the junction leakage of the array, and the replica itself
 stops, since ``vbp`` then sits at vdd.
 
@@ -720,7 +720,7 @@ with the common mode 0.1 V low, at vdd/2 and 0.1 V high, reads 0.085,
 0.033 and 0.026 ns at ss_hot and 0.119, 0.112 and 0.069 ns at ff_hot.
 
 The clock generator's bench loads the clock lines with the whole array
-(``signoff sim benches/blocks.toml clkgen --corner CORNER``, same commit).
+(``signoff sim benches/blocks.toml clkgen --corner CORNER``, same circuit).
 S_in's wider gates slow phi1d and phi1db to rise times of 1.0 ns to 1.6 ns,
 and the least gap between phases is 7.41 ns at tt, 11.37 ns at ss_cold,
 12.07 ns at ss_hot, 5.81 ns at ff_hot and 4.75 ns at ff_cold, where it is
