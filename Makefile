@@ -49,12 +49,15 @@ plots: layout
 	$(MAKE) record CORNER=tt SHIFT=0.1 RUNS=build/plots/record
 	$(PYTHON) -m ermhold.plots build/plots doc
 
-# Every configuration, whole; SIGNOFF OPEN passes, FAIL and ERROR stop
+# Every configuration, whole, with its CPU time; SIGNOFF OPEN passes, FAIL and ERROR stop
 signoff:
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log; \
-	  tail -n 1 build/$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	  name=$$(basename $$config .toml); \
+	  /usr/bin/time -f "$$name: %e s wall, %U s user, %S s system" -o build/$$name.time \
+	    signoff run $$config 2>&1 | tee build/$$name.log; \
+	  tail -n 1 build/$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	  cat build/$$name.time; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

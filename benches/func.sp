@@ -39,7 +39,7 @@ let ind = v(inp_src) - v(inn_src)
 let phi1 = v(xdut.xcore.phi1)
 let supply = v(vdd)
 let outc = (v(outp) + v(outn)) / 2
-let iin = (v(inp_src) - v(inp)) / 1k
+let iin = (v(inp_src) - v(inp)) / @rinp[resistance]
 wrdata held.dat outd ind phi1 supply valid outc iin
 .endc
 .end

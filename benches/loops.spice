@@ -46,9 +46,9 @@ binp inp_src 0 v = v(vdd)/2 + v(diff)/2
 binn inn_src 0 v = v(vdd)/2 - v(diff)/2
 
 * Sequencer, bias and clocks
-* The sequencer is its RTL behind kit buffers, as in the benches of the settled circuit, but built
-* by Verilator. Icarus, which fixture_rtl.spice runs, cannot start again for the .op and .ac runs
-* after the transient, and ngspice then warns at each of them.
+* The sequencer is its RTL behind kit buffers, built by Verilator, as in the benches of the
+* settled circuit. An Icarus build could not start again for the .op and .ac runs after the
+* transient, and ngspice then warned at each of them.
 .model seq_rtl d_cosim simulation="$ROOT/build/seq/verilator/ermhold_seq_cosim.so" delay=0.1n
 xseq clk rst_n en run_q init_q valid seq_vdd 0 ermhold_seq_cosim
 * The sequencer runs in the transient that sets the operating point. For .op, .ac and .noise

@@ -30,6 +30,11 @@ class Amplifiers:
             return float(np.interp(level, self.levels, values))
         return curve(self.gain1), curve(self.gain2), curve(self.offset1), curve(self.offset2)
 
+    @property
+    def top_plate(self):
+        """Cp/Cs, the top plate's own capacitance against Cs, from the feedback factor."""
+        return 1 / self.beta - 1
+
 
 @dataclass
 class Injection:
@@ -146,8 +151,7 @@ def sampled(parameters, source, moment, shift=0.0):
     slope = (source(moment + SLOPE_STEP) - source(moment - SLOPE_STEP)) / (2 * SLOPE_STEP)
     behind = acquisition.absorption.at(slope)
     across = source(moment - lag_p) / 2 + source(moment - lag_n) / 2 - behind
-    top_plate = 1 / parameters.amplifiers.beta - 1
-    return across - top_plate * (acquisition.behind_a * slope + behind)
+    return across - parameters.amplifiers.top_plate * (acquisition.behind_a * slope + behind)
 
 
 def settled(parameters, sample):

@@ -419,9 +419,8 @@ def run(folder, header, netlist, corner, record_shift=None, reuse=False):
     print(f"acq_behind_a_tracked_ns = {tracked_lag * 1e9:.3f}")
     print(f"acq_absorb_uv = {acquisition_terms.absorption.cubic * full_slope ** 3 * 1e6:+.2f}")
     print(f"acq_absorb_lag_ns = {acquisition_terms.absorption.cubic * full_slope ** 2 * 1e9:+.4f}")
-    top_plate = 1 / amps.beta - 1
-    print(f"acq_top_plate_ratio = {top_plate:.4f}")
-    print(f"acq_top_plate_lag_ns = {top_plate * acquisition_terms.behind_a * 1e9:.3f}")
+    print(f"acq_top_plate_ratio = {amps.top_plate:.4f}")
+    print(f"acq_top_plate_lag_ns = {amps.top_plate * acquisition_terms.behind_a * 1e9:.3f}")
 
     # Even part of the lag at both ends of the input common mode and at vcm
     even = {shift: acquisition_terms.even_lag(vcm + shift) for shift in (-SHIFT, 0.0, SHIFT)}
