@@ -873,15 +873,66 @@ moved from 0.1300 mV to 0.1305 mV with the offset deck's reltol.
      - 922
      - 6312
      - 105.2
+   * - "Review: Cp/Cs once as a property of the amplifiers; func reads
+       the source resistance from the fixture instead of repeating it; a
+       stale fixture comment; make signoff prints each configuration's CPU
+       time"
+     - no change to what is simulated
+     - 905
+     - 6160
+     - 102.7
 
 The second and third commits simulate the same circuit with the same decks,
 so the 7% between them is the machine's own spread, and the 12% that the
 fourth commit saved on single benches side by side does not show against
 it. The earlier landing's three runs spread by 11% in the same way. All
 runs meet the 30-minute aim on 8 cores, but the aim of 100 core-minutes is
-met in one of the four runs only, so it stands as not met, with 105.2
-core-minutes in the last run. A 2-core machine needs about 55 minutes for
-the whole run.
+met in one of the five runs only, so it stands as not met. A 2-core
+machine needs about 55 minutes for the whole run.
+
+Since the last of these commits ``make signoff`` prints each
+configuration's time. In that run (``.ci/run`` in a clone beside the
+project, ``HOME`` from ``mktemp -d``) they were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Wall (s)
+     - CPU (s, user + system)
+     - Core-minutes
+   * - signoff/ermhold.toml
+     - 815.6
+     - 5996.1
+     - 99.9
+   * - signoff/ermhold_caps.toml
+     - 10.5
+     - 14.8
+     - 0.25
+   * - signoff/ermhold_cmfb.toml
+     - 14.7
+     - 49.3
+     - 0.82
+   * - signoff/ermhold_ota1.toml
+     - 4.7
+     - 8.8
+     - 0.15
+   * - signoff/ermhold_ota2.toml
+     - 5.0
+     - 11.0
+     - 0.18
+   * - signoff/ermhold_switches.toml
+     - 19.9
+     - 41.2
+     - 0.69
+   * - all six
+     - 869.4
+     - 6121.2
+     - 102.0
+
+Ermhold's configurations took 102.0 core-minutes against their budget of
+100, and the whole run 102.7. The tests, the layout, the sequencer's
+synthesis and the Verilator build took the rest.
 
 The shares below are estimates, since signoff reports only the wall time
 of its stages. The model bench's share comes from the wall time of its

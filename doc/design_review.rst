@@ -277,8 +277,8 @@ variant come with that work.
        row, a shorter powered-down start and a reltol of 3e-4 in the offset
        deck, an earlier power-down in the start-up deck, the small-signal
        fixture on the sequencer's RTL, and the model's loop runs on one
-       transient. Three clean-clone runs of this landing's circuit took 96.7,
-       103.4 and 105.2 core-minutes, so the budget of 100 is not met yet.
+       transient. Four clean-clone runs of this landing's circuit took 96.7
+       to 105.2 core-minutes, so the budget of 100 is not met yet.
      - The clean-clone CI measurement of each landing, with the bench
        shares, in ``doc/benchmark.rst``.
    * - T6

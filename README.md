@@ -97,9 +97,10 @@ at the crossing of ss, 1.98 V and -40 C) and moves by up to 19 mV within a hold 
 ss_cold (Ermhold datasheet, Output common mode).
 
 CI took 15 minutes on 8 cores in that run, within its 30-minute aim, and 105 core-minutes of
-CPU. Three earlier clean-clone runs of this landing took 96.7 to 103.9 core-minutes. The aim
-of 100 core-minutes, which keeps a 2-core machine well within its limit, is met in one of
-the four runs only, so it is not met yet (Benchmark).
+CPU. Four other clean-clone runs of this landing took 96.7 to 103.9 core-minutes; in the
+last, Ermhold's six configurations took 102.0 core-minutes and the whole run 102.7. The aim
+of 100 core-minutes for Ermhold's configurations, which keeps a 2-core machine well within
+its limit, is met in one of the five runs only, so it is not met yet (Benchmark).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
