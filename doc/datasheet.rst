@@ -42,19 +42,39 @@ Pins
      - 10 uA bias current into the pin
    * - clk
      - input
-     - 1 MHz sample clock, 50% duty cycle, high in phi1
+     - 1 MHz sample clock, 50% duty cycle, high in phi1, edges of 1 ns at
+       most (0 to 100%)
    * - en
      - input
      - enable, asynchronous; low powers every block down
    * - rst_n
      - input
-     - reset, asserted low, asynchronous; acts as en
+     - reset, asserted low, asynchronous; acts as en. Hold rst_n or en low
+       until vdd is up, as a power-on reset does
    * - valid
      - output
      - high while the held output is a settled sample taken after the last start
    * - vdd, vss
      - supply
      - 1.62 V to 1.98 V, one ground
+
+clk drives the clock pins of the sequencer's seven flip-flops with no
+buffer, and the block has no timing model, so a chip's timing flow does not
+check the edge at this pin. The figures of this datasheet hold for the 1 ns
+edges with which the testbenches drive clk. Slower edges make the
+flip-flops race. In a scratch copy of the sequencer's bench (kit cells
+alone, ``benches/seq.sp`` with linear clk ramps from 0 to vdd, on the commit
+named under Timing) at ff_hot, edges of up to 4 ns gave the right run, init
+and valid. With 5 ns edges valid rose two cycles after run instead of four,
+before a settled sample. With 6 ns edges run rose a cycle early and valid
+never rose, at tt as well.
+
+Nothing but rst_n and en clears the sequencer's flip-flops, and nothing
+clears them when the supply comes up. With rst_n and en both high from
+power-up the flip-flops start in whatever state they settle to, and valid
+can be high before a settled sample is held. In a scratch copy of the same
+bench with vdd, en and rst_n high from the start, valid was high from the
+first instant at ss_cold and ss_hot.
 
 Operating conditions
 --------------------
@@ -97,6 +117,11 @@ Operating conditions
      - 10
      -
      - uA
+   * - Edges of clk, 0 to 100%
+     -
+     -
+     - 1
+     - ns
    * - Load on each output
      -
      - 2
@@ -188,15 +213,30 @@ phases phi1d and phi2d open S_in and S_fb after S_az and S_casc.
    * - transfer, output settles within 0.05%
      - within 400 ns of clk falling (285 ns worst)
    * - first ADC decision
-     - 40 ns after clk rises, and not earlier
+     - 40 ns after phi1 rises, and not earlier. phi1 follows clk by up to
+       25.3 ns (ss_hot), so at the clk pin no earlier than 66 ns after clk
+       rises
    * - held output valid
-     - from the first decision to the next fall of clk
+     - from the first decision to the fall of phi1, which follows the fall
+       of clk by less than 1 ns. At the clk pin, from 66 ns after clk rises
+       to the next fall of clk
    * - run, starting the blocks
      - second rising edge of clk after en and rst_n are both high
    * - valid rises
      - four rising edges after run, the sixth after release
    * - run, init and valid fall
      - at once when en falls or rst_n is asserted
+
+phi1 rises 15.7 ns after clk rises at tt, 24.0 ns at ss_cold, 25.3 ns at
+ss_hot and 12.3 ns at ff_hot, and falls 0.4 ns to 0.8 ns after clk falls,
+each edge taken at half the supply (``signoff sim benches/blocks.toml clkgen --corner
+CORNER`` on commit "Benchmark: each configuration's CPU in the clean-clone
+run of the review commit; the CPU aim still not met"). Every held figure of
+this datasheet is judged from 40 ns after phi1 rises. A decision placed 40 ns
+after clk rises falls only 15 ns into phi1 at ss_hot, while the output still
+recovers from the phase change. There func's sequence reads 0.088% FS
+instead of 0.033% FS (func at ss_hot on the same commit, its window moved by
+a scratch script).
 
 The first transfer after a start moves whatever Cs kept through the
 power-down, so the first held value is the sample taken before en fell.
@@ -412,9 +452,9 @@ valid still carry a few millivolts of the start-up.
 
 Within one window the common mode moves while OTA2's common-mode loop pulls
 it towards the balance point of the new level. At tt this is over before the
-first decision. At ss_cold the balance point moves with the held level, and a
-sample at ±0.3 V that follows a larger level starts about 19 mV above vcm at
-the first decision and ends within 1 mV of it.
+first decision. At ss_cold the balance point moves with the held level. In
+func's sequence a sample at ±0.3 V that follows a larger level starts about
+19 mV above vcm at the first decision and ends within 1 mV of it.
 
 func prints both figures over the windows that valid flags, from the first
 decision to the end of phi1: ``out_cm_mv``, the largest distance of
@@ -449,11 +489,19 @@ crossings).
      - 29.6 mV
      - 0.96 mV
 
+The movements in the table are those of func's sequence (±0.8 V, ±0.55 V
+and ±0.3 V). Intermediate levels move the common mode more at ss_cold. A
+scratch copy of func's deck at ss_cold on the commit named under Timing, with
+levels of 0, ±0.2 V and ±0.4 V, moved it by more than 20 mV in five of its
+seven ±0.4 V samples, and by 22.9 mV in a −0.4 V sample at vcm − 0.1 V that
+followed +0.4 V at vcm + 0.1 V. No run has bounded the movement over every
+level.
+
 An ADC behind the outputs must accept an input common mode at least 55 mV
-from vdd/2 and one that changes by 20 mV between its first decision and the
-end of phi1. A SAR that takes both outputs onto its own capacitors at the
-first decision sees only the distance. One that keeps its comparator on the
-pins through the conversion must also reject the movement.
+from vdd/2. A SAR that takes both outputs onto its own capacitors at the
+first decision sees only that distance. One that keeps its comparator on the
+pins through the conversion must also reject the movement, which
+intermediate levels make larger than the table shows.
 
 Plots
 -----

@@ -295,3 +295,10 @@ variant come with that work.
        in either of the two cycles before it.
      - func's printed ``out_cm_mv`` and ``out_cm_move_mv`` at every corner;
        the printed movement in stab and noise.
+   * - T7
+     - The datasheet put the first decision 40 ns after clk, gave func's
+       common-mode movement as a bound, and stated neither clk's edges nor
+       the reset at power-up.
+     - medium
+     - Datasheet and README corrected.
+     - Scratch runs named in the datasheet.

@@ -93,8 +93,9 @@ are recorded in Corner crossings.
 The rows hold for a 1 kOhm source on each input. In phi1 each input sees 4.4 pF to 5.9 pF,
 and it draws up to 3.3 pC in one sampling phase of a full-scale sequence (Ermhold
 datasheet, Input). The output common mode sits up to 46 mV from vdd/2 at the corners (55 mV
-at the crossing of ss, 1.98 V and -40 C) and moves by up to 19 mV within a hold window at
-ss_cold (Ermhold datasheet, Output common mode).
+at the crossing of ss, 1.98 V and -40 C). In func's sequence it moves by up to 19 mV within
+a hold window at ss_cold, and intermediate levels move it by more, 22.9 mV in a scratch run
+at ss_cold (Ermhold datasheet, Output common mode).
 
 CI took 15 minutes on 8 cores in that run, within its 30-minute aim, and 105 core-minutes of
 CPU. Four other clean-clone runs of this landing took 96.7 to 103.9 core-minutes; in the
@@ -114,16 +115,21 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run end
 | outp, outn | output | held sample, 2 pF load per side |
 | vcm | input | output common mode, vdd/2 from the chip's reference |
 | ibias | input | 10 uA bias current from the chip, into the pin |
-| clk | input | 1 MHz sample clock, 50% duty; high is phi1 |
+| clk | input | 1 MHz sample clock, 50% duty; high is phi1; edges of 1 ns at most (0 to 100%) |
 | en | input | enable; low powers every block down |
-| rst_n | input | reset, asserted low; powers every block down like en |
+| rst_n | input | reset, asserted low; powers every block down like en. Hold rst_n or en low until vdd is up, as a power-on reset does |
 | valid | output | high while the held output is a settled sample taken after the last start |
 
 The held sample is valid on the outputs from 40 ns after phi1 rises to the end of phi1,
-so the ADC's first decision may fall 40 ns after phi1 rises, and not earlier. func and dc
-judge the largest error over exactly that window, and only in samples that valid flags.
+so the ADC's first decision may fall 40 ns after phi1 rises, and not earlier. phi1 follows
+clk by up to 25.3 ns (ss_hot) and falls less than 1 ns after clk falls, so at the clk pin
+the window runs from 66 ns after clk rises to the next fall of clk (Ermhold datasheet,
+Timing). func and dc judge the largest error from 40 ns after phi1 rises to the end of
+phi1, and only in samples that valid flags.
 valid rises on the sixth rising edge of clk after en and rst_n are both high. The
 sequencer starts the blocks on the second, and valid follows four cycles later (Sequencer).
+Its flip-flops take clk with no buffer and have no reset at power-up, so slower clk edges or
+en and rst_n high from power-up can raise valid early or never (Ermhold datasheet, Pins).
 
 ## Use
 
