@@ -73,8 +73,8 @@ Nothing but rst_n and en clears the sequencer's flip-flops, and nothing
 clears them when the supply comes up. With rst_n and en both high from
 power-up the flip-flops start in whatever state they settle to, and valid
 can be high before a settled sample is held. In a scratch copy of the same
-bench with vdd, en and rst_n high from the start, valid was high from the
-first instant at ss_cold and ss_hot.
+bench on the same commit, with vdd, en and rst_n high from the start, valid
+was high from the first instant at ss_cold and ss_hot.
 
 Operating conditions
 --------------------
@@ -229,8 +229,8 @@ phases phi1d and phi2d open S_in and S_fb after S_az and S_casc.
 
 phi1 rises 15.7 ns after clk rises at tt, 24.0 ns at ss_cold, 25.3 ns at
 ss_hot and 12.3 ns at ff_hot, and falls 0.4 ns to 0.8 ns after clk falls,
-each edge taken at half the supply (``signoff sim benches/blocks.toml clkgen --corner
-CORNER`` on commit "Benchmark: each configuration's CPU in the clean-clone
+each edge taken at half the supply (``signoff sim benches/blocks.toml
+clkgen --corner CORNER`` on commit "Benchmark: each configuration's CPU in the clean-clone
 run of the review commit; the CPU aim still not met"). Every held figure of
 this datasheet is judged from 40 ns after phi1 rises. A decision placed 40 ns
 after clk rises falls only 15 ns into phi1 at ss_hot, while the output still
