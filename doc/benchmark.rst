@@ -989,3 +989,70 @@ with the committed decks (one run each at two corners, twelve runs on the
 ss_cold by 0.0004% FS, 10% on stab with every margin the same to 0.001 deg,
 and 5% on startup with the same figures, about 2 core-minutes in all, so it
 was left out.
+
+The CI runs of the datasheet corrections
+----------------------------------------
+
+Commits "Datasheet and README: first ADC decision at the clk pin, ..." and
+"Datasheet: reflow the clock-delay paragraph; ..." change documents only, so
+their runs simulate the same circuit with the same decks as the runs above.
+The first ran ``.ci/run`` in a clone under ``/tmp`` (not beside the project,
+so the lock check was not applicable), the second in a clone beside the
+project, where the lock check passed. Both ended SIGNOFF PASS on all six
+configurations, with no other run of this session going on the 8-core
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Wall (s), first
+     - Core-minutes, first
+     - Wall (s), second
+     - Core-minutes, second
+   * - signoff/ermhold.toml
+     - 830.6
+     - 102.7
+     - 1031.5
+     - 126.7
+   * - signoff/ermhold_caps.toml
+     - 9.2
+     - 0.21
+     - 12.9
+     - 0.29
+   * - signoff/ermhold_cmfb.toml
+     - 14.3
+     - 0.84
+     - 18.8
+     - 1.09
+   * - signoff/ermhold_ota1.toml
+     - 3.9
+     - 0.13
+     - 5.6
+     - 0.17
+   * - signoff/ermhold_ota2.toml
+     - 5.0
+     - 0.18
+     - 5.0
+     - 0.19
+   * - signoff/ermhold_switches.toml
+     - 21.0
+     - 0.70
+     - 25.7
+     - 0.84
+   * - all six
+     - 884.1
+     - 104.8
+     - 1099.5
+     - 129.3
+   * - whole run
+     - 918.6
+     - 105.4
+     - 1138.6
+     - 130.0
+
+Every configuration took 15% to 30% more CPU in the second run, the small
+block configurations as much as Ermhold's, so the difference is the
+machine's and not a deck's. Neither run meets the aim of 100 core-minutes
+for Ermhold's configurations. The second, at 130 core-minutes, would take
+about 65 minutes on a 2-core machine, within its 120.

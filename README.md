@@ -101,7 +101,9 @@ CI took 15 minutes on 8 cores in that run, within its 30-minute aim, and 105 cor
 CPU. Four other clean-clone runs of this landing took 96.7 to 103.9 core-minutes; in the
 last, Ermhold's six configurations took 102.0 core-minutes and the whole run 102.7. The aim
 of 100 core-minutes for Ermhold's configurations, which keeps a 2-core machine well within
-its limit, is met in one of the five runs only, so it is not met yet (Benchmark).
+its limit, is met in one of the five runs only, so it is not met yet. Two later clean-clone
+runs that changed only documents took 104.8 and 129.3 core-minutes for those configurations,
+the second slower in every configuration alike (Benchmark).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends
 `SIGNOFF OPEN` while the rows and parts in `signoff/pending` stand.
